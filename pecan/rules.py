@@ -1,0 +1,95 @@
+"""SG13G2 logic rules and GDS layers used by the cell generators, in um."""
+
+GRID = 0.005
+
+# LAYERS (number, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NSD = (7, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
+PSD = (14, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
+METAL3_TEXT = (30, 25)
+NWELL = (31, 0)
+BOUNDARY = (189, 4)
+
+# metal name: (drawing, pin, text)
+METALS = {
+    "Metal1": (METAL1, METAL1_PIN, METAL1_TEXT),
+    "Metal2": (METAL2, METAL2_PIN, METAL2_TEXT),
+    "Metal3": (METAL3, METAL3_PIN, METAL3_TEXT),
+}
+
+# DEVICE LIMITS
+MIN_W = 0.15  # Act.a
+MIN_L = 0.13  # Gat.a1, Gat.a2
+
+# ACTIV
+ACT_W = 0.15  # Act.a
+ACT_SPACE = 0.21  # Act.b
+ACT_AREA = 0.122  # Act.d
+
+# GATPOLY
+POLY_W = 0.13  # Gat.a
+POLY_SPACE = 0.18  # Gat.b
+POLY_ENDCAP = 0.18  # Gat.c
+POLY_ACT_SPACE = 0.07  # Gat.d
+POLY_AREA = 0.09  # Gat.e
+
+# CONT
+CONT_W = 0.16  # Cnt.a
+CONT_SPACE = 0.18  # Cnt.b
+CONT_ACT_ENC = 0.07  # Cnt.c
+CONT_POLY_ENC = 0.07  # Cnt.d
+POLYCONT_ACT_SPACE = 0.14  # Cnt.e
+CONT_GATE_SPACE = 0.11  # Cnt.f
+
+# METAL1
+M1_W = 0.16  # M1.a
+M1_SPACE = 0.18  # M1.b
+M1_ENDCAP = 0.05  # M1.c1
+M1_AREA = 0.09  # M1.d
+M1_WIDE_SPACE = 0.22  # M1.e
+
+# VIA1, METAL2, VIA2, METAL3
+VIA_W = 0.19  # V1.a, Vn.a
+VIA_SPACE = 0.22  # V1.b, Vn.b
+M1_VIA_ENC = 0.01  # V1.c
+MN_W = 0.20  # Mn.a
+MN_SPACE = 0.21  # Mn.b
+MN_VIA_ENC = 0.005  # Mn.c, Vn.c
+MN_ENDCAP = 0.05  # Mn.c1, V1.c1, Vn.c1
+MN_AREA = 0.144  # Mn.d
+
+# WELLS AND IMPLANTS
+NWELL_W = 0.62  # NW.a
+NWELL_PACT_ENC = 0.31  # NW.c
+NWELL_NACT_SPACE = 0.31  # NW.d
+NWELL_TIE_ENC = 0.24  # NW.e
+NWELL_PTIE_SPACE = 0.24  # NW.f
+PSD_W = 0.31  # pSD.a
+PSD_SPACE = 0.31  # pSD.b
+PSD_PACT_ENC = 0.18  # pSD.c, in NWell
+PSD_NACT_SPACE = 0.18  # pSD.d
+PSD_PGATE_ENC = 0.30  # pSD.i
+PSD_NGATE_SPACE = 0.30  # pSD.j
+PSD_AREA = 0.25  # pSD.k
+LATCHUP_TIE_UM = 20.0  # LU.a, LU.b
+
+
+def on_grid(value):
+    """Whether a length in um lies on the 5 nm manufacturing grid."""
+    return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)

@@ -1,0 +1,10 @@
+[bitcell_8t]
+pd_w = 0.30
+pd_l = 0.13
+pu_w = 0.15
+pu_l = 0.13
+ax_w = 0.20
+ax_l = 0.13
+rd_w = 0.30
+rd_l = 0.13
+ra_w = 0.30
