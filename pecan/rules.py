@@ -1,5 +1,3 @@
-"""SG13G2 logic rules and GDS layers used by the cell generators, in um."""
-
 GRID = 0.005
 
 # LAYERS (number, datatype)
@@ -79,6 +77,7 @@ NWELL_PTIE_SPACE = 0.24  # NW.f
 PSD_W = 0.31  # pSD.a
 PSD_SPACE = 0.31  # pSD.b
 PSD_PACT_ENC = 0.18  # pSD.c, in NWell
+PSD_TIE_ENC = 0.03  # pSD.c1, substrate tie
 PSD_NACT_SPACE = 0.18  # pSD.d
 PSD_PGATE_ENC = 0.30  # pSD.i
 PSD_NGATE_SPACE = 0.30  # pSD.j
@@ -87,7 +86,6 @@ LATCHUP_TIE_UM = 20.0  # LU.a, LU.b
 
 
 def on_grid(value):
-    """Whether a length in um lies on the 5 nm manufacturing grid."""
     return abs(value / GRID - round(value / GRID)) < 1e-6
 
 

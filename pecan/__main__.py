@@ -1,0 +1,51 @@
+import argparse
+import sys
+from pathlib import Path
+
+from pecan import lef, netlist, params
+from pecan.layout import bitcell, tap
+from pecan.layout.drawing import LayoutError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def build(sizing, out):
+    cell = params.load_bitcell(sizing / "bitcell_8t.toml")
+    tap_cell = params.load_tap(sizing / "bitcell_tap.toml")
+    for folder in ("spice", "gds", "lef"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+
+    drawing, plan = bitcell.draw(cell)
+    tap_drawing, _ = tap.draw(tap_cell, plan.frame)
+    written = []
+    for instance, picture, cell_class in ((cell, drawing, "CORE"), (tap_cell, tap_drawing, "CORE WELLTAP")):
+        gds = picture.write(out / "gds" / f"{instance.cell}.gds")
+        written += [netlist.write(instance, out / "spice"), gds,
+                    lef.write(gds, instance.cell, out / "lef", cell_class)]
+    site = out / "lef" / f"{lef.SITE}.lef"
+    site.write_text(lef.site(plan.height))
+    written.append(site)
+    return written, plan
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m pecan")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("build", help="write SPICE, GDS and LEF of every cell")
+    command.add_argument("--sizing", type=Path, default=ROOT / "sizing")
+    command.add_argument("--out", type=Path, default=ROOT / "build")
+    arguments = parser.parse_args(argv)
+
+    try:
+        written, plan = build(arguments.sizing, arguments.out)
+    except (params.SizingError, LayoutError, lef.LefError) as error:
+        print(f"pecan build: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(path)
+    print(f"bitcell_8t {plan.width:.3f} x {plan.height:.3f} um = {plan.width * plan.height:.4f} um2")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,323 @@
+from dataclasses import dataclass
+
+from pecan import rules
+from pecan.layout.drawing import Drawing, LayoutError, down, up
+from pecan.params import Bitcell8T
+
+CONTACTED = round(rules.CONT_W + 2 * rules.CONT_ACT_ENC, 4)  # Activ height under one contact
+HALF = rules.CONT_W / 2
+PAD = rules.CONT_W / 2 + rules.CONT_POLY_ENC  # half side of a poly contact pad
+RAIL = rules.M1_W
+EDGE_ACT = rules.ACT_SPACE / 2  # mirrored neighbours share every spacing
+EDGE_M1 = rules.M1_SPACE / 2
+EDGE_MN = rules.MN_SPACE / 2
+VIA_PAD = rules.VIA_W / 2 + rules.M1_VIA_ENC
+
+
+def _gate(left, length):
+    # centre of a gate whose left edge is the first grid point at or after left
+    return round(up(left) + length / 2, 4)
+
+
+def gap(gate_w, region_h):
+    # A narrow gate keeps its width for POLY_ACT_SPACE beyond the poly before the
+    # Activ steps up to the contacted height, so that the step clears the gate.
+    if gate_w < region_h - 1e-9:
+        return rules.POLY_ACT_SPACE + rules.CONT_ACT_ENC
+    return rules.CONT_GATE_SPACE
+
+
+@dataclass(frozen=True)
+class Frame:
+    width: float
+    height: float
+    nwell_bottom: float
+    rail: float
+
+
+class Plan:
+    """Coordinates of one bitcell sizing, bottom to top: VSS rail, read stack,
+    storage NMOS, cross-couple, PMOS, VDD rail."""
+
+    def __init__(self, cell):
+        if not isinstance(cell, Bitcell8T):
+            raise TypeError(f"expected Bitcell8T, got {type(cell).__name__}")
+        self.cell = cell
+        self._columns()
+        self._rows()
+
+    # COLUMNS
+    def _columns(self):
+        c = self.cell
+        self.h_wbl = max(CONTACTED, c.ax_w)
+        self.h_q = max(CONTACTED, c.ax_w, c.pd_w)
+        self.h_vss = max(CONTACTED, c.pd_w, c.rd_w)
+        self.h_pq = max(CONTACTED, c.pu_w)
+        self.h_rbl = max(CONTACTED, c.ra_w)
+        self.h_x = max(c.ra_w, c.rd_w)
+
+        self.x_wbl = EDGE_ACT + CONTACTED / 2
+        self.x_ax = _gate(self.x_wbl + HALF + gap(c.ax_w, self.h_wbl), c.ax_l)
+        self.x_q = up(self.x_ax + c.ax_l / 2 + gap(c.ax_w, self.h_q) + HALF)
+        lengths = {c.pd_l, c.pu_l, c.rd_l}
+        if len({round(length / rules.GRID) % 2 for length in lengths}) > 1:
+            raise LayoutError("pd_l, pu_l and rd_l share one gate line, so they must all be even"
+                              " or all odd multiples of 5 nm")
+        self.x_p1 = _gate(self.x_q + HALF + max(
+            gap(c.pd_w, self.h_q),
+            gap(c.pu_w, self.h_pq) + (c.pu_l - c.pd_l) / 2,
+        ), c.pd_l)
+
+        # cross-couple pads sit off the gate lines, clear of the Q and QB verticals
+        self.pad_qb = up(max(self.x_p1, self.x_q + HALF + rules.M1_SPACE + HALF))
+        widest = max(self.cell.pd_l, self.cell.pu_l)
+        rail_side = max(
+            c.pd_l / 2 + gap(c.pd_w, self.h_vss),
+            c.pu_l / 2 + gap(c.pu_w, self.h_pq),
+            c.rd_l / 2 + gap(c.rd_w, self.h_vss),
+        ) + HALF
+        pad_side = (self.pad_qb - self.x_p1 + PAD + rules.POLY_SPACE + widest / 2) / 2
+        self.x_vss = up(self.x_p1 + max(rail_side, pad_side))
+        self.width = round(2 * self.x_vss, 4)
+
+        # read stack, X left uncontacted
+        self.x_rd = self.x_p1
+        self.x_ra = round(self.x_rd - c.rd_l / 2 - rules.POLY_SPACE - c.ra_l / 2, 4)
+        self.x_rbl = round(self.x_ra - c.ra_l / 2 - gap(c.ra_w, self.h_rbl) - HALF, 4)
+        if self.x_rbl - CONTACTED / 2 < EDGE_ACT - 1e-9:
+            raise LayoutError("read stack does not fit beside the storage columns")
+        self.x_rwl = down(min(self.x_rd - c.rd_l / 2 - rules.POLY_SPACE - PAD, self.x_ra))
+
+        self.x_wwl_contact = self.x_q - HALF - rules.M1_SPACE - HALF - rules.M1_ENDCAP
+        if self.x_wwl_contact + PAD < self.x_ax - c.ax_l / 2 + rules.GRID:
+            raise LayoutError("write word-line contact does not reach the access gate")
+        self.wwl_pad = (EDGE_M1, self.x_q - HALF - rules.M1_SPACE)
+
+    # ROWS
+    def _rows(self):
+        c = self.cell
+
+        # read word line under the read stack
+        self.y_rwl = RAIL + rules.M1_SPACE + VIA_PAD
+        self.c_bottom = self.y_rwl + HALF + rules.POLYCONT_ACT_SPACE
+        self.y_c = self.c_bottom + CONTACTED / 2
+        self.c_top = self.c_bottom + max(self.h_rbl, self.h_x, self.h_vss)
+
+        # RBL via lands above the read word line
+        self.y_rbl_via = max(
+            self.y_c,
+            self.y_rwl + rules.MN_W / 2 + rules.MN_SPACE + rules.MN_VIA_ENC + rules.VIA_W / 2,
+        )
+        pad_width = CONTACTED + 2 * rules.GRID
+        bottom = self.y_c - HALF
+        self.rbl_pad = (bottom, up(max(self.y_rbl_via + VIA_PAD, bottom + rules.M1_AREA / pad_width) + rules.GRID))
+        self.rbl_pad_width = pad_width
+
+        # storage NMOS
+        self.a_bottom = up(max(
+            # the read access gate line ends below the write access line ends
+            self.c_bottom + c.ra_w + 2 * rules.POLY_ENDCAP + rules.POLY_SPACE,
+            self.c_top + rules.POLY_ENDCAP + rules.POLY_ACT_SPACE,
+            self.rbl_pad[1] + rules.M1_SPACE - CONTACTED / 2 + 0.155,
+        ))
+        self.y_a = self.a_bottom + CONTACTED / 2
+        self.a_top = self.a_bottom + max(self.h_wbl, self.h_q, self.h_vss)
+        if self.y_a - rules.MN_W / 2 - (self.y_rbl_via + rules.MN_W / 2) < rules.MN_SPACE - 1e-9:
+            raise LayoutError("bitline landings on Metal2 are too close")
+
+        # write word line above the WBL landing
+        left, right = self.wwl_pad
+        self.wwl_pad_height = up(rules.M1_AREA / (right - left) + rules.GRID)
+        self.y_wwl = up(max(
+            self.y_a + 0.155 + rules.M1_SPACE + self.wwl_pad_height / 2,
+            self.a_top + rules.POLYCONT_ACT_SPACE + HALF,
+            self.y_a + rules.MN_W + rules.MN_SPACE,
+        ))
+
+        # cross-couple tracks
+        self.y_q = up(max(
+            self.a_top + rules.POLYCONT_ACT_SPACE + HALF,
+            self.y_a + HALF + rules.M1_SPACE + HALF + rules.M1_ENDCAP,
+        ))
+        self.y_qb = self.y_q + 2 * PAD + rules.POLY_SPACE
+        self.b_bottom = up(max(
+            self.y_qb + HALF + rules.M1_ENDCAP + rules.M1_SPACE - rules.CONT_ACT_ENC,
+            self.a_top + rules.NWELL_NACT_SPACE + rules.NWELL_PACT_ENC,
+        ))
+        self.y_b = self.b_bottom + CONTACTED / 2
+        self.b_top = self.b_bottom + self.h_pq
+        self.height = up(max(
+            self.b_top + rules.NWELL_PACT_ENC,
+            self.y_b + HALF + rules.M1_SPACE + RAIL,
+        ))
+        self.nwell_bottom = self.b_bottom - rules.NWELL_PACT_ENC
+
+        # bitlines on Metal3
+        self.x_wbl3 = self.x_wbl
+        self.x_wblb3 = self.width - self.x_wbl
+        island = up(rules.MN_AREA / rules.MN_W + rules.GRID)
+        self.rbl_island = (self.x_rbl - rules.VIA_W / 2 - rules.MN_ENDCAP, 0.0)
+        self.rbl_island = (self.rbl_island[0], self.rbl_island[0] + island)
+        self.x_rbl3 = self.rbl_island[1] - rules.VIA_W / 2 - rules.MN_ENDCAP
+        pitch = rules.MN_W + rules.MN_SPACE
+        if self.x_rbl3 - self.x_wbl3 < pitch - 1e-9 or self.x_wblb3 - self.x_rbl3 < pitch - 1e-9:
+            raise LayoutError("read bitline does not fit between the write bitlines")
+        self.island = island
+
+    @property
+    def frame(self):
+        return Frame(self.width, self.height, self.nwell_bottom, RAIL)
+
+    def mirror(self, x):
+        return round(self.width - x, 4)
+
+
+def _strip(drawing, bottom, items):
+    """Draw one diffusion strip. items run left to right: ("contact", x, height)
+    or ("gate", x, w, l) or ("node", height) for an uncontacted shared node."""
+    edges = []
+    for index, item in enumerate(items):
+        if item[0] == "gate":
+            _, x, w, length = item
+            left = items[index - 1]
+            right = items[index + 1]
+            step_left = rules.POLY_ACT_SPACE if w < left[-1] - 1e-9 else 0.0
+            step_right = rules.POLY_ACT_SPACE if w < right[-1] - 1e-9 else 0.0
+            x0, x1 = x - length / 2 - step_left, x + length / 2 + step_right
+            drawing.rect(rules.ACTIV, x0, bottom, x1, bottom + w)
+            edges.append((x0, x1))
+    for index, item in enumerate(items):
+        if item[0] == "gate":
+            continue
+        height = item[-1]
+        gates = [i for i, other in enumerate(items) if other[0] == "gate"]
+        order = gates.index(index - 1) if index - 1 in gates else None
+        if order is not None:
+            x0 = edges[order][1]
+        else:
+            x0 = item[1] - CONTACTED / 2
+        order = gates.index(index + 1) if index + 1 in gates else None
+        if order is not None:
+            x1 = edges[order][0]
+        else:
+            x1 = item[1] + CONTACTED / 2
+        drawing.rect(rules.ACTIV, x0, bottom, x1, bottom + height)
+        if item[0] == "contact":
+            drawing.contact(item[1], bottom + CONTACTED / 2)
+
+
+def draw(cell):
+    plan = Plan(cell)
+    p = plan
+    c = cell
+    d = Drawing(cell.cell)
+    m = p.mirror
+    w, h = p.width, p.height
+
+    # DIFFUSION
+    _strip(d, p.c_bottom, [
+        ("contact", p.x_rbl, p.h_rbl),
+        ("gate", p.x_ra, c.ra_w, c.ra_l),
+        ("node", p.h_x),
+        ("gate", p.x_rd, c.rd_w, c.rd_l),
+        ("contact", p.x_vss, p.h_vss),
+    ])
+    _strip(d, p.a_bottom, [
+        ("contact", p.x_wbl, p.h_wbl),
+        ("gate", p.x_ax, c.ax_w, c.ax_l),
+        ("contact", p.x_q, p.h_q),
+        ("gate", p.x_p1, c.pd_w, c.pd_l),
+        ("contact", p.x_vss, p.h_vss),
+        ("gate", m(p.x_p1), c.pd_w, c.pd_l),
+        ("contact", m(p.x_q), p.h_q),
+        ("gate", m(p.x_ax), c.ax_w, c.ax_l),
+        ("contact", m(p.x_wbl), p.h_wbl),
+    ])
+    _strip(d, p.b_bottom, [
+        ("contact", p.x_q, p.h_pq),
+        ("gate", p.x_p1, c.pu_w, c.pu_l),
+        ("contact", p.x_vss, p.h_pq),
+        ("gate", m(p.x_p1), c.pu_w, c.pu_l),
+        ("contact", m(p.x_q), p.h_pq),
+    ])
+
+    # IMPLANT AND WELL
+    d.rect(rules.NWELL, 0, p.nwell_bottom, w, h)
+    gate_left = p.x_p1 - c.pu_l / 2 - rules.PSD_PGATE_ENC
+    act_left = p.x_q - CONTACTED / 2 - rules.PSD_PACT_ENC
+    psd_left = min(gate_left, act_left)
+    d.rect(rules.PSD, psd_left, p.b_bottom - rules.PSD_PGATE_ENC, m(psd_left), h)
+
+    # POLY
+    split_ca = (p.c_top + p.a_bottom) / 2
+    split_ab = (p.y_q + p.y_qb) / 2
+    top = p.b_bottom + c.pu_w + rules.POLY_ENDCAP
+    d.rect(rules.GATPOLY, p.x_p1 - c.rd_l / 2, p.c_bottom - rules.POLY_ENDCAP, p.x_p1 + c.rd_l / 2, split_ca)
+    d.rect(rules.GATPOLY, p.x_p1 - c.pd_l / 2, split_ca, p.x_p1 + c.pd_l / 2, split_ab)
+    x = m(p.x_p1)
+    d.rect(rules.GATPOLY, x - c.pd_l / 2, p.a_bottom - rules.POLY_ENDCAP, x + c.pd_l / 2, split_ab)
+    for x in (p.x_p1, m(p.x_p1)):
+        d.rect(rules.GATPOLY, x - c.pu_l / 2, split_ab, x + c.pu_l / 2, top)
+    d.poly_contact(p.pad_qb, p.y_qb)
+    d.poly_contact(m(p.pad_qb), p.y_q)
+
+    for x in (p.x_ax, m(p.x_ax)):
+        d.rect(rules.GATPOLY, x - c.ax_l / 2, p.a_bottom - rules.POLY_ENDCAP, x + c.ax_l / 2, p.y_wwl)
+    d.poly_contact(p.x_wwl_contact, p.y_wwl)
+    d.poly_contact(m(p.x_wwl_contact), p.y_wwl)
+
+    d.rect(rules.GATPOLY, p.x_ra - c.ra_l / 2, p.y_rwl, p.x_ra + c.ra_l / 2,
+           p.c_bottom + c.ra_w + rules.POLY_ENDCAP)
+    d.poly_contact(p.x_rwl, p.y_rwl)
+
+    # METAL1
+    d.pin("Metal1", "VSS", 0, 0, w, RAIL)
+    d.pin("Metal1", "VDD", 0, h - RAIL, w, h)
+    endcap = HALF + rules.M1_ENDCAP
+    d.rect(rules.METAL1, p.x_vss - HALF, 0, p.x_vss + HALF, p.y_a + HALF)
+    d.rect(rules.METAL1, p.x_vss - endcap, p.y_a - HALF, p.x_vss + endcap, p.y_a + HALF)
+    d.rect(rules.METAL1, p.x_vss - HALF, p.y_b - HALF, p.x_vss + HALF, h)
+    d.rect(rules.METAL1, p.x_vss - endcap, p.y_b - HALF, p.x_vss + endcap, p.y_b + HALF)
+
+    # Q and QB: verticals, then a track each to the opposite gate pad
+    for x in (p.x_q, m(p.x_q)):
+        d.rect(rules.METAL1, x - HALF, p.y_a - endcap, x + HALF, p.y_b + HALF)
+        d.rect(rules.METAL1, x - endcap, p.y_b - HALF, x + endcap, p.y_b + HALF)
+    d.rect(rules.METAL1, p.x_q - HALF, p.y_q - HALF, m(p.pad_qb) + HALF, p.y_q + HALF)
+    d.rect(rules.METAL1, m(p.pad_qb) - HALF, p.y_q - endcap, m(p.pad_qb) + HALF, p.y_q + endcap)
+    d.rect(rules.METAL1, p.pad_qb - HALF, p.y_qb - HALF, m(p.x_q) + HALF, p.y_qb + HALF)
+    d.rect(rules.METAL1, p.pad_qb - HALF, p.y_qb - endcap, p.pad_qb + HALF, p.y_qb + endcap)
+
+    # write bitlines and word line
+    left, right = p.wwl_pad
+    for x, mirror in ((p.x_wbl, False), (m(p.x_wbl), True)):
+        d.rect(rules.METAL1, x - CONTACTED / 2, p.y_a - 0.155, x + CONTACTED / 2, p.y_a + 0.155)
+        d.via(rules.VIA1, x, p.y_a)
+        x0, x1 = p.x_wbl - CONTACTED / 2, p.x_wbl - CONTACTED / 2 + p.island
+        if mirror:
+            x0, x1 = m(x1), m(x0)
+        d.rect(rules.METAL2, x0, p.y_a - rules.MN_W / 2, x1, p.y_a + rules.MN_W / 2)
+        d.via(rules.VIA2, x, p.y_a)
+
+        x0, x1 = (left, right) if not mirror else (m(right), m(left))
+        d.rect(rules.METAL1, x0, p.y_wwl - p.wwl_pad_height / 2, x1, p.y_wwl + p.wwl_pad_height / 2)
+        d.via(rules.VIA1, (x0 + x1) / 2, p.y_wwl)
+    d.pin("Metal2", "WWL", 0, p.y_wwl - rules.MN_W / 2, w, p.y_wwl + rules.MN_W / 2)
+    d.pin("Metal3", "WBL", p.x_wbl3 - rules.MN_W / 2, 0, p.x_wbl3 + rules.MN_W / 2, h)
+    d.pin("Metal3", "WBLB", p.x_wblb3 - rules.MN_W / 2, 0, p.x_wblb3 + rules.MN_W / 2, h)
+
+    # read bitline and word line
+    bottom, top_pad = p.rbl_pad
+    d.rect(rules.METAL1, p.x_rbl - p.rbl_pad_width / 2, bottom, p.x_rbl + p.rbl_pad_width / 2, top_pad)
+    d.via(rules.VIA1, p.x_rbl, p.y_rbl_via)
+    d.rect(rules.METAL2, p.rbl_island[0], p.y_rbl_via - rules.MN_W / 2, p.rbl_island[1], p.y_rbl_via + rules.MN_W / 2)
+    d.via(rules.VIA2, p.x_rbl3, p.y_rbl_via)
+    d.pin("Metal3", "RBL", p.x_rbl3 - rules.MN_W / 2, 0, p.x_rbl3 + rules.MN_W / 2, h)
+
+    rwl_width = up(rules.M1_AREA / (2 * VIA_PAD) + rules.GRID)
+    d.rect(rules.METAL1, p.x_rwl - rwl_width / 2, p.y_rwl - VIA_PAD, p.x_rwl + rwl_width / 2, p.y_rwl + VIA_PAD)
+    d.via(rules.VIA1, p.x_rwl, p.y_rwl)
+    d.pin("Metal2", "RWL", 0, p.y_rwl - rules.MN_W / 2, w, p.y_rwl + rules.MN_W / 2)
+
+    d.boundary(w, h)
+    return d, plan

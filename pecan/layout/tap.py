@@ -1,0 +1,75 @@
+from pecan import rules
+from pecan.layout.bitcell import CONTACTED, HALF, PAD
+from pecan.layout.drawing import Drawing, LayoutError, up
+from pecan.params import BitcellTap
+
+TIE_CONTACTS = 2
+MARGIN = 0.11  # clear of the neighbouring row cell on either side
+SITE = 0.05  # row site width, so every cell width is a whole number of sites
+
+
+def draw(tap, frame):
+    if not isinstance(tap, BitcellTap):
+        raise TypeError(f"expected BitcellTap, got {type(tap).__name__}")
+    d = Drawing(tap.cell)
+    h = frame.height
+
+    # decoupling NMOS across the gate, contacted on both sides
+    device = 2 * (CONTACTED + rules.CONT_GATE_SPACE - rules.CONT_ACT_ENC) + tap.cap_l
+    tie = TIE_CONTACTS * rules.CONT_W + (TIE_CONTACTS - 1) * rules.CONT_SPACE + 2 * rules.CONT_ACT_ENC
+    width = up(max(device, tie) + 2 * MARGIN)
+    width = round(-(-round(width / SITE, 6) // 1) * SITE, 4)
+    centre = width / 2
+
+    # RAILS
+    d.pin("Metal1", "VSS", 0, 0, width, frame.rail)
+    d.pin("Metal1", "VDD", 0, h - frame.rail, width, h)
+
+    # SUBSTRATE TIE
+    tie_bottom = rules.ACT_SPACE / 2
+    tie_y = tie_bottom + CONTACTED / 2
+    d.rect(rules.ACTIV, centre - tie / 2, tie_bottom, centre + tie / 2, tie_bottom + CONTACTED)
+    psd_top = tie_bottom + CONTACTED + rules.PSD_TIE_ENC
+    d.rect(rules.PSD, centre - tie / 2 - rules.PSD_TIE_ENC, 0, centre + tie / 2 + rules.PSD_TIE_ENC, psd_top)
+    pitch = rules.CONT_W + rules.CONT_SPACE
+    first = centre - (TIE_CONTACTS - 1) * pitch / 2
+    for index in range(TIE_CONTACTS):
+        d.contact(first + index * pitch, tie_y)
+    d.rect(rules.METAL1, first - HALF - rules.M1_ENDCAP, 0,
+           first + (TIE_CONTACTS - 1) * pitch + HALF + rules.M1_ENDCAP, tie_y + HALF)
+
+    # DECOUPLING NMOS
+    cap_bottom = up(psd_top + rules.PSD_NGATE_SPACE)
+    cap_height = max(CONTACTED, tap.cap_w)
+    cap_y = cap_bottom + CONTACTED / 2
+    d.rect(rules.ACTIV, centre - device / 2, cap_bottom, centre + device / 2, cap_bottom + cap_height)
+    d.rect(rules.GATPOLY, centre - tap.cap_l / 2, cap_bottom - rules.POLY_ENDCAP,
+           centre + tap.cap_l / 2, cap_bottom + tap.cap_w)
+    if tap.cap_w < CONTACTED:
+        raise LayoutError("cap_w under the contacted Activ height is not drawn")
+    side = device / 2 - CONTACTED / 2
+    for x in (centre - side, centre + side):
+        d.contact(x, cap_y)
+        d.rect(rules.METAL1, x - HALF, 0, x + HALF, cap_y + HALF + rules.M1_ENDCAP)
+    gate_y = up(max(
+        cap_bottom + cap_height + rules.POLYCONT_ACT_SPACE + HALF,
+        cap_y + HALF + rules.M1_ENDCAP + rules.M1_SPACE + HALF + rules.M1_ENDCAP,
+    ))
+    d.rect(rules.GATPOLY, centre - tap.cap_l / 2, cap_bottom + tap.cap_w, centre + tap.cap_l / 2, gate_y)
+    d.poly_contact(centre, gate_y)
+    d.rect(rules.METAL1, centre - HALF, gate_y - HALF - rules.M1_ENDCAP, centre + HALF, h)
+
+    # WELL TIE
+    d.rect(rules.NWELL, 0, frame.nwell_bottom, width, h)
+    well_bottom = up(max(frame.nwell_bottom + rules.NWELL_TIE_ENC, gate_y + PAD + rules.POLY_ACT_SPACE))
+    if well_bottom + CONTACTED > h - rules.NWELL_TIE_ENC + 1e-9:
+        raise LayoutError("no room for the n-well tie under the VDD rail")
+    well_y = well_bottom + CONTACTED / 2
+    d.rect(rules.ACTIV, centre - tie / 2, well_bottom, centre + tie / 2, well_bottom + CONTACTED)
+    for index in range(TIE_CONTACTS):
+        d.contact(first + index * pitch, well_y)
+    d.rect(rules.METAL1, first - HALF - rules.M1_ENDCAP, well_y - HALF,
+           first + (TIE_CONTACTS - 1) * pitch + HALF + rules.M1_ENDCAP, h)
+
+    d.boundary(width, h)
+    return d, width
