@@ -35,6 +35,7 @@ MIN_L = 0.13  # Gat.a1, Gat.a2
 ACT_W = 0.15  # Act.a
 ACT_SPACE = 0.21  # Act.b
 ACT_AREA = 0.122  # Act.d
+ACT_EXT = 0.23  # Act.c, source or drain beyond a gate
 
 # GATPOLY
 POLY_W = 0.13  # Gat.a

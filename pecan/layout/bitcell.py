@@ -1,6 +1,8 @@
+import math
 from dataclasses import dataclass
 
 from pecan import rules
+from pecan.lef import SITE_WIDTH
 from pecan.layout.drawing import Drawing, LayoutError, down, up
 from pecan.params import Bitcell8T
 
@@ -12,11 +14,6 @@ EDGE_ACT = rules.ACT_SPACE / 2  # mirrored neighbours share every spacing
 EDGE_M1 = rules.M1_SPACE / 2
 EDGE_MN = rules.MN_SPACE / 2
 VIA_PAD = rules.VIA_W / 2 + rules.M1_VIA_ENC
-
-
-def _gate(left, length):
-    # centre of a gate whose left edge is the first grid point at or after left
-    return round(up(left) + length / 2, 4)
 
 
 def gap(gate_w, region_h):
@@ -56,40 +53,40 @@ class Plan:
         self.h_rbl = max(CONTACTED, c.ra_w)
         self.h_x = max(c.ra_w, c.rd_w)
 
+        # gate lines are kept by their left edge, so any length on the grid draws
         self.x_wbl = EDGE_ACT + CONTACTED / 2
-        self.x_ax = _gate(self.x_wbl + HALF + gap(c.ax_w, self.h_wbl), c.ax_l)
-        self.x_q = up(self.x_ax + c.ax_l / 2 + gap(c.ax_w, self.h_q) + HALF)
-        lengths = {c.pd_l, c.pu_l, c.rd_l}
-        if len({round(length / rules.GRID) % 2 for length in lengths}) > 1:
-            raise LayoutError("pd_l, pu_l and rd_l share one gate line, so they must all be even"
-                              " or all odd multiples of 5 nm")
-        self.x_p1 = _gate(self.x_q + HALF + max(
-            gap(c.pd_w, self.h_q),
-            gap(c.pu_w, self.h_pq) + (c.pu_l - c.pd_l) / 2,
-        ), c.pd_l)
+        self.ax_left = up(self.x_wbl + HALF + gap(c.ax_w, self.h_wbl))
+        self.x_q = up(self.ax_left + c.ax_l + gap(c.ax_w, self.h_q) + HALF)
+        self.p1_left = up(self.x_q + HALF + max(gap(c.pd_w, self.h_q), gap(c.pu_w, self.h_pq)))
 
         # cross-couple pads sit off the gate lines, clear of the Q and QB verticals
-        self.pad_qb = up(max(self.x_p1, self.x_q + HALF + rules.M1_SPACE + HALF))
-        widest = max(self.cell.pd_l, self.cell.pu_l)
+        self.pad_qb = up(max(self.p1_left + c.pd_l / 2, self.x_q + HALF + rules.M1_SPACE + HALF))
+        widest = max(c.pd_l, c.pu_l)
         rail_side = max(
-            c.pd_l / 2 + gap(c.pd_w, self.h_vss),
-            c.pu_l / 2 + gap(c.pu_w, self.h_pq),
-            c.rd_l / 2 + gap(c.rd_w, self.h_vss),
+            c.pd_l + gap(c.pd_w, self.h_vss),
+            c.pu_l + gap(c.pu_w, self.h_pq),
+            c.rd_l + gap(c.rd_w, self.h_vss),
         ) + HALF
-        pad_side = (self.pad_qb - self.x_p1 + PAD + rules.POLY_SPACE + widest / 2) / 2
-        self.x_vss = up(self.x_p1 + max(rail_side, pad_side))
+        # the QB pad keeps POLY_SPACE from the mirrored line of Q
+        pad_side = (self.pad_qb + PAD + rules.POLY_SPACE - self.p1_left + widest) / 2
+        # whole sites, so the cell width is a multiple of twice the half-site step
+        half_site = SITE_WIDTH / 2
+        self.x_vss = round(math.ceil((self.p1_left + max(rail_side, pad_side)) / half_site - 1e-6) * half_site, 4)
         self.width = round(2 * self.x_vss, 4)
 
         # read stack, X left uncontacted
-        self.x_rd = self.x_p1
-        self.x_ra = round(self.x_rd - c.rd_l / 2 - rules.POLY_SPACE - c.ra_l / 2, 4)
-        self.x_rbl = round(self.x_ra - c.ra_l / 2 - gap(c.ra_w, self.h_rbl) - HALF, 4)
+        # unequal read gates leave a step in X, which must keep ACT_EXT from the wider gate
+        self.x_length = rules.POLY_SPACE
+        if abs(c.ra_w - c.rd_w) > 1e-9:
+            self.x_length = max(rules.POLY_SPACE, rules.ACT_EXT + rules.POLY_ACT_SPACE)
+        self.ra_left = round(self.p1_left - self.x_length - c.ra_l, 4)
+        self.x_rbl = round(self.ra_left - gap(c.ra_w, self.h_rbl) - HALF, 4)
         if self.x_rbl - CONTACTED / 2 < EDGE_ACT - 1e-9:
             raise LayoutError("read stack does not fit beside the storage columns")
-        self.x_rwl = down(min(self.x_rd - c.rd_l / 2 - rules.POLY_SPACE - PAD, self.x_ra))
+        self.x_rwl = down(min(self.p1_left - rules.POLY_SPACE - PAD, self.ra_left + c.ra_l / 2))
 
         self.x_wwl_contact = self.x_q - HALF - rules.M1_SPACE - HALF - rules.M1_ENDCAP
-        if self.x_wwl_contact + PAD < self.x_ax - c.ax_l / 2 + rules.GRID:
+        if self.x_wwl_contact + PAD < self.ax_left + rules.GRID:
             raise LayoutError("write word-line contact does not reach the access gate")
         self.wwl_pad = (EDGE_M1, self.x_q - HALF - rules.M1_SPACE)
 
@@ -127,7 +124,7 @@ class Plan:
 
         # write word line above the WBL landing
         left, right = self.wwl_pad
-        self.wwl_pad_height = up(rules.M1_AREA / (right - left) + rules.GRID)
+        self.wwl_pad_height = max(2 * VIA_PAD, up(rules.M1_AREA / (right - left) + rules.GRID))
         self.y_wwl = up(max(
             self.y_a + 0.155 + rules.M1_SPACE + self.wwl_pad_height / 2,
             self.a_top + rules.POLYCONT_ACT_SPACE + HALF,
@@ -174,7 +171,7 @@ class Plan:
 
 def _strip(drawing, bottom, items):
     """Draw one diffusion strip. items run left to right: ("contact", x, height)
-    or ("gate", x, w, l) or ("node", height) for an uncontacted shared node."""
+    or ("gate", left edge, w, l) or ("node", height) for an uncontacted shared node."""
     edges = []
     for index, item in enumerate(items):
         if item[0] == "gate":
@@ -183,7 +180,7 @@ def _strip(drawing, bottom, items):
             right = items[index + 1]
             step_left = rules.POLY_ACT_SPACE if w < left[-1] - 1e-9 else 0.0
             step_right = rules.POLY_ACT_SPACE if w < right[-1] - 1e-9 else 0.0
-            x0, x1 = x - length / 2 - step_left, x + length / 2 + step_right
+            x0, x1 = x - step_left, x + length + step_right
             drawing.rect(rules.ACTIV, x0, bottom, x1, bottom + w)
             edges.append((x0, x1))
     for index, item in enumerate(items):
@@ -217,57 +214,60 @@ def draw(cell):
     # DIFFUSION
     _strip(d, p.c_bottom, [
         ("contact", p.x_rbl, p.h_rbl),
-        ("gate", p.x_ra, c.ra_w, c.ra_l),
+        ("gate", p.ra_left, c.ra_w, c.ra_l),
         ("node", p.h_x),
-        ("gate", p.x_rd, c.rd_w, c.rd_l),
+        ("gate", p.p1_left, c.rd_w, c.rd_l),
         ("contact", p.x_vss, p.h_vss),
     ])
     _strip(d, p.a_bottom, [
         ("contact", p.x_wbl, p.h_wbl),
-        ("gate", p.x_ax, c.ax_w, c.ax_l),
+        ("gate", p.ax_left, c.ax_w, c.ax_l),
         ("contact", p.x_q, p.h_q),
-        ("gate", p.x_p1, c.pd_w, c.pd_l),
+        ("gate", p.p1_left, c.pd_w, c.pd_l),
         ("contact", p.x_vss, p.h_vss),
-        ("gate", m(p.x_p1), c.pd_w, c.pd_l),
+        ("gate", m(p.p1_left + c.pd_l), c.pd_w, c.pd_l),
         ("contact", m(p.x_q), p.h_q),
-        ("gate", m(p.x_ax), c.ax_w, c.ax_l),
+        ("gate", m(p.ax_left + c.ax_l), c.ax_w, c.ax_l),
         ("contact", m(p.x_wbl), p.h_wbl),
     ])
     _strip(d, p.b_bottom, [
         ("contact", p.x_q, p.h_pq),
-        ("gate", p.x_p1, c.pu_w, c.pu_l),
+        ("gate", p.p1_left, c.pu_w, c.pu_l),
         ("contact", p.x_vss, p.h_pq),
-        ("gate", m(p.x_p1), c.pu_w, c.pu_l),
+        ("gate", m(p.p1_left + c.pu_l), c.pu_w, c.pu_l),
         ("contact", m(p.x_q), p.h_pq),
     ])
 
     # IMPLANT AND WELL
     d.rect(rules.NWELL, 0, p.nwell_bottom, w, h)
-    gate_left = p.x_p1 - c.pu_l / 2 - rules.PSD_PGATE_ENC
+    gate_left = p.p1_left - rules.PSD_PGATE_ENC
     act_left = p.x_q - CONTACTED / 2 - rules.PSD_PACT_ENC
     psd_left = min(gate_left, act_left)
     d.rect(rules.PSD, psd_left, p.b_bottom - rules.PSD_PGATE_ENC, m(psd_left), h)
 
     # POLY
     split_ca = (p.c_top + p.a_bottom) / 2
-    split_ab = (p.y_q + p.y_qb) / 2
     top = p.b_bottom + c.pu_w + rules.POLY_ENDCAP
-    d.rect(rules.GATPOLY, p.x_p1 - c.rd_l / 2, p.c_bottom - rules.POLY_ENDCAP, p.x_p1 + c.rd_l / 2, split_ca)
-    d.rect(rules.GATPOLY, p.x_p1 - c.pd_l / 2, split_ca, p.x_p1 + c.pd_l / 2, split_ab)
-    x = m(p.x_p1)
-    d.rect(rules.GATPOLY, x - c.pd_l / 2, p.a_bottom - rules.POLY_ENDCAP, x + c.pd_l / 2, split_ab)
-    for x in (p.x_p1, m(p.x_p1)):
-        d.rect(rules.GATPOLY, x - c.pu_l / 2, split_ab, x + c.pu_l / 2, top)
+    def line(left, length, bottom, top, mirrored=False):
+        if mirrored:
+            left = m(left + length)
+        d.rect(rules.GATPOLY, left, bottom, left + length, top)
+
+    line(p.p1_left, c.rd_l, p.c_bottom - rules.POLY_ENDCAP, split_ca)
+    # each line changes from pd_l to pu_l under its own contact pad, which hides the step
+    line(p.p1_left, c.pd_l, split_ca, p.y_qb)
+    line(p.p1_left, c.pu_l, p.y_qb, top)
+    line(p.p1_left, c.pd_l, p.a_bottom - rules.POLY_ENDCAP, p.y_q, mirrored=True)
+    line(p.p1_left, c.pu_l, p.y_q, top, mirrored=True)
     d.poly_contact(p.pad_qb, p.y_qb)
     d.poly_contact(m(p.pad_qb), p.y_q)
 
-    for x in (p.x_ax, m(p.x_ax)):
-        d.rect(rules.GATPOLY, x - c.ax_l / 2, p.a_bottom - rules.POLY_ENDCAP, x + c.ax_l / 2, p.y_wwl)
+    for mirrored in (False, True):
+        line(p.ax_left, c.ax_l, p.a_bottom - rules.POLY_ENDCAP, p.y_wwl, mirrored)
     d.poly_contact(p.x_wwl_contact, p.y_wwl)
     d.poly_contact(m(p.x_wwl_contact), p.y_wwl)
 
-    d.rect(rules.GATPOLY, p.x_ra - c.ra_l / 2, p.y_rwl, p.x_ra + c.ra_l / 2,
-           p.c_bottom + c.ra_w + rules.POLY_ENDCAP)
+    line(p.ra_left, c.ra_l, p.y_rwl, p.c_bottom + c.ra_w + rules.POLY_ENDCAP)
     d.poly_contact(p.x_rwl, p.y_rwl)
 
     # METAL1

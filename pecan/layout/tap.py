@@ -35,8 +35,7 @@ def draw(tap, frame):
     first = centre - (TIE_CONTACTS - 1) * pitch / 2
     for index in range(TIE_CONTACTS):
         d.contact(first + index * pitch, tie_y)
-    d.rect(rules.METAL1, first - HALF - rules.M1_ENDCAP, 0,
-           first + (TIE_CONTACTS - 1) * pitch + HALF + rules.M1_ENDCAP, tie_y + HALF)
+    tie_metal = HALF + rules.M1_ENDCAP
 
     # DECOUPLING NMOS
     cap_bottom = up(psd_top + rules.PSD_NGATE_SPACE)
@@ -48,6 +47,9 @@ def draw(tap, frame):
     if tap.cap_w < CONTACTED:
         raise LayoutError("cap_w under the contacted Activ height is not drawn")
     side = device / 2 - CONTACTED / 2
+    # one piece of Metal1 over the tie and both capacitor straps
+    reach = max(centre - first + tie_metal, side + HALF)
+    d.rect(rules.METAL1, centre - reach, 0, centre + reach, tie_y + HALF)
     for x in (centre - side, centre + side):
         d.contact(x, cap_y)
         d.rect(rules.METAL1, x - HALF, 0, x + HALF, cap_y + HALF + rules.M1_ENDCAP)
