@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SIZING = ROOT / "sizing"
 
-START = dict(pd_w=0.30, pd_l=0.13, pu_w=0.15, pu_l=0.13, ax_w=0.20,
+START = dict(pd_w=0.30, pd_l=0.13, pu_w=0.30, pu_l=0.13, ax_w=0.30,
              ax_l=0.13, rd_w=0.30, rd_l=0.13, ra_w=0.30, ra_l=0.13)
 WIDTHS = [name for name in START if name.endswith("_w")]
 LENGTHS = [name for name in START if name.endswith("_l")]
@@ -96,7 +96,7 @@ def test_missing_field():
 def test_committed_sizings_load():
     assert params.load_bitcell(SIZING / "bitcell_8t.toml") == Bitcell8T(**START)
     assert params.load_tap(SIZING / "bitcell_tap.toml") == BitcellTap(cap_w=0.30, cap_l=0.30)
-    assert params.load(Bitcell8T, str(SIZING / "bitcell_8t.toml")).ax_w == 0.20
+    assert params.load(Bitcell8T, str(SIZING / "bitcell_8t.toml")).ax_w == 0.30
 
 
 def test_every_cell_has_a_committed_sizing():
