@@ -74,6 +74,19 @@ class Plan:
         self.x_vss = round(math.ceil((self.p1_left + max(rail_side, pad_side)) / half_site - 1e-6) * half_site, 4)
         self.width = round(2 * self.x_vss, 4)
 
+        # the storage VSS node reaches the read stack's VSS contact through an Activ tab
+        p1_right = self.p1_left + max(c.pd_l, c.rd_l)
+        self.tab = (p1_right + rules.POLY_ACT_SPACE, round(self.width - p1_right - rules.POLY_ACT_SPACE, 4))
+        if self.tab[1] - self.tab[0] < rules.ACT_W - 1e-9:
+            raise LayoutError("no room for the VSS tab between the pull-down gates")
+        p2_left = round(self.width - self.p1_left - c.pd_l, 4)
+        self.pad_q = up(self.tab[1] + rules.POLY_ACT_SPACE + PAD)
+        if self.pad_q - PAD > p2_left + c.pd_l - rules.GRID:
+            raise LayoutError("the Q contact pad does not reach its gate line")
+        ax2_left = self.width - self.ax_left - c.ax_l
+        if self.pad_q + PAD + rules.POLY_SPACE > ax2_left + 1e-9:
+            raise LayoutError("the Q contact pad is too close to the write access gate")
+
         # read stack, X left uncontacted
         # unequal read gates leave a step in X, which must keep ACT_EXT from the wider gate
         self.x_length = rules.POLY_SPACE
@@ -110,12 +123,20 @@ class Plan:
         self.rbl_pad = (bottom, up(max(self.y_rbl_via + VIA_PAD, bottom + rules.M1_AREA / pad_width) + rules.GRID))
         self.rbl_pad_width = pad_width
 
+        # Q reaches its gate line under the storage row, between the two word-line gate ends
+        self.y_q = up(max(
+            self.c_top + rules.POLYCONT_ACT_SPACE + HALF,
+            self.y_c + HALF + rules.M1_SPACE + HALF,
+            self.rbl_pad[1] + rules.M1_SPACE + HALF,
+        ))
+
         # storage NMOS
         self.a_bottom = up(max(
             # the read access gate line ends below the write access line ends
             self.c_bottom + c.ra_w + 2 * rules.POLY_ENDCAP + rules.POLY_SPACE,
             self.c_top + rules.POLY_ENDCAP + rules.POLY_ACT_SPACE,
             self.rbl_pad[1] + rules.M1_SPACE - CONTACTED / 2 + 0.155,
+            self.y_q + HALF + rules.POLYCONT_ACT_SPACE,
         ))
         self.y_a = self.a_bottom + CONTACTED / 2
         self.a_top = self.a_bottom + max(self.h_wbl, self.h_q, self.h_vss)
@@ -131,14 +152,11 @@ class Plan:
             self.y_a + rules.MN_W + rules.MN_SPACE,
         ))
 
-        # cross-couple tracks
-        self.y_q = up(max(
-            self.a_top + rules.POLYCONT_ACT_SPACE + HALF,
-            self.y_a + HALF + rules.M1_SPACE + HALF + rules.M1_ENDCAP,
-        ))
-        self.y_qb = self.y_q + 2 * PAD + rules.POLY_SPACE
+        # QB reaches its gate line in the well gap
+        self.y_qb = up(self.a_top + rules.POLYCONT_ACT_SPACE + HALF)
         self.b_bottom = up(max(
             self.y_qb + HALF + rules.M1_ENDCAP + rules.M1_SPACE - rules.CONT_ACT_ENC,
+            self.y_wwl + self.wwl_pad_height / 2 + rules.M1_SPACE + HALF - CONTACTED / 2,
             self.a_top + rules.NWELL_NACT_SPACE + rules.NWELL_PACT_ENC,
         ))
         self.y_b = self.b_bottom + CONTACTED / 2
@@ -224,7 +242,7 @@ def draw(cell):
         ("gate", p.ax_left, c.ax_w, c.ax_l),
         ("contact", p.x_q, p.h_q),
         ("gate", p.p1_left, c.pd_w, c.pd_l),
-        ("contact", p.x_vss, p.h_vss),
+        ("node", p.h_vss),
         ("gate", m(p.p1_left + c.pd_l), c.pd_w, c.pd_l),
         ("contact", m(p.x_q), p.h_q),
         ("gate", m(p.ax_left + c.ax_l), c.ax_w, c.ax_l),
@@ -237,6 +255,8 @@ def draw(cell):
         ("gate", m(p.p1_left + c.pu_l), c.pu_w, c.pu_l),
         ("contact", m(p.x_q), p.h_pq),
     ])
+
+    d.rect(rules.ACTIV, p.tab[0], p.c_bottom, p.tab[1], p.a_bottom + CONTACTED / 2)
 
     # IMPLANT AND WELL
     d.rect(rules.NWELL, 0, p.nwell_bottom, w, h)
@@ -257,10 +277,10 @@ def draw(cell):
     # each line changes from pd_l to pu_l under its own contact pad, which hides the step
     line(p.p1_left, c.pd_l, split_ca, p.y_qb)
     line(p.p1_left, c.pu_l, p.y_qb, top)
-    line(p.p1_left, c.pd_l, p.a_bottom - rules.POLY_ENDCAP, p.y_q, mirrored=True)
-    line(p.p1_left, c.pu_l, p.y_q, top, mirrored=True)
+    line(p.p1_left, c.pd_l, p.y_q, p.y_qb, mirrored=True)
+    line(p.p1_left, c.pu_l, p.y_qb, top, mirrored=True)
     d.poly_contact(p.pad_qb, p.y_qb)
-    d.poly_contact(m(p.pad_qb), p.y_q)
+    d.poly_contact(p.pad_q, p.y_q)
 
     for mirrored in (False, True):
         line(p.ax_left, c.ax_l, p.a_bottom - rules.POLY_ENDCAP, p.y_wwl, mirrored)
@@ -274,17 +294,17 @@ def draw(cell):
     d.pin("Metal1", "VSS", 0, 0, w, RAIL)
     d.pin("Metal1", "VDD", 0, h - RAIL, w, h)
     endcap = HALF + rules.M1_ENDCAP
-    d.rect(rules.METAL1, p.x_vss - HALF, 0, p.x_vss + HALF, p.y_a + HALF)
-    d.rect(rules.METAL1, p.x_vss - endcap, p.y_a - HALF, p.x_vss + endcap, p.y_a + HALF)
+    d.rect(rules.METAL1, p.x_vss - HALF, 0, p.x_vss + HALF, p.y_c + HALF)
+    d.rect(rules.METAL1, p.x_vss - endcap, p.y_c - HALF, p.x_vss + endcap, p.y_c + HALF)
     d.rect(rules.METAL1, p.x_vss - HALF, p.y_b - HALF, p.x_vss + HALF, h)
     d.rect(rules.METAL1, p.x_vss - endcap, p.y_b - HALF, p.x_vss + endcap, p.y_b + HALF)
 
-    # Q and QB: verticals, then a track each to the opposite gate pad
-    for x in (p.x_q, m(p.x_q)):
-        d.rect(rules.METAL1, x - HALF, p.y_a - endcap, x + HALF, p.y_b + HALF)
+    # Q and QB: verticals, then Q under the storage row and QB in the well gap
+    for x, bottom in ((p.x_q, p.y_q - HALF), (m(p.x_q), p.y_a - HALF)):
+        d.rect(rules.METAL1, x - HALF, bottom, x + HALF, p.y_b + HALF)
         d.rect(rules.METAL1, x - endcap, p.y_b - HALF, x + endcap, p.y_b + HALF)
-    d.rect(rules.METAL1, p.x_q - HALF, p.y_q - HALF, m(p.pad_qb) + HALF, p.y_q + HALF)
-    d.rect(rules.METAL1, m(p.pad_qb) - HALF, p.y_q - endcap, m(p.pad_qb) + HALF, p.y_q + endcap)
+    d.rect(rules.METAL1, m(p.x_q) - endcap, p.y_a - HALF, m(p.x_q) + endcap, p.y_a + HALF)
+    d.rect(rules.METAL1, p.x_q - HALF, p.y_q - HALF, p.pad_q + endcap, p.y_q + HALF)
     d.rect(rules.METAL1, p.pad_qb - HALF, p.y_qb - HALF, m(p.x_q) + HALF, p.y_qb + HALF)
     d.rect(rules.METAL1, p.pad_qb - HALF, p.y_qb - endcap, p.pad_qb + HALF, p.y_qb + endcap)
 
