@@ -1,0 +1,93 @@
+Design review
+=============
+
+This table carries every row of the plan's design review (R1 to R11) and the three cases of the second review (C1 to C3), with the fix that we adopted and what covers it today. A row whose part is not built yet says so, and its cover stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - row
+     - case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A doubled read-stack length cannot fail the access time when SAE fires at a fixed time.
+     - high
+     - SAE comes from a delay chain inside the array whose length is committed in the sizing file. The read bench reports access to DOUT settled at the stored value and prints its window length on a misread. A second fault entry targets the goal swing_to_offset.
+     - Not built yet. The read bench and the faults read_stack_long and read_stack_long_swing are pending.
+   * - R2
+     - Inverting word-line drivers make one-hot selects one-cold, so a write reaches fifteen rows.
+     - medium
+     - Non-inverting word-line gates of select and enable, so idle word lines are low.
+     - Not built yet. The pattern test is pending.
+   * - R3
+     - A tapless cell alone has a floating n-well and substrate, fails LVS and is flagged by LU.a and LU.b.
+     - high
+     - The bitcell is a row cell between our own tap cell (``library.tap``), whose substrate and n-well ties serve the latch-up rules as in the array. The tap holds an NMOS decoupling capacitor so that signoff's LVS accepts it.
+     - signoff drc and lvs of bitcell_8t between two bitcell_tap cells, passing in the run of 2026-12-24. The own latch-up check on the array is not built yet.
+   * - R4
+     - Latch kickback on a floating RBL and a shared, undecoupled VREF are in neither the offset nor the swing.
+     - medium to high
+     - VREF is decoupled in the array. The offset bench presents RBL as a floating node of the extracted bitline capacitance and VREF through the array's network.
+     - Not built yet. The offset and read benches are pending.
+   * - R5
+     - With a diode clamp the shrunk-header fault cannot fail, and a header sized only for the active drop loses data at ff_125. The drop equation counted read current.
+     - high
+     - Both header schemes are sized and compared on margin, leakage and area. The drop equation uses one row write. The fault removes fingers and keeps every device valid.
+     - Not built yet. The retention bench and the fault header_shrunk are pending.
+   * - R6
+     - VVDD takes milliseconds to settle in sleep, so a transient window passes any header.
+     - high
+     - Sleep level and sleep current are DC operating points with ``.nodeset`` for the stored data, and the wake transient starts from there.
+     - Not built yet. The retention and leakage benches are pending.
+   * - R7
+     - A pull-up widened threefold still writes at the TT, SS and FF corners.
+     - high
+     - The skewed corners sf_m40 and fs_125 are part of the specification.
+     - The hold row already runs at all seven corners. The write bench and the fault pullup_3x are pending.
+   * - R8
+     - A CI pattern of 16 rows at three corners does not fit in 60 minutes.
+     - high
+     - The CI pattern writes and reads the ten code rows at ss_m40 and ff_125. Retention and leakage run at DC. Measured times replace the estimates.
+     - The first CI time is recorded in the Sizing report. The pattern bench is not built yet.
+   * - R9
+     - An optimiser over fourteen variables with array benches would take weeks.
+     - high
+     - The global search covers the ten bitcell dimensions with DC cell benches and a 16-cell column read. The periphery is sized afterwards by one-dimensional searches.
+     - Not built yet.
+   * - R10
+     - A precharged RBL in sleep leaks as in standby, so the sleep-leakage stretch row is out of reach.
+     - medium
+     - RBL floats in sleep and waking includes one precharge.
+     - Not built yet. The leakage bench is pending.
+   * - R11
+     - Widths between 0.15 and 0.30 um cost no area, so a doubled baseline can equal the tool's area.
+     - medium
+     - Area ties are broken by the smallest normalised margin. The generator draws narrow devices as dogbones. An equal area against the baseline counts as unmet.
+     - The dogbone drawing is tested on a second sizing with narrow devices (gate widths and lengths, DRC of a mirrored tile). The baseline comparison is not built yet.
+   * - C1
+     - Sleep retention is judged against the DRV of one nominal cell, while the weakest of 256 mismatched cells loses its bit first.
+     - high
+     - The sleep margin subtracts, at each corner, the DRV plus a recorded mismatch allowance for the weakest of 256 cells, simulated with the write bitlines at their sleep levels. The header is sized against that figure.
+     - Not built yet. Listed on ``signoff/pending`` as case:sleep_retention_weakest_cell.
+   * - C2
+     - A pattern that never overwrites an opposite bit can pass with a write driver too weak to flip a stored 1.
+     - high
+     - The pattern bench starts every cell holding the complement of the bit it will receive, by initial conditions on Q and QB, and checks that state before the first write.
+     - Not built yet. Listed on ``signoff/pending`` as case:pattern_complement_start.
+   * - C3
+     - If SLEEP does not gate the RBL precharge, a user who leaves PREB low keeps every RBL at VDD through sleep, and the read stacks leak around the header.
+     - high
+     - SLEEP forces the RBL precharge and the write-bitline pull-ups off inside the array, whatever PREB is. The retention and leakage benches enter sleep with PREB still low.
+     - Not built yet. Listed on ``signoff/pending`` as case:sleep_gates_precharge.
+
+Rules for the parts not built yet
+---------------------------------
+
+The cases C1 to C3 set rules that the array, the header and their benches must follow when they are built:
+
+- The retention figure uses a mismatch allowance for the weakest of 256 cells, with the write bitlines at their sleep levels, and the header is sized against it.
+- The pattern bench begins from the complement of the pattern, set by initial conditions, and fails when that start state is not held before the first write.
+- SLEEP gates the RBL precharge and the write-bitline pull-ups off inside the array. The retention and leakage benches raise SLEEP with PREB still low.

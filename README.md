@@ -1,0 +1,50 @@
+# pecan-cell
+
+pecan-cell sizes and draws a small 8T SRAM bitcell on IHP SG13G2 with the 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos), for power-gated scratch arrays next to compute-in-memory logic. One sizing instance gives the cell's SPICE subcircuit, its GDS and its LEF, and the same views are drawn for the tap cell that ties the wells in the array. Later the tool also sizes the single-ended sense latch and the sleep header and proves a 16x16 array.
+
+## Commands
+
+Set-up and the main job, as CI runs it on a fresh clone:
+
+```
+.ci/run
+```
+
+It installs the Python packages into `build/venv`, builds every view with `make views` (which calls `python -m pecan build`), runs the tests and then `signoff run signoff/pecan.toml`.
+
+Tests:
+
+```
+make test
+```
+
+`make` builds the views into `build/`, and `make signoff` runs sign-off on them.
+
+## Tools
+
+The project needs these tools on PATH, as the machine image provides them:
+
+- `signoff`, the sign-off command. It runs the kit's DRC deck, LVS with Magic and Netgen, extraction, LEF checks and the benches of the specification over every corner and mismatch sample. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
+- ngspice, Magic, Netgen and KLayout, with the IHP SG13G2 kit under `$PDK_ROOT` and `$PYTHON_EXE` pointing at a Python that has the `klayout` module.
+- Python 3.11 with the packages of `requirements.txt` (numpy, scipy, gdstk, klayout, jinja2, pytest), all served by PyPI.
+
+## Cells
+
+| cell | ports | views |
+|---|---|---|
+| bitcell_8t | WWL RWL WBL WBLB RBL VDD VSS | SPICE, GDS, LEF |
+| bitcell_tap | VDD VSS | SPICE, GDS, LEF |
+
+The n-well of the bitcell is on its own VDD rail and is tied in the tap cell. A separate well port VNW is not used yet.
+
+## Status
+
+Figures from `signoff run signoff/pecan.toml` at commit 26c151a on 2026-12-24, with the hand start sizing of `sizing/bitcell_8t.toml`:
+
+| figure | value | limit |
+|---|---|---|
+| bitcell_8t area | 7.765 um2 (2.55 x 3.045 um) | at most 8.0 um2 |
+| hold SNM, worst corner | 429.5 mV at ff_125 | at least 250 mV |
+| hold SNM, tt_27, mean less 3 sigma of 40 samples | 457.5 mV | at least 250 mV (stretch) |
+
+The bitcell passes drc, lvs, pex and lef. Every row, cell and fault that is not built yet stands on `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`. The layout and its start sizing are described in the Sizing report, and the project's review table is the Design review, both under `doc/`.
