@@ -8,6 +8,7 @@ import gdstk
 from pecan import rules
 
 SITE = "pecan_site"
+GENERATED = "# Written by pecan.lef from the cell's GDS (python -m pecan build). Do not edit."
 SITE_WIDTH = 0.05
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"WWL": "INPUT", "RWL": "INPUT"}
@@ -93,6 +94,7 @@ def macro(name, size, pins, metal, cell_class="CORE"):
     if abs(width / SITE_WIDTH - round(width / SITE_WIDTH)) > 1e-6:
         raise LefError(f"{name}: width {width} is not a whole number of {SITE_WIDTH} um sites")
     lines = [
+        GENERATED,
         "VERSION 5.8 ;",
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',
@@ -135,6 +137,7 @@ def macro(name, size, pins, metal, cell_class="CORE"):
 
 def site(height):
     return "\n".join([
+        "# Written by pecan.lef at the bitcell's height (python -m pecan build). Do not edit.",
         "VERSION 5.8 ;",
         f"SITE {SITE}",
         "  CLASS CORE ;",
@@ -168,7 +171,7 @@ def read_lef_pins(path):
     for number, raw in enumerate(path.read_text().splitlines(), 1):
         line = raw.strip()
         words = line.split()
-        if not words:
+        if not words or line.startswith("#"):
             continue
         head = words[0]
         if head == "MACRO":

@@ -1,0 +1,9 @@
+# Written by pecan.lef at the bitcell's height (python -m pecan build). Do not edit.
+VERSION 5.8 ;
+SITE pecan_site
+  CLASS CORE ;
+  SYMMETRY X Y ;
+  SIZE 0.050 BY 3.045 ;
+END pecan_site
+
+END LIBRARY
