@@ -91,7 +91,7 @@ signoff checks the cell between two taps in one row. A test places two rows by t
 CI time
 -------
 
-``.ci/run`` on a fresh clone with an empty HOME took 19 s on this machine on 2026-12-24 at commit 6a44eb1 (pip packages already in the local cache). This starts the CI budget of the plan, whose limit is 60 minutes on 2 cores.
+``.ci/run`` on a fresh clone with an empty HOME, held to two cores with ``taskset -c 0,1``, took 59 s on this machine on 2026-12-24 at commit b080844. The pip packages were downloaded in that run, because an empty HOME has no pip cache. This starts the CI budget of the plan, whose limit is 60 minutes on 2 cores.
 
 Next steps
 ----------

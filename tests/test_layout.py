@@ -110,3 +110,11 @@ def test_unreachable_read_stack_is_refused():
 def test_wrong_instance_type_is_refused():
     with pytest.raises(TypeError):
         bitcell.Plan(params.load_tap(ROOT / "sizing" / "bitcell_tap.toml"))
+
+
+def test_narrow_tap_capacitor_is_refused():
+    _, plan = bitcell.draw(params.load_bitcell(SIZINGS[0]))
+    with pytest.raises(LayoutError, match="cap_w = 0.295"):
+        tap.draw(params.BitcellTap(cap_w=0.295, cap_l=0.30), plan.frame)
+    drawing, _ = tap.draw(params.BitcellTap(cap_w=0.30, cap_l=0.30), plan.frame)
+    assert _gates(drawing.cell) == Counter({("nmos", 0.30, 0.30): 1})

@@ -12,8 +12,8 @@ PAD = rules.CONT_W / 2 + rules.CONT_POLY_ENC  # half side of a poly contact pad
 RAIL = rules.M1_W
 EDGE_ACT = rules.ACT_SPACE / 2  # mirrored neighbours share every spacing
 EDGE_M1 = rules.M1_SPACE / 2
-EDGE_MN = rules.MN_SPACE / 2
 VIA_PAD = rules.VIA_W / 2 + rules.M1_VIA_ENC
+LANDING = 0.155  # half height of a 0.30 um wide bitline landing that meets M1_AREA
 
 
 def gap(gate_w, region_h):
@@ -33,8 +33,8 @@ class Frame:
 
 
 class Plan:
-    """Coordinates of one bitcell sizing, bottom to top: VSS rail, read stack,
-    storage NMOS, cross-couple, PMOS, VDD rail."""
+    """Coordinates of one bitcell sizing. Rows from the bottom: VSS rail, read
+    stack, storage NMOS, well gap, PMOS, VDD rail."""
 
     def __init__(self, cell):
         if not isinstance(cell, Bitcell8T):
@@ -135,7 +135,7 @@ class Plan:
             # the read access gate line ends below the write access line ends
             self.c_bottom + c.ra_w + 2 * rules.POLY_ENDCAP + rules.POLY_SPACE,
             self.c_top + rules.POLY_ENDCAP + rules.POLY_ACT_SPACE,
-            self.rbl_pad[1] + rules.M1_SPACE - CONTACTED / 2 + 0.155,
+            self.rbl_pad[1] + rules.M1_SPACE - CONTACTED / 2 + LANDING,
             self.y_q + HALF + rules.POLYCONT_ACT_SPACE,
         ))
         self.y_a = self.a_bottom + CONTACTED / 2
@@ -147,7 +147,7 @@ class Plan:
         left, right = self.wwl_pad
         self.wwl_pad_height = max(2 * VIA_PAD, up(rules.M1_AREA / (right - left) + rules.GRID))
         self.y_wwl = up(max(
-            self.y_a + 0.155 + rules.M1_SPACE + self.wwl_pad_height / 2,
+            self.y_a + LANDING + rules.M1_SPACE + self.wwl_pad_height / 2,
             self.a_top + rules.POLYCONT_ACT_SPACE + HALF,
             self.y_a + rules.MN_W + rules.MN_SPACE,
         ))
@@ -256,6 +256,7 @@ def draw(cell):
         ("contact", m(p.x_q), p.h_pq),
     ])
 
+    # VSS tab from the storage row down to the read stack's VSS contact
     d.rect(rules.ACTIV, p.tab[0], p.c_bottom, p.tab[1], p.a_bottom + CONTACTED / 2)
 
     # IMPLANT AND WELL
@@ -268,13 +269,14 @@ def draw(cell):
     # POLY
     split_ca = (p.c_top + p.a_bottom) / 2
     top = p.b_bottom + c.pu_w + rules.POLY_ENDCAP
+
     def line(left, length, bottom, top, mirrored=False):
         if mirrored:
             left = m(left + length)
         d.rect(rules.GATPOLY, left, bottom, left + length, top)
 
     line(p.p1_left, c.rd_l, p.c_bottom - rules.POLY_ENDCAP, split_ca)
-    # each line changes from pd_l to pu_l under its own contact pad, which hides the step
+    # the QB pad hides the step where the left line changes from pd_l to pu_l
     line(p.p1_left, c.pd_l, split_ca, p.y_qb)
     line(p.p1_left, c.pu_l, p.y_qb, top)
     line(p.p1_left, c.pd_l, p.y_q, p.y_qb, mirrored=True)
@@ -311,7 +313,7 @@ def draw(cell):
     # write bitlines and word line
     left, right = p.wwl_pad
     for x, mirror in ((p.x_wbl, False), (m(p.x_wbl), True)):
-        d.rect(rules.METAL1, x - CONTACTED / 2, p.y_a - 0.155, x + CONTACTED / 2, p.y_a + 0.155)
+        d.rect(rules.METAL1, x - CONTACTED / 2, p.y_a - LANDING, x + CONTACTED / 2, p.y_a + LANDING)
         d.via(rules.VIA1, x, p.y_a)
         x0, x1 = p.x_wbl - CONTACTED / 2, p.x_wbl - CONTACTED / 2 + p.island
         if mirror:

@@ -1,16 +1,20 @@
+import math
+
 from pecan import rules
 from pecan.layout.bitcell import CONTACTED, HALF, PAD
 from pecan.layout.drawing import Drawing, LayoutError, up
+from pecan.lef import SITE_WIDTH
 from pecan.params import BitcellTap
 
 TIE_CONTACTS = 2
 MARGIN = 0.11  # clear of the neighbouring row cell on either side
-SITE = 0.05  # row site width, so every cell width is a whole number of sites
 
 
 def draw(tap, frame):
     if not isinstance(tap, BitcellTap):
         raise TypeError(f"expected BitcellTap, got {type(tap).__name__}")
+    if tap.cap_w < CONTACTED - 1e-9:
+        raise LayoutError(f"cap_w = {tap.cap_w:g} um is under the contacted Activ height of {CONTACTED:g} um")
     d = Drawing(tap.cell)
     h = frame.height
 
@@ -18,7 +22,7 @@ def draw(tap, frame):
     device = 2 * (CONTACTED + rules.CONT_GATE_SPACE - rules.CONT_ACT_ENC) + tap.cap_l
     tie = TIE_CONTACTS * rules.CONT_W + (TIE_CONTACTS - 1) * rules.CONT_SPACE + 2 * rules.CONT_ACT_ENC
     width = up(max(device, tie) + 2 * MARGIN)
-    width = round(-(-round(width / SITE, 6) // 1) * SITE, 4)
+    width = round(math.ceil(round(width / SITE_WIDTH, 6)) * SITE_WIDTH, 4)  # whole sites
     centre = width / 2
 
     # RAILS
@@ -44,8 +48,6 @@ def draw(tap, frame):
     d.rect(rules.ACTIV, centre - device / 2, cap_bottom, centre + device / 2, cap_bottom + cap_height)
     d.rect(rules.GATPOLY, centre - tap.cap_l / 2, cap_bottom - rules.POLY_ENDCAP,
            centre + tap.cap_l / 2, cap_bottom + tap.cap_w)
-    if tap.cap_w < CONTACTED:
-        raise LayoutError("cap_w under the contacted Activ height is not drawn")
     side = device / 2 - CONTACTED / 2
     # one piece of Metal1 over the tie and both capacitor straps
     reach = max(centre - first + tie_metal, side + HALF)

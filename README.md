@@ -35,7 +35,7 @@ The project needs these tools on PATH, as the machine image provides them:
 | bitcell_8t | WWL RWL WBL WBLB RBL VDD VSS | SPICE, GDS, LEF |
 | bitcell_tap | VDD VSS | SPICE, GDS, LEF |
 
-The n-well of the bitcell is on its own VDD rail and is tied in the tap cell. A separate well port VNW is not used yet.
+The n-well of the bitcell is tied to VDD in the tap cell. In the extracted bitcell signoff puts the pull-up bodies on the VDD rail, because the tapless cell has no well contact of its own. A separate well port VNW would need a well rail through every cell and its own tie in the tap. It was not tried, and the choice is left to the sleep header work.
 
 ## Status
 
