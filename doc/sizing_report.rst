@@ -91,7 +91,7 @@ signoff checks the cell between two taps in one row. A test places two rows by t
 CI time
 -------
 
-``.ci/run`` on a fresh clone with an empty HOME, held to two cores with ``taskset -c 0,1``, took 59 s on this machine on 2026-12-24 at commit b080844. The pip packages were downloaded in that run, because an empty HOME has no pip cache. This starts the CI budget of the plan, whose limit is 60 minutes on 2 cores.
+``.ci/run`` on a fresh clone with an empty HOME, held to two cores with ``taskset -c 0,1``, took 52 s on this machine on 2026-12-24 at commit 96875fb (59 s at commit b080844). The tests took 25 s of it, most of that in the two DRC runs of the mirrored tile, and signoff about 22 s. The pip packages were downloaded in that run, because an empty HOME has no pip cache. This starts the CI budget of the plan, whose limit is 60 minutes on 2 cores.
 
 Next steps
 ----------
