@@ -199,7 +199,7 @@ def read_lef_pins(path):
         elif head == "END" and len(words) == 2 and words[1] == pin:
             pin = None
         elif head == "END" and len(words) == 1:
-            in_obs = False if in_obs else in_obs
+            in_obs = False
         elif head in {"VERSION", "BUSBITCHARS", "DIVIDERCHAR", "CLASS", "ORIGIN", "FOREIGN", "SIZE",
                       "SYMMETRY", "SITE", "DIRECTION", "USE", "SHAPE", "PORT", "END"}:
             continue

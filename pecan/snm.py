@@ -38,17 +38,14 @@ def read_curve(path):
 
 
 def _squares(corner_x, corner_y, far, sides):
-    # far(y) gives x of the far curve; the square grows from (corner_x, corner_y) along (1, 1)
+    # each square grows from a corner on one curve along (1, 1) while far(x, y) > 0,
+    # which holds while its opposite corner stays on this side of the other curve
     x = corner_x[:, None] + sides[None, :]
     y = corner_y[:, None] + sides[None, :]
     inside = far(x, y) > 0
-    best = np.zeros(len(corner_x))
-    for index in range(len(corner_x)):
-        row = inside[index]
-        if not row[0]:
-            continue
-        outside = np.flatnonzero(~row)
-        best[index] = sides[outside[0] - 1] if len(outside) else sides[-1]
+    outside = ~inside
+    first_out = np.where(outside.any(axis=1), outside.argmax(axis=1), len(sides))
+    best = np.where(inside[:, 0], sides[first_out - 1], 0.0)
     return float(best.max())
 
 

@@ -1,4 +1,3 @@
-import math
 from dataclasses import dataclass
 
 from pecan import rules
@@ -69,9 +68,8 @@ class Plan:
         ) + HALF
         # the QB pad keeps POLY_SPACE from the mirrored line of Q
         pad_side = (self.pad_qb + PAD + rules.POLY_SPACE - self.p1_left + widest) / 2
-        # whole sites, so the cell width is a multiple of twice the half-site step
-        half_site = SITE_WIDTH / 2
-        self.x_vss = round(math.ceil((self.p1_left + max(rail_side, pad_side)) / half_site - 1e-6) * half_site, 4)
+        # the width, twice x_vss, is a whole number of sites
+        self.x_vss = up(self.p1_left + max(rail_side, pad_side), SITE_WIDTH / 2)
         self.width = round(2 * self.x_vss, 4)
 
         # the storage VSS node reaches the read stack's VSS contact through an Activ tab
@@ -171,8 +169,8 @@ class Plan:
         self.x_wbl3 = self.x_wbl
         self.x_wblb3 = self.width - self.x_wbl
         island = up(rules.MN_AREA / rules.MN_W + rules.GRID)
-        self.rbl_island = (self.x_rbl - rules.VIA_W / 2 - rules.MN_ENDCAP, 0.0)
-        self.rbl_island = (self.rbl_island[0], self.rbl_island[0] + island)
+        island_left = self.x_rbl - rules.VIA_W / 2 - rules.MN_ENDCAP
+        self.rbl_island = (island_left, island_left + island)
         self.x_rbl3 = self.rbl_island[1] - rules.VIA_W / 2 - rules.MN_ENDCAP
         pitch = rules.MN_W + rules.MN_SPACE
         if self.x_rbl3 - self.x_wbl3 < pitch - 1e-9 or self.x_wblb3 - self.x_rbl3 < pitch - 1e-9:
@@ -190,33 +188,21 @@ class Plan:
 def _strip(drawing, bottom, items):
     """Draw one diffusion strip. items run left to right: ("contact", x, height)
     or ("gate", left edge, w, l) or ("node", height) for an uncontacted shared node."""
-    edges = []
+    edges = {}  # item index: Activ x extent of that gate
     for index, item in enumerate(items):
         if item[0] == "gate":
             _, x, w, length = item
-            left = items[index - 1]
-            right = items[index + 1]
-            step_left = rules.POLY_ACT_SPACE if w < left[-1] - 1e-9 else 0.0
-            step_right = rules.POLY_ACT_SPACE if w < right[-1] - 1e-9 else 0.0
+            step_left = rules.POLY_ACT_SPACE if w < items[index - 1][-1] - 1e-9 else 0.0
+            step_right = rules.POLY_ACT_SPACE if w < items[index + 1][-1] - 1e-9 else 0.0
             x0, x1 = x - step_left, x + length + step_right
             drawing.rect(rules.ACTIV, x0, bottom, x1, bottom + w)
-            edges.append((x0, x1))
+            edges[index] = (x0, x1)
     for index, item in enumerate(items):
         if item[0] == "gate":
             continue
-        height = item[-1]
-        gates = [i for i, other in enumerate(items) if other[0] == "gate"]
-        order = gates.index(index - 1) if index - 1 in gates else None
-        if order is not None:
-            x0 = edges[order][1]
-        else:
-            x0 = item[1] - CONTACTED / 2
-        order = gates.index(index + 1) if index + 1 in gates else None
-        if order is not None:
-            x1 = edges[order][0]
-        else:
-            x1 = item[1] + CONTACTED / 2
-        drawing.rect(rules.ACTIV, x0, bottom, x1, bottom + height)
+        x0 = edges[index - 1][1] if index - 1 in edges else item[1] - CONTACTED / 2
+        x1 = edges[index + 1][0] if index + 1 in edges else item[1] + CONTACTED / 2
+        drawing.rect(rules.ACTIV, x0, bottom, x1, bottom + item[-1])
         if item[0] == "contact":
             drawing.contact(item[1], bottom + CONTACTED / 2)
 

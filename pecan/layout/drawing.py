@@ -9,12 +9,12 @@ class LayoutError(ValueError):
     pass
 
 
-def up(value):
-    return round(math.ceil(value / rules.GRID - 1e-6) * rules.GRID, 4)
+def up(value, step=rules.GRID):
+    return round(math.ceil(value / step - 1e-6) * step, 4)
 
 
-def down(value):
-    return round(math.floor(value / rules.GRID + 1e-6) * rules.GRID, 4)
+def down(value, step=rules.GRID):
+    return round(math.floor(value / step + 1e-6) * step, 4)
 
 
 class Drawing:

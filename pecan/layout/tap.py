@@ -1,5 +1,3 @@
-import math
-
 from pecan import rules
 from pecan.layout.bitcell import CONTACTED, HALF, PAD
 from pecan.layout.drawing import Drawing, LayoutError, up
@@ -21,8 +19,7 @@ def draw(tap, frame):
     # decoupling NMOS across the gate, contacted on both sides
     device = 2 * (CONTACTED + rules.CONT_GATE_SPACE - rules.CONT_ACT_ENC) + tap.cap_l
     tie = TIE_CONTACTS * rules.CONT_W + (TIE_CONTACTS - 1) * rules.CONT_SPACE + 2 * rules.CONT_ACT_ENC
-    width = up(max(device, tie) + 2 * MARGIN)
-    width = round(math.ceil(round(width / SITE_WIDTH, 6)) * SITE_WIDTH, 4)  # whole sites
+    width = up(max(device, tie) + 2 * MARGIN, SITE_WIDTH)  # whole sites
     centre = width / 2
 
     # RAILS

@@ -1,3 +1,7 @@
+import math
+
+import gdstk
+
 from pecan.layout.bitcell import Plan
 
 
@@ -24,10 +28,6 @@ def place(cell, rows, columns):
 
 def block(cell, bitcell_cell, tap_cell, tap_width, rows, columns, name="block"):
     """A rows by columns tile of bitcells with a tap column at each side, as a gdstk cell."""
-    import math
-
-    import gdstk
-
     width, height = pitch(cell)
     top = gdstk.Cell(name)
 
