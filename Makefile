@@ -1,17 +1,30 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+SECOND := build/second
 
-.PHONY: all views test signoff clean
+.PHONY: all views second test signoff clean
 
 all: views
 
-views:
+# ENVIRONMENT
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# VIEWS
+views: $(VENV)/.installed
 	$(PYTHON) -m pecan build
 
-test:
+# narrow devices drawn as dogbones, signed off in drc and lvs as a variant
+second: $(VENV)/.installed
+	$(PYTHON) -m pecan build --sizing tests/cases/sizing_second --out $(SECOND)
+
+test: $(VENV)/.installed
 	$(PYTHON) -m pytest -q tests
 
 signoff: views
-	signoff run signoff/pecan.toml
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/pecan.toml
 
 clean:
 	rm -rf build

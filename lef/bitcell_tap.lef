@@ -1,4 +1,4 @@
-# Written by pecan.lef from the cell's GDS (python -m pecan build). Do not edit.
+# Written by pecan.lef from the drawn cell (python -m pecan build). Do not edit.
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

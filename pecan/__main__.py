@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from pecan import lef, netlist, params
-from pecan.layout import bitcell, tap
+from pecan.layout import bitcell, tap, tiling
 from pecan.layout.drawing import LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,15 +16,18 @@ def build(sizing, out):
         (out / folder).mkdir(parents=True, exist_ok=True)
 
     drawing, plan = bitcell.draw(cell)
-    tap_drawing, _ = tap.draw(tap_cell, plan.frame)
+    tap_drawing, tap_width = tap.draw(tap_cell, plan.frame)
     written = []
     for instance, picture, cell_class in ((cell, drawing, "CORE"), (tap_cell, tap_drawing, "CORE WELLTAP")):
-        gds = picture.write(out / "gds" / f"{instance.cell}.gds")
-        written += [netlist.write(instance, out / "spice"), gds,
-                    lef.write(gds, instance.cell, out / "lef", cell_class)]
+        written += [netlist.write(instance, out / "spice"), picture.write(out / "gds" / f"{instance.cell}.gds"),
+                    lef.write(picture.cell, out / "lef", cell_class)]
     site = out / "lef" / f"{lef.SITE}.lef"
     site.write_text(lef.site(plan.height))
     written.append(site)
+
+    # mirrored neighbours, signed off as a block of its own
+    tile = tiling.tile(cell, drawing, tap_drawing, tap_width)
+    written += [netlist.write_tile(out / "spice"), tile.write(out / "gds" / f"{tiling.TILE}.gds")]
     return written, plan
 
 

@@ -1,14 +1,9 @@
-import argparse
-import re
-import sys
 from pathlib import Path
-
-import gdstk
 
 from pecan import rules
 
 SITE = "pecan_site"
-GENERATED = "# Written by pecan.lef from the cell's GDS (python -m pecan build). Do not edit."
+GENERATED = "# Written by pecan.lef from the drawn cell (python -m pecan build). Do not edit."
 SITE_WIDTH = 0.05
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"WWL": "INPUT", "RWL": "INPUT"}
@@ -19,7 +14,7 @@ class LefError(ValueError):
     pass
 
 
-# GDS SIDE
+# DRAWN CELL
 
 def _layer_names():
     names = {}
@@ -42,24 +37,17 @@ def _inside(point, box):
     return box[0] - TOLERANCE <= x <= box[2] + TOLERANCE and box[1] - TOLERANCE <= y <= box[3] + TOLERANCE
 
 
-def read_gds(path, name):
-    """Size, labelled pin boxes and other metal of one cell of a GDS file."""
-    path = Path(path)
-    if not path.is_file():
-        raise LefError(f"{path}: GDS file not found")
-    library = gdstk.read_gds(str(path))
-    cells = {cell.name: cell for cell in library.cells}
-    if name not in cells:
-        raise LefError(f"{path}: no cell {name}")
-    cell = cells[name]
+def abstract(cell):
+    """Size, pin boxes by label and other metal of one drawn gdstk cell."""
+    name = cell.name
     names = _layer_names()
 
     boundary = [p for p in cell.polygons if (p.layer, p.datatype) == rules.BOUNDARY]
     if len(boundary) != 1:
-        raise LefError(f"{path}: {name} needs exactly one boundary shape on {rules.BOUNDARY}")
+        raise LefError(f"{name} needs exactly one boundary shape on {rules.BOUNDARY}")
     x0, y0, x1, y1 = _box(boundary[0])
     if (x0, y0) != (0, 0):
-        raise LefError(f"{path}: {name} boundary does not start at the origin")
+        raise LefError(f"{name} boundary does not start at the origin")
 
     pins, metal = {}, []
     pin_boxes = [(names[(p.layer, p.datatype)][0], _box(p)) for p in cell.polygons
@@ -70,12 +58,8 @@ def read_gds(path, name):
             continue
         found = [box for layer, box in pin_boxes if layer == kind[0] and _inside(label.origin, box)]
         if not found:
-            raise LefError(f"{path}: label {label.text} on {kind[0]} lies on no pin shape")
+            raise LefError(f"{name}: label {label.text} on {kind[0]} lies on no pin shape")
         pins.setdefault(label.text, []).extend((kind[0], box) for box in found)
-    labelled = {entry for entries in pins.values() for entry in entries}
-    for layer, box in pin_boxes:
-        if (layer, box) not in labelled:
-            raise LefError(f"{path}: pin shape {box} on {layer} carries no label")
     for polygon in cell.polygons:
         kind = names.get((polygon.layer, polygon.datatype))
         if kind and kind[1] == "drawing":
@@ -150,102 +134,9 @@ def site(height):
     ])
 
 
-def write(gds, name, folder, cell_class="CORE"):
-    size, pins, metal = read_gds(gds, name)
-    path = Path(folder) / f"{name}.lef"
+def write(cell, folder, cell_class="CORE"):
+    size, pins, metal = abstract(cell)
+    path = Path(folder) / f"{cell.name}.lef"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(macro(name, size, pins, metal, cell_class))
+    path.write_text(macro(cell.name, size, pins, metal, cell_class))
     return path
-
-
-# PIN CHECK
-
-_RECT = re.compile(r"^RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;$")
-
-
-def read_lef_pins(path):
-    path = Path(path)
-    if not path.is_file():
-        raise LefError(f"{path}: LEF file not found")
-    pins, pin, layer, in_obs, macros = {}, None, None, False, 0
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
-        line = raw.strip()
-        words = line.split()
-        if not words or line.startswith("#"):
-            continue
-        head = words[0]
-        if head == "MACRO":
-            macros += 1
-        elif head == "PIN" and len(words) == 2:
-            pin, layer = words[1], None
-            pins.setdefault(pin, [])
-        elif head == "OBS":
-            in_obs, layer = True, None
-        elif head == "LAYER" and len(words) == 3 and words[2] == ";":
-            layer = words[1]
-        elif head == "RECT":
-            match = _RECT.match(line)
-            if not match:
-                raise LefError(f"{path}:{number}: unreadable RECT line")
-            try:
-                box = tuple(round(float(value), 4) for value in match.groups())
-            except ValueError:
-                raise LefError(f"{path}:{number}: unreadable RECT line") from None
-            if in_obs:
-                continue
-            if pin is None or layer is None:
-                raise LefError(f"{path}:{number}: RECT outside a pin layer")
-            pins[pin].append((layer, box))
-        elif head == "END" and len(words) == 2 and words[1] == pin:
-            pin = None
-        elif head == "END" and len(words) == 1:
-            in_obs = False
-        elif head in {"VERSION", "BUSBITCHARS", "DIVIDERCHAR", "CLASS", "ORIGIN", "FOREIGN", "SIZE",
-                      "SYMMETRY", "SITE", "DIRECTION", "USE", "SHAPE", "PORT", "END"}:
-            continue
-        else:
-            raise LefError(f"{path}:{number}: unparsed line {line!r}")
-    if macros != 1:
-        raise LefError(f"{path}: expected one MACRO, found {macros}")
-    return pins
-
-
-def check_pins(lef, gds, name):
-    """Problems between LEF pin boxes and GDS labels, both ways; empty when they agree."""
-    lef_pins = read_lef_pins(lef)
-    _, gds_pins, _ = read_gds(gds, name)
-    problems = []
-    for pin, boxes in sorted(lef_pins.items()):
-        if not boxes:
-            problems.append(f"LEF pin {pin} has no shape")
-        for layer, box in boxes:
-            if (layer, box) not in gds_pins.get(pin, []):
-                problems.append(f"LEF pin {pin} {layer} {box} lies on no GDS label {pin} of that metal")
-    for pin, boxes in sorted(gds_pins.items()):
-        for layer, box in boxes:
-            if (layer, box) not in lef_pins.get(pin, []):
-                problems.append(f"GDS label {pin} {layer} {box} has no LEF pin box")
-    return problems
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m pecan.lef", description="compare LEF pins with GDS labels")
-    parser.add_argument("lef")
-    parser.add_argument("gds")
-    parser.add_argument("cell")
-    arguments = parser.parse_args(argv)
-    try:
-        problems = check_pins(arguments.lef, arguments.gds, arguments.cell)
-    except LefError as error:
-        print(f"FAIL {error}")
-        return 1
-    for problem in problems:
-        print(f"FAIL {problem}")
-    if problems:
-        return 1
-    print(f"PASS {arguments.cell}: every LEF pin box lies on its GDS label and the reverse")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

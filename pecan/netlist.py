@@ -2,6 +2,7 @@ from pathlib import Path
 
 import jinja2
 
+from pecan.layout import tiling
 from pecan.params import CELLS
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -21,8 +22,21 @@ def subcircuit(instance):
     return template.render(cell=instance)
 
 
+def tile(ports, rows, columns):
+    template = _environment.get_template("bitcell_tile.spice.j2")
+    return template.render(ports=ports, rows=rows, columns=columns)
+
+
 def write(instance, folder):
-    path = Path(folder) / f"{instance.cell}.spice"
+    return _save(Path(folder) / f"{instance.cell}.spice", subcircuit(instance))
+
+
+def write_tile(folder, rows=tiling.TILE_ROWS, columns=tiling.TILE_COLUMNS):
+    text = tile(tiling.tile_ports(rows, columns), rows, columns)
+    return _save(Path(folder) / f"{tiling.TILE}.spice", text)
+
+
+def _save(path, text):
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(subcircuit(instance))
+    path.write_text(text)
     return path

@@ -19,6 +19,8 @@ def test_build_writes_every_view(tmp_path):
         for folder, suffix in (("spice", "spice"), ("gds", "gds"), ("lef", "lef")):
             assert (tmp_path / folder / f"{cell}.{suffix}").stat().st_size > 0
     assert (tmp_path / "lef" / "pecan_site.lef").is_file()
+    for folder, suffix in (("spice", "spice"), ("gds", "gds")):
+        assert (tmp_path / folder / f"bitcell_tile.{suffix}").stat().st_size > 0
 
 
 def test_committed_lef_equals_build(tmp_path):

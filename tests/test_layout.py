@@ -11,7 +11,7 @@ from pecan.layout.drawing import LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-SIZINGS = [ROOT / "sizing" / "bitcell_8t.toml", CASES / "sizing_second.toml"]
+SIZINGS = [ROOT / "sizing" / "bitcell_8t.toml", CASES / "sizing_second" / "bitcell_8t.toml"]
 
 
 def _layer(cell, layer):
@@ -54,7 +54,7 @@ def test_two_sizings_differ():
     assert first != second
 
 
-@pytest.mark.parametrize("sizing", [ROOT / "sizing" / "bitcell_tap.toml", CASES / "sizing_tap_second.toml"])
+@pytest.mark.parametrize("sizing", [ROOT / "sizing" / "bitcell_tap.toml", CASES / "sizing_second" / "bitcell_tap.toml"])
 def test_tap_gate_equals_fields(sizing):
     cap = params.load_tap(sizing)
     _, plan = bitcell.draw(params.load_bitcell(SIZINGS[0]))

@@ -1,20 +1,14 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import gdstk
 import pytest
 
 from pecan import lef, params, rules
 from pecan.layout import bitcell, tap
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 
-
-def _toy(path, label_pin=True, stray_label=False):
+def _toy(label_pin=True, stray_label=False, boundary=True):
     cell = gdstk.Cell("toy")
-    cell.add(gdstk.rectangle((0, 0), (1, 2), layer=rules.BOUNDARY[0], datatype=rules.BOUNDARY[1]))
+    if boundary:
+        cell.add(gdstk.rectangle((0, 0), (1, 2), layer=rules.BOUNDARY[0], datatype=rules.BOUNDARY[1]))
     for metal, name, box in (("Metal2", "A", ((0.2, 0.5), (0.4, 1.5))), ("Metal1", "VDD", ((0, 1.8), (1, 2)))):
         drawing, pin, text = rules.METALS[metal]
         cell.add(gdstk.rectangle(*box, layer=drawing[0], datatype=drawing[1]))
@@ -26,78 +20,69 @@ def _toy(path, label_pin=True, stray_label=False):
     if stray_label:
         text = rules.METAL1_TEXT
         cell.add(gdstk.Label("B", (0.65, 0.35), layer=text[0], texttype=text[1]))
-    library = gdstk.Library()
-    library.add(cell)
-    library.write_gds(str(path))
-    return path
+    return cell
 
 
-def test_planted_match_passes(tmp_path):
-    assert lef.check_pins(CASES / "lef_toy_match.lef", _toy(tmp_path / "toy.gds"), "toy") == []
+def _blocks(text):
+    """PIN name: [(layer, rect line)], and the OBS list under the key None."""
+    blocks, current, layer = {}, None, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "PIN":
+            current = words[1]
+            blocks[current] = []
+        elif words[0] == "OBS":
+            current = None
+            blocks[None] = []
+        elif words[0] == "LAYER":
+            layer = words[1]
+        elif words[0] == "RECT":
+            blocks[current].append((layer, " ".join(words[1:5])))
+    return blocks
 
 
-def test_written_toy_equals_planted_match(tmp_path):
-    written = lef.write(_toy(tmp_path / "toy.gds"), "toy", tmp_path)
-    assert written.read_text() == (CASES / "lef_toy_match.lef").read_text()
+def test_toy_macro_size_site_pins_and_layers(tmp_path):
+    text = lef.write(_toy(), tmp_path).read_text()
+    lines = [line.strip() for line in text.splitlines()]
+    assert lines[0] == lef.GENERATED
+    assert "MACRO toy" in lines and "SIZE 1.000 BY 2.000 ;" in lines and "SITE pecan_site ;" in lines
+    assert _blocks(text) == {
+        "A": [("Metal2", "0.200 0.500 0.400 1.500")],
+        "VDD": [("Metal1", "0.000 1.800 1.000 2.000")],
+        None: [("Metal1", "0.500 0.200 0.800 0.500")],
+    }
+    vdd = text.split("PIN VDD")[1].split("END VDD")[0]
+    assert "USE POWER ;" in vdd and "SHAPE ABUTMENT ;" in vdd
 
 
-@pytest.mark.parametrize("case, words", [
-    ("lef_toy_moved_pin.lef", ["LEF pin A", "GDS label A"]),
-    ("lef_toy_wrong_metal.lef", ["LEF pin A Metal3", "GDS label A Metal2"]),
-    ("lef_toy_missing_pin.lef", ["GDS label VDD"]),
-    ("lef_toy_extra_pin.lef", ["LEF pin B"]),
-])
-def test_planted_mismatch_fails(tmp_path, case, words):
-    problems = lef.check_pins(CASES / case, _toy(tmp_path / "toy.gds"), "toy")
-    assert problems
-    for word in words:
-        assert any(problem.startswith(word) for problem in problems), problems
-
-
-@pytest.mark.parametrize("case", ["lef_toy_garbled.lef", "lef_toy_unknown_line.lef", "no_such_file.lef"])
-def test_unreadable_lef_fails(tmp_path, case):
-    with pytest.raises(lef.LefError):
-        lef.check_pins(CASES / case, _toy(tmp_path / "toy.gds"), "toy")
-
-
-def test_label_off_its_pin_fails(tmp_path):
+def test_label_off_its_pin_fails():
     with pytest.raises(lef.LefError, match="lies on no pin shape"):
-        lef.read_gds(_toy(tmp_path / "toy.gds", stray_label=True), "toy")
+        lef.abstract(_toy(stray_label=True))
 
 
-def test_pin_without_label_fails(tmp_path):
-    with pytest.raises(lef.LefError, match="carries no label"):
-        lef.read_gds(_toy(tmp_path / "toy.gds", label_pin=False), "toy")
-
-
-def test_missing_gds_or_cell_fails(tmp_path):
-    with pytest.raises(lef.LefError):
-        lef.read_gds(tmp_path / "none.gds", "toy")
-    with pytest.raises(lef.LefError):
-        lef.read_gds(_toy(tmp_path / "toy.gds"), "other")
-
-
-def test_command_fails_on_planted_mismatch(tmp_path):
-    gds = _toy(tmp_path / "toy.gds")
-    result = subprocess.run([sys.executable, "-m", "pecan.lef", str(CASES / "lef_toy_moved_pin.lef"), str(gds), "toy"],
-                            cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 1 and "FAIL" in result.stdout
-    result = subprocess.run([sys.executable, "-m", "pecan.lef", str(CASES / "lef_toy_match.lef"), str(gds), "toy"],
-                            cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0 and result.stdout.startswith("PASS")
-
-
-def test_built_cells_agree(tmp_path):
-    cell = params.load_bitcell(ROOT / "sizing" / "bitcell_8t.toml")
-    drawing, plan = bitcell.draw(cell)
-    tap_drawing, _ = tap.draw(params.load_tap(ROOT / "sizing" / "bitcell_tap.toml"), plan.frame)
-    for picture in (drawing, tap_drawing):
-        name = picture.cell.name
-        gds = picture.write(tmp_path / f"{name}.gds")
-        written = lef.write(gds, name, tmp_path)
-        assert lef.check_pins(written, gds, name) == []
+def test_missing_boundary_fails():
+    with pytest.raises(lef.LefError, match="boundary"):
+        lef.abstract(_toy(boundary=False))
 
 
 def test_width_off_site_is_refused():
     with pytest.raises(lef.LefError, match="whole number"):
         lef.macro("odd", (1.02, 2.0), {}, [])
+
+
+def test_bitcell_pins_and_size(tmp_path):
+    cell = params.Bitcell8T(**{name: 0.30 if name.endswith("_w") else 0.13 for name in
+                               ("pd_w", "pd_l", "pu_w", "pu_l", "ax_w", "ax_l", "rd_w", "rd_l", "ra_w", "ra_l")})
+    drawing, plan = bitcell.draw(cell)
+    text = lef.write(drawing.cell, tmp_path).read_text()
+    assert f"SIZE {plan.width:.3f} BY {plan.height:.3f} ;" in text
+    layers = {pin: {layer for layer, _ in boxes} for pin, boxes in _blocks(text).items() if pin}
+    assert layers == {"VDD": {"Metal1"}, "VSS": {"Metal1"}, "WWL": {"Metal2"}, "RWL": {"Metal2"},
+                      "WBL": {"Metal3"}, "WBLB": {"Metal3"}, "RBL": {"Metal3"}}
+
+    tap_drawing, width = tap.draw(params.BitcellTap(cap_w=0.30, cap_l=0.30), plan.frame)
+    text = lef.write(tap_drawing.cell, tmp_path, "CORE WELLTAP").read_text()
+    assert "CLASS CORE WELLTAP ;" in text and f"SIZE {width:.3f} BY {plan.height:.3f} ;" in text
+    assert set(_blocks(text)) == {"VDD", "VSS", None}

@@ -43,7 +43,7 @@ def parse(text):
 
 # BITCELL
 
-@pytest.mark.parametrize("path", [SIZING / "bitcell_8t.toml", CASES / "sizing_second.toml"])
+@pytest.mark.parametrize("path", [SIZING / "bitcell_8t.toml", CASES / "sizing_second" / "bitcell_8t.toml"])
 def test_bitcell_devices(path):
     cell = params.load_bitcell(path)
     name, ports, devices = parse(netlist.subcircuit(cell))
@@ -59,13 +59,13 @@ def test_bitcell_devices(path):
 
 def test_sizings_give_different_netlists():
     first = netlist.subcircuit(params.load_bitcell(SIZING / "bitcell_8t.toml"))
-    second = netlist.subcircuit(params.load_bitcell(CASES / "sizing_second.toml"))
+    second = netlist.subcircuit(params.load_bitcell(CASES / "sizing_second" / "bitcell_8t.toml"))
     assert first != second
     assert "w=0.420u l=0.150u" in second and "l=0.135u" in second
 
 
 def test_no_multiplier():
-    for path in (SIZING / "bitcell_8t.toml", CASES / "sizing_second.toml"):
+    for path in (SIZING / "bitcell_8t.toml", CASES / "sizing_second" / "bitcell_8t.toml"):
         assert "m=" not in netlist.subcircuit(params.load_bitcell(path)).lower()
     assert "m=" not in netlist.subcircuit(params.load_tap(SIZING / "bitcell_tap.toml")).lower()
 
@@ -85,7 +85,7 @@ def test_refuses_other_object():
 
 # TAP
 
-@pytest.mark.parametrize("path", [SIZING / "bitcell_tap.toml", CASES / "sizing_tap_second.toml"])
+@pytest.mark.parametrize("path", [SIZING / "bitcell_tap.toml", CASES / "sizing_second" / "bitcell_tap.toml"])
 def test_tap(path, tmp_path):
     cell = params.load_tap(path)
     name, ports, devices = parse(netlist.subcircuit(cell))

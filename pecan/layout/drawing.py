@@ -54,6 +54,6 @@ class Drawing:
 
     def write(self, path):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(self.cell)
+        library.add(self.cell, *self.cell.dependencies(True))
         library.write_gds(path)
         return path

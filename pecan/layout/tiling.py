@@ -2,7 +2,15 @@ import math
 
 import gdstk
 
+from pecan import rules
 from pecan.layout.bitcell import Plan
+from pecan.layout.drawing import Drawing
+
+TILE = "bitcell_tile"
+TILE_ROWS = 2
+TILE_COLUMNS = 2
+ROW_NETS = ("WWL", "RWL")
+COLUMN_NETS = ("WBL", "WBLB", "RBL")
 
 
 def pitch(cell):
@@ -50,3 +58,46 @@ def block(cell, bitcell_cell, tap_cell, tap_width, rows, columns, name="block"):
         put(tap_cell, 0.0, y, False, mirror_y)
         put(tap_cell, right, y, False, mirror_y)
     return top
+
+
+def net_name(label, row, column):
+    if label in ROW_NETS:
+        return f"{label}{row}"
+    if label in COLUMN_NETS:
+        return f"{label}{column}"
+    return label
+
+
+def tile(cell, bitcell_drawing, tap_drawing, tap_width, rows=TILE_ROWS, columns=TILE_COLUMNS):
+    """The signed-off tile: a block whose ports are labelled in its top cell.
+    Every bitcell pin is repeated in the top cell on its own metal, named by row or column."""
+    width, height = pitch(cell)
+    drawing = Drawing(TILE)
+    parts = (cell, bitcell_drawing.cell, tap_drawing.cell, tap_width, rows, columns)
+    drawing.cell.add(*block(*parts, name=TILE).references)
+    flat = block(*parts, name=f"{TILE}_flat").flatten()
+    texts = {text: (metal, pin) for metal, (_, pin, text) in rules.METALS.items()}
+
+    seen = set()
+    for label in flat.labels:
+        metal, pin = texts[(label.layer, label.texttype)]
+        x, y = label.origin
+        row = min(int((y + 1e-6) // height), rows - 1)
+        column = min(max(int((x - tap_width + 1e-6) // width), 0), columns - 1)
+        name = net_name(label.text, row, column)
+        for polygon in flat.polygons:
+            if (polygon.layer, polygon.datatype) != pin or not polygon.contain(label.origin):
+                continue
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            key = (name, metal, round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4))
+            if key not in seen:
+                seen.add(key)
+                drawing.pin(metal, name, *key[2:])
+    drawing.boundary(round(2 * tap_width + columns * width, 4), round(rows * height, 4))
+    return drawing
+
+
+def tile_ports(rows=TILE_ROWS, columns=TILE_COLUMNS):
+    ports = [f"{net}{row}" for row in range(rows) for net in ROW_NETS]
+    ports += [f"{net}{column}" for column in range(columns) for net in COLUMN_NETS]
+    return ports + ["VDD", "VSS"]

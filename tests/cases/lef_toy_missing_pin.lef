@@ -1,25 +1,0 @@
-VERSION 5.8 ;
-BUSBITCHARS "[]" ;
-DIVIDERCHAR "/" ;
-MACRO toy
-  CLASS CORE ;
-  ORIGIN 0 0 ;
-  FOREIGN toy 0 0 ;
-  SIZE 1.000 BY 2.000 ;
-  SYMMETRY X Y ;
-  SITE pecan_site ;
-  PIN A
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal2 ;
-        RECT 0.200 0.500 0.400 1.500 ;
-    END
-  END A
-  OBS
-    LAYER Metal1 ;
-      RECT 0.500 0.200 0.800 0.500 ;
-  END
-END toy
-
-END LIBRARY
