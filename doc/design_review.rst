@@ -26,7 +26,7 @@ This table carries every row of the plan's design review (R1 to R11) and the thr
      - A tapless cell alone has a floating n-well and substrate, fails LVS and is flagged by LU.a and LU.b.
      - high
      - The bitcell is a row cell between our own tap cell (``library.tap``), whose substrate and n-well ties serve the latch-up rules as in the array. The tap holds an NMOS decoupling capacitor so that signoff's LVS accepts it.
-     - signoff drc and lvs of bitcell_8t between two bitcell_tap cells, passing in the run of 2026-12-24. The own latch-up check on the array is not built yet.
+     - signoff drc and lvs of bitcell_8t between two bitcell_tap cells, and of bitcell_tile, whose tap columns tie four mirrored bitcells. The kit's deck runs LU.a and LU.b on every cell that signoff checks, so the project writes no latch-up check of its own, and the array will be covered by the same drc.
    * - R4
      - Latch kickback on a floating RBL and a shared, undecoupled VREF are in neither the offset nor the swing.
      - medium to high
@@ -66,7 +66,7 @@ This table carries every row of the plan's design review (R1 to R11) and the thr
      - Widths between 0.15 and 0.30 um cost no area, so a doubled baseline can equal the tool's area.
      - medium
      - Area ties are broken by the smallest normalised margin. The generator draws narrow devices as dogbones. An equal area against the baseline counts as unmet.
-     - The dogbone drawing is tested on a second sizing with narrow devices (gate widths and lengths, DRC of a mirrored tile). The baseline comparison is not built yet.
+     - The dogbone drawing is tested on a second sizing with narrow devices: drawn gate widths and lengths in a test, and signoff's drc and lvs of all three cells, bitcell_tile included, as the variant ``-D sizing=second``. The baseline comparison is not built yet.
    * - C1
      - Sleep retention is judged against the DRV of one nominal cell, while the weakest of 256 mismatched cells loses its bit first.
      - high
@@ -82,6 +82,11 @@ This table carries every row of the plan's design review (R1 to R11) and the thr
      - high
      - SLEEP forces the RBL precharge and the write-bitline pull-ups off inside the array, whatever PREB is. The retention and leakage benches enter sleep with PREB still low.
      - Not built yet. Listed on ``signoff/pending`` as case:sleep_gates_precharge.
+
+Checks that signoff makes
+-------------------------
+
+The project runs no check of its own that signoff makes. Mirrored neighbours are checked by signoff's drc, lvs and pex of ``bitcell_tile``, two rows by two columns in every mirror with tap columns at both sides. That the generated LEF pin boxes match the GDS labels is signoff's lef check (pins on their own nets, all metal covered). The project's tests of the LEF writer check only what it writes for a known drawing: macro size, site, pin names and their layers.
 
 Rules for the parts not built yet
 ---------------------------------

@@ -86,12 +86,17 @@ The hold bench forces Q, then QB, through 1 mOhm while the other path is opened 
 Tiling
 ------
 
-signoff checks the cell between two taps in one row. A test places two rows by two columns in every mirror, with tap columns at both sides, and runs the kit's DRC deck on it with the density rules off. It passed for the committed sizing and for a second sizing with unequal widths and lengths.
+signoff checks the bitcell alone between two taps in one row. Mirrored neighbours are checked in ``bitcell_tile``, two rows by two columns in every mirror with a tap column at each side, drawn by the array tiler from the same cells. Its netlist repeats the instances of ``bitcell_8t`` and ``bitcell_tap``, and every port is labelled in its top cell, named by row (WWL0, RWL1) or by column (WBL0, RBL1). In ``signoff run signoff/pecan.toml`` at commit 2feb18e on 2026-12-25 it passed drc, lvs and pex. The second sizing, with unequal and narrow devices drawn as dogbones, passed drc and lvs of all three cells as the variant ``-D sizing=second -D views=build/second`` in the same CI run.
 
 CI time
 -------
 
-``.ci/run`` on a fresh clone with an empty HOME, held to two cores with ``taskset -c 0,1``, took 52 s on this machine on 2026-12-24 at commit 96875fb (59 s at commit b080844). The tests took 25 s of it, most of that in the two DRC runs of the mirrored tile, and signoff about 22 s. The pip packages were downloaded in that run, because an empty HOME has no pip cache. This starts the CI budget of the plan, whose limit is 60 minutes on 2 cores.
+The README's two commands were each run alone on a fresh clone of commit 2feb18e on 2026-12-25, with an empty HOME and held to two cores by ``taskset``:
+
+- ``make test`` made ``build/venv`` from ``requirements.txt`` and ran 98 tests, in 13 s in all.
+- ``.ci/run`` took 36 s: the environment, both builds, the tests, signoff on the committed sizing (verdict ``SIGNOFF OPEN``) and drc and lvs of the second sizing.
+
+The pip packages were downloaded in both runs, because an empty HOME has no pip cache. The plan's CI limit is 60 minutes on 2 cores.
 
 Next steps
 ----------

@@ -52,4 +52,4 @@ Figures from `signoff run signoff/pecan.toml` at commit 26c151a on 2026-12-24, w
 | hold SNM, worst corner | 429.5 mV at ff_125 | at least 250 mV |
 | hold SNM, tt_27, mean less 3 sigma of 40 samples | 457.5 mV | at least 250 mV (stretch) |
 
-bitcell_8t, bitcell_tap and bitcell_tile pass drc, lvs and pex, and the two library cells pass lef. Every row, cell, fault and part of the plan that is not built or met yet stands on `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`. The layout and its start sizing are described in the Sizing report, and the project's review table is the Design review, both under `doc/`.
+In `.ci/run` on a fresh clone of commit 2feb18e on 2026-12-25, bitcell_8t, bitcell_tap and bitcell_tile passed drc, lvs and pex, the two library cells passed lef, and the second sizing passed drc and lvs. Every row, cell, fault and part of the plan that is not built or met yet stands on `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`. The layout and its start sizing are described in the Sizing report, and the project's review table is the Design review, both under `doc/`.
