@@ -9,6 +9,10 @@ from pecan.layout.drawing import LayoutError
 ROOT = Path(__file__).resolve().parent.parent
 
 
+# periphery blocks, each drawn with its own ties: cell name to drawer
+DRAWERS = {}
+
+
 def build(sizing, out):
     cell = params.load_bitcell(sizing / "bitcell_8t.toml")
     tap_cell = params.load_tap(sizing / "bitcell_tap.toml")
@@ -28,6 +32,15 @@ def build(sizing, out):
     # mirrored neighbours, signed off as a block of its own
     tile = tiling.tile(cell, drawing, tap_drawing, tap_width)
     written += [netlist.write_tile(out / "spice"), tile.write(out / "gds" / f"{tiling.TILE}.gds")]
+
+    for name, cls in params.CELLS.items():
+        if cls in (params.Bitcell8T, params.BitcellTap):
+            continue
+        instance = params.load(cls, sizing / f"{name}.toml")
+        written.append(netlist.write(instance, out / "spice"))
+        if name in DRAWERS:
+            picture = DRAWERS[name](instance)
+            written += [picture.write(out / "gds" / f"{name}.gds"), lef.write(picture.cell, out / "lef", "BLOCK")]
     return written, plan
 
 

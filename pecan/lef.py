@@ -75,7 +75,8 @@ def _rect(box):
 
 def macro(name, size, pins, metal, cell_class="CORE"):
     width, height = size
-    if abs(width / SITE_WIDTH - round(width / SITE_WIDTH)) > 1e-6:
+    block = cell_class == "BLOCK"
+    if not block and abs(width / SITE_WIDTH - round(width / SITE_WIDTH)) > 1e-6:
         raise LefError(f"{name}: width {width} is not a whole number of {SITE_WIDTH} um sites")
     lines = [
         GENERATED,
@@ -88,8 +89,9 @@ def macro(name, size, pins, metal, cell_class="CORE"):
         f"  FOREIGN {name} 0 0 ;",
         f"  SIZE {width:.3f} BY {height:.3f} ;",
         "  SYMMETRY X Y ;",
-        f"  SITE {SITE} ;",
     ]
+    if not block:
+        lines.append(f"  SITE {SITE} ;")
     pinned = set()
     for pin in sorted(pins):
         lines += [f"  PIN {pin}", f"    DIRECTION {DIRECTIONS.get(pin, 'INOUT')} ;",

@@ -18,28 +18,48 @@ class SizingTypeError(SizingError, TypeError):
     pass
 
 
+def _check_count(name, value):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise TypeError(f"{name} must be a whole number, got {type(value).__name__} {value!r}")
+    if value < 1:
+        raise ValueError(f"{name} = {value} is under the minimum count of 1")
+
+
+def _check_flag(name, value):
+    if not isinstance(value, bool):
+        raise TypeError(f"{name} must be true or false, got {type(value).__name__} {value!r}")
+
+
+def _check_length(instance, name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise TypeError(f"{name} must be a number in um, got {type(value).__name__} {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"{name} = {value} is not a finite length")
+
+    if name.endswith("_w"):
+        limit, kind = rules.MIN_W, "width"
+    else:
+        limit, kind = rules.MIN_L, "length"
+    if value < limit - TOLERANCE:
+        raise ValueError(f"{name} = {value:g} um is under the minimum {kind} of {limit:g} um")
+
+    if not rules.on_grid(value):
+        raise ValueError(f"{name} = {value:g} um is off the {rules.GRID * 1000:g} nm grid")
+
+    object.__setattr__(instance, name, value)
+
+
 def _check(instance):
+    # fields typed int are counts and bool are flags; every other field is a length in um
     for field in fields(instance):
-        name = field.name
-        value = getattr(instance, name)
-
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise TypeError(f"{name} must be a number in um, got {type(value).__name__} {value!r}")
-        value = float(value)
-        if not math.isfinite(value):
-            raise ValueError(f"{name} = {value} is not a finite length")
-
-        if name.endswith("_w"):
-            limit, kind = rules.MIN_W, "width"
+        value = getattr(instance, field.name)
+        if field.type is int:
+            _check_count(field.name, value)
+        elif field.type is bool:
+            _check_flag(field.name, value)
         else:
-            limit, kind = rules.MIN_L, "length"
-        if value < limit - TOLERANCE:
-            raise ValueError(f"{name} = {value:g} um is under the minimum {kind} of {limit:g} um")
-
-        if not rules.on_grid(value):
-            raise ValueError(f"{name} = {value:g} um is off the {rules.GRID * 1000:g} nm grid")
-
-        object.__setattr__(instance, name, value)
+            _check_length(instance, field.name, value)
 
 
 # CELL SIZINGS
@@ -74,7 +94,90 @@ class BitcellTap:
         _check(self)
 
 
-CELLS = {"bitcell_8t": Bitcell8T, "bitcell_tap": BitcellTap}
+@dataclass(frozen=True)
+class SenseLatch:
+    cell: ClassVar[str] = "sense_latch"
+
+    sa_in_w: float  # input pair, RBL and VREF
+    sa_in_l: float
+    sa_tail_w: float  # tail, gated by SAE
+    sa_tail_l: float
+    sa_n_w: float  # cross-coupled nmos
+    sa_n_l: float
+    sa_p_w: float  # cross-coupled pmos
+    sa_p_l: float
+    sa_rst_w: float  # reset pmos on outputs and internal nodes
+    sa_rst_l: float
+    sr_n_w: float  # SR hold stage, two nand2
+    sr_p_w: float
+    sr_l: float
+
+    def __post_init__(self):
+        _check(self)
+
+
+@dataclass(frozen=True)
+class SleepHeader:
+    cell: ClassVar[str] = "sleep_header"
+
+    hdr_w: float  # one finger of the header pmos
+    hdr_l: float
+    hdr_fingers: int
+    clamp: bool  # diode-connected pmos from VDD to VVDD
+    clamp_w: float
+    clamp_l: float
+
+    def __post_init__(self):
+        _check(self)
+
+
+@dataclass(frozen=True)
+class WriteDriver:
+    cell: ClassVar[str] = "write_driver"
+
+    wd_w: float  # pull-down stacks, data and enable
+    wd_l: float
+    wpu_w: float  # write bitline pull-ups, WE and SLEEP in series
+    wpu_l: float
+    pre_w: float  # RBL precharge, PREB and SLEEP in series
+    pre_l: float
+    inv_n_w: float  # DIN inverter
+    inv_p_w: float
+    inv_l: float
+
+    def __post_init__(self):
+        _check(self)
+
+
+@dataclass(frozen=True)
+class WordlineDriver:
+    cell: ClassVar[str] = "wordline_driver"
+
+    nand_n_w: float  # nand2 of select and enable
+    nand_p_w: float
+    inv_n_w: float  # word-line inverter
+    inv_p_w: float
+    wl_l: float
+
+    def __post_init__(self):
+        _check(self)
+
+
+@dataclass(frozen=True)
+class SaeDelay:
+    cell: ClassVar[str] = "sae_delay"
+
+    n_w: float  # two inverters in series
+    n_l: float
+    p_w: float
+    p_l: float
+
+    def __post_init__(self):
+        _check(self)
+
+
+CELLS = {cls.cell: cls for cls in (Bitcell8T, BitcellTap, SenseLatch, SleepHeader, WriteDriver, WordlineDriver,
+                                   SaeDelay)}
 
 
 # LOADING

@@ -25,7 +25,9 @@ def with_value(name, value):
 def test_field_order():
     assert [field.name for field in fields(Bitcell8T)] == list(START)
     assert [field.name for field in fields(BitcellTap)] == ["cap_w", "cap_l"]
-    assert params.CELLS == {"bitcell_8t": Bitcell8T, "bitcell_tap": BitcellTap}
+    assert list(params.CELLS) == ["bitcell_8t", "bitcell_tap", "sense_latch", "sleep_header", "write_driver",
+                                  "wordline_driver", "sae_delay"]
+    assert params.CELLS["bitcell_8t"] is Bitcell8T and params.CELLS["bitcell_tap"] is BitcellTap
 
 
 def test_values_stored_as_float():
