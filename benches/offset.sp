@@ -1,0 +1,78 @@
+offset of sense_latch by binary search of the RBL level at which it flips
+* RBL floats on the capacitance of a 16-row bitline. It is precharged to the searched level and
+* released 100 ps before SAE rises. VREF comes from the supply through one latch's share of the
+* array's divider and decoupling capacitor. The share of the capacitor equals the bitline, so the
+* kickback of the input pair moves both inputs alike and what is left enters the flip level.
+
+* 16 x RBL of the extracted bitcell_8t, measured with a 1 uA ramp at tt_27
+.param c_bitline = 16.8f
+.param vref_ratio = 0.5
+.param divider_share = 100k
+
+Xdut RBL VREF SAE DOUT VDD 0 sense_latch
+Vdd VDD 0 {vdd}
+
+* the hold stage keeps a 0 before every decision, because its state loads the two latch outputs unequally
+.nodeset v(DOUT)=0
+
+* REFERENCE
+Rtop VDD VREF {divider_share / vref_ratio}
+Rbottom VREF 0 {divider_share / (1 - vref_ratio)}
+Cvref VREF 0 {c_bitline}
+
+* BITLINE
+Crbl RBL 0 {c_bitline}
+Vlevel LEVEL 0 0
+Srelease LEVEL RBL HOLD 0 release
+.model release sw vt=0.5 vh=0.1 ron=100 roff=1e15
+Vhold HOLD 0 PWL(0 1 0.5n 1 0.52n 0)
+Vsae SAE 0 PWL(0 0 0.6n 0 0.62n {vdd})
+
+.control
+set num_threads=1
+op
+setplot const
+let reference = op1.v(VREF)
+let supply = op1.v(VDD)
+destroy op1
+
+* the window ends give the latch's sense, and a window that does not bracket the flip gives no figure
+alter Vlevel dc = $&reference - 0.3
+tran 10p 1.4n
+meas tran dout find v(DOUT) at=1.4n
+setplot const
+let bottom = tran1.dout gt supply / 2
+destroy tran1
+alter Vlevel dc = $&reference + 0.3
+tran 10p 1.4n
+meas tran dout find v(DOUT) at=1.4n
+setplot const
+let top = tran1.dout gt supply / 2
+destroy tran1
+
+if bottom eq top
+  echo "offset: the latch gives the same output at both ends of the window, so no figure is printed"
+else
+  * eleven halvings of the 600 mV window leave 0.3 mV
+  let low = reference - 0.3
+  let high = reference + 0.3
+  let step = 0
+  while step < 11
+    let middle = (low + high) / 2
+    alter Vlevel dc = $&middle
+    tran 10p 1.4n
+    meas tran dout find v(DOUT) at=1.4n
+    setplot const
+    if (tran1.dout gt supply / 2) eq top
+      let high = middle
+    else
+      let low = middle
+    end
+    destroy tran1
+    let step = step + 1
+  end
+  let offset = ((low + high) / 2 - reference) * 1000
+  echo "offset_mv = $&offset"
+end
+.endc
+.end
