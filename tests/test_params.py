@@ -144,3 +144,64 @@ def test_file_value_off_grid():
 def test_load_refuses_other_class():
     with pytest.raises(TypeError):
         params.load(dict, SIZING / "bitcell_8t.toml")
+
+
+# PERIPHERY
+
+PERIPHERY = [params.SenseLatch, params.SleepHeader, params.WriteDriver, params.WordlineDriver, params.SaeDelay]
+
+
+def _committed(cls):
+    return params.load(cls, SIZING / f"{cls.cell}.toml")
+
+
+@pytest.mark.parametrize("cls", PERIPHERY, ids=lambda cls: cls.cell)
+def test_periphery_sizings_load(cls):
+    for folder in (SIZING, CASES / "sizing_second"):
+        assert isinstance(params.load(cls, folder / f"{cls.cell}.toml"), cls)
+
+
+@pytest.mark.parametrize("cls", PERIPHERY, ids=lambda cls: cls.cell)
+def test_periphery_lengths_just_past_minimum(cls):
+    start = vars(_committed(cls)).copy()
+    for name, value in start.items():
+        if isinstance(value, bool) or not isinstance(value, float):
+            continue
+        kind, limit = ("width", 0.15) if name.endswith("_w") else ("length", 0.13)
+        assert getattr(cls(**{**start, name: limit}), name) == pytest.approx(limit)
+        with pytest.raises(ValueError, match=rf"{name} .*minimum {kind}"):
+            cls(**{**start, name: round(limit - 0.005, 3)})
+        with pytest.raises(ValueError, match=rf"{name} .*grid"):
+            cls(**{**start, name: limit + 0.002})
+
+
+def test_header_finger_count():
+    start = vars(_committed(params.SleepHeader)).copy()
+    assert params.SleepHeader(**{**start, "hdr_fingers": 1}).hdr_fingers == 1
+    with pytest.raises(ValueError, match="hdr_fingers = 0 is under the minimum count of 1"):
+        params.SleepHeader(**{**start, "hdr_fingers": 0})
+    for value in (2.0, True, "4"):
+        with pytest.raises(TypeError, match="hdr_fingers must be a whole number"):
+            params.SleepHeader(**{**start, "hdr_fingers": value})
+
+
+def test_header_clamp_flag():
+    start = vars(_committed(params.SleepHeader)).copy()
+    assert params.SleepHeader(**{**start, "clamp": False}).clamp is False
+    for value in (1, "true", None):
+        with pytest.raises(TypeError, match="clamp must be true or false"):
+            params.SleepHeader(**{**start, "clamp": value})
+
+
+def test_header_file_with_string_count_fails(tmp_path):
+    text = (SIZING / "sleep_header.toml").read_text()
+    path = tmp_path / "sleep_header.toml"
+    path.write_text(text.replace("hdr_fingers = 16", 'hdr_fingers = "16"'))
+    with pytest.raises(SizingError, match="hdr_fingers"):
+        params.load(params.SleepHeader, path)
+    path.write_text(text.replace("clamp = true", "clamp = yes"))
+    with pytest.raises(SizingError, match="garbled TOML"):
+        params.load(params.SleepHeader, path)
+    path.write_text(text.replace("clamp_l = 0.13\n", ""))
+    with pytest.raises(SizingError, match="missing key clamp_l"):
+        params.load(params.SleepHeader, path)
