@@ -9,7 +9,7 @@ MACRO sleep_header
   SIZE 10.100 BY 3.920 ;
   SYMMETRY X Y ;
   PIN SLEEP
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
@@ -19,7 +19,6 @@ MACRO sleep_header
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
-    SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
         RECT 0.000 2.615 10.100 3.920 ;
@@ -28,7 +27,6 @@ MACRO sleep_header
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;
-    SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
         RECT 0.000 0.030 10.100 0.330 ;
@@ -36,7 +34,7 @@ MACRO sleep_header
   END VSS
   PIN VVDD
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE POWER ;
     PORT
       LAYER Metal2 ;
         RECT 0.000 0.000 10.100 2.375 ;

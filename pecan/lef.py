@@ -5,8 +5,9 @@ from pecan import rules
 SITE = "pecan_site"
 GENERATED = "# Written by pecan.lef from the drawn cell (python -m pecan build). Do not edit."
 SITE_WIDTH = 0.05
-POWER = {"VDD": "POWER", "VSS": "GROUND"}
-DIRECTIONS = {"WWL": "INPUT", "RWL": "INPUT"}
+POWER = {"VDD": "POWER", "VVDD": "POWER", "VSS": "GROUND"}
+DIRECTIONS = {name: "INPUT" for name in ("WWL", "RWL", "SLEEP", "SEL", "EN", "IN", "DIN", "WE", "PREB", "SAE", "VREF")}
+DIRECTIONS.update({name: "OUTPUT" for name in ("DOUT", "WL", "OUT")})
 TOLERANCE = 1e-6
 
 
@@ -96,7 +97,7 @@ def macro(name, size, pins, metal, cell_class="CORE"):
     for pin in sorted(pins):
         lines += [f"  PIN {pin}", f"    DIRECTION {DIRECTIONS.get(pin, 'INOUT')} ;",
                   f"    USE {POWER.get(pin, 'SIGNAL')} ;"]
-        if pin in POWER:
+        if pin in POWER and not block:
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
         layer = None
