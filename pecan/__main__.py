@@ -3,14 +3,17 @@ import sys
 from pathlib import Path
 
 from pecan import lef, netlist, params
-from pecan.layout import bitcell, tap, tiling
+from pecan.layout import bitcell, sae_delay, tap, tiling, wordline_driver
 from pecan.layout.drawing import LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 # periphery blocks, each drawn with its own ties: cell name to drawer
-DRAWERS = {}
+DRAWERS = {
+    "wordline_driver": wordline_driver.draw,
+    "sae_delay": sae_delay.draw,
+}
 
 
 def build(sizing, out):
