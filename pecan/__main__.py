@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from pecan import lef, netlist, params
-from pecan.layout import bitcell, sleep_header, tap, tiling
+from pecan.layout import bitcell, sae_delay, sleep_header, tap, tiling, wordline_driver
 from pecan.layout.drawing import LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -12,6 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # periphery blocks, each drawn with its own ties: cell name to drawer
 DRAWERS = {
     "sleep_header": sleep_header.draw,
+    "wordline_driver": wordline_driver.draw,
+    "sae_delay": sae_delay.draw,
 }
 
 
