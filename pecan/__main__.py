@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from pecan import lef, netlist, params
-from pecan.layout import bitcell, sae_delay, sleep_header, tap, tiling, wordline_driver
+from pecan.layout import bitcell, sae_delay, sense_latch, sleep_header, tap, tiling, wordline_driver
 from pecan.layout.drawing import LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # periphery blocks, each drawn with its own ties: cell name to drawer
 DRAWERS = {
+    "sense_latch": sense_latch.draw,
     "sleep_header": sleep_header.draw,
     "wordline_driver": wordline_driver.draw,
     "sae_delay": sae_delay.draw,
