@@ -3,14 +3,16 @@ import sys
 from pathlib import Path
 
 from pecan import lef, netlist, params
-from pecan.layout import bitcell, tap, tiling
+from pecan.layout import bitcell, tap, tiling, write_driver
 from pecan.layout.drawing import LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 # periphery blocks, each drawn with its own ties: cell name to drawer
-DRAWERS = {}
+DRAWERS = {
+    "write_driver": write_driver.draw,
+}
 
 
 def build(sizing, out):
