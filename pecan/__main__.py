@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from pecan import lef, netlist, params
-from pecan.layout import bitcell, sae_delay, sense_latch, sleep_header, tap, tiling, wordline_driver
+from pecan.layout import bitcell, sae_delay, sense_latch, sleep_header, tap, tiling, wordline_driver, write_driver
 from pecan.layout.drawing import LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,6 +15,7 @@ DRAWERS = {
     "sleep_header": sleep_header.draw,
     "wordline_driver": wordline_driver.draw,
     "sae_delay": sae_delay.draw,
+    "write_driver": write_driver.draw,
 }
 
 
