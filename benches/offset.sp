@@ -12,7 +12,7 @@ offset of sense_latch by binary search of the RBL level at which it flips
 Xdut RBL VREF SAE DOUT VDD 0 sense_latch
 Vdd VDD 0 {vdd}
 
-* the hold stage keeps a 0 before every decision, because its state loads the two latch outputs unequally
+* the hold stage keeps a 0 before every decision
 .nodeset v(DOUT)=0
 
 * REFERENCE
@@ -38,14 +38,14 @@ destroy op1
 
 * the window ends give the latch's sense, and a window that does not bracket the flip gives no figure
 alter Vlevel dc = $&reference - 0.3
-tran 10p 1.4n
-meas tran dout find v(DOUT) at=1.4n
+tran 10p 3n
+meas tran dout find v(DOUT) at=3n
 setplot const
 let bottom = tran1.dout gt supply / 2
 destroy tran1
 alter Vlevel dc = $&reference + 0.3
-tran 10p 1.4n
-meas tran dout find v(DOUT) at=1.4n
+tran 10p 3n
+meas tran dout find v(DOUT) at=3n
 setplot const
 let top = tran1.dout gt supply / 2
 destroy tran1
@@ -60,8 +60,8 @@ else
   while step < 11
     let middle = (low + high) / 2
     alter Vlevel dc = $&middle
-    tran 10p 1.4n
-    meas tran dout find v(DOUT) at=1.4n
+    tran 10p 3n
+    meas tran dout find v(DOUT) at=3n
     setplot const
     if (tran1.dout gt supply / 2) eq top
       let high = middle

@@ -108,7 +108,7 @@ class SenseLatch:
     sa_p_l: float
     sa_rst_w: float  # reset pmos on outputs and internal nodes
     sa_rst_l: float
-    sr_n_w: float  # SR hold stage, two nand2
+    sr_n_w: float  # output inverters and the nor2 hold stage
     sr_p_w: float
     sr_l: float
 

@@ -50,7 +50,7 @@ def _ramp(folder, subcircuit, seed, start, stop, cycles):
     sources = {
         "Vlevel": f"Vlevel LEVEL 0 PWL(0 {start} {total}n {stop})",
         "Vhold": f"Vhold HOLD 0 PULSE(1 0 0.5n 20p 20p 1n {PERIOD}n)",
-        "Vsae": f"Vsae SAE 0 PULSE(0 {SUPPLY} 0.6n 20p 20p 0.8n {PERIOD}n)",
+        "Vsae": f"Vsae SAE 0 PULSE(0 {SUPPLY} 0.6n 20p 20p 2.4n {PERIOD}n)",
     }
     lines = [sources.get(line.split(" ")[0], line) for line in body.splitlines()]
     control = f"""
@@ -67,7 +67,7 @@ wrdata ramp.txt v(DOUT)
     deck = spice.header("offset ramp", seed=seed) + subcircuit + "\n".join(lines) + control
     log = spice.run(deck, folder)
     data = np.loadtxt(Path(folder) / "ramp.txt")
-    samples = 1.4 + PERIOD * np.arange(cycles)
+    samples = 3.0 + PERIOD * np.arange(cycles)
     decisions = np.interp(samples * 1e-9, data[:, 0], data[:, 1]) > SUPPLY / 2
     levels = start + (stop - start) * (0.5 + PERIOD * np.arange(cycles)) / total
     changes = np.flatnonzero(decisions[1:] != decisions[0])

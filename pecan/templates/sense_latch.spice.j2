@@ -10,12 +10,16 @@ XMRS1 OUTM SAE VDD VDD sg13_lv_pmos w={{ cell.sa_rst_w|um }} l={{ cell.sa_rst_l|
 XMRS2 OUTP SAE VDD VDD sg13_lv_pmos w={{ cell.sa_rst_w|um }} l={{ cell.sa_rst_l|um }} ng=1
 XMRS3 DP SAE VDD VDD sg13_lv_pmos w={{ cell.sa_rst_w|um }} l={{ cell.sa_rst_l|um }} ng=1
 XMRS4 DN SAE VDD VDD sg13_lv_pmos w={{ cell.sa_rst_w|um }} l={{ cell.sa_rst_l|um }} ng=1
-XMSN1 DOUT OUTM S1 VSS sg13_lv_nmos w={{ cell.sr_n_w|um }} l={{ cell.sr_l|um }} ng=1
-XMSN2 S1 DOUTB VSS VSS sg13_lv_nmos w={{ cell.sr_n_w|um }} l={{ cell.sr_l|um }} ng=1
-XMSP1 DOUT OUTM VDD VDD sg13_lv_pmos w={{ cell.sr_p_w|um }} l={{ cell.sr_l|um }} ng=1
-XMSP2 DOUT DOUTB VDD VDD sg13_lv_pmos w={{ cell.sr_p_w|um }} l={{ cell.sr_l|um }} ng=1
-XMSN3 DOUTB OUTP S2 VSS sg13_lv_nmos w={{ cell.sr_n_w|um }} l={{ cell.sr_l|um }} ng=1
-XMSN4 S2 DOUT VSS VSS sg13_lv_nmos w={{ cell.sr_n_w|um }} l={{ cell.sr_l|um }} ng=1
-XMSP3 DOUTB OUTP VDD VDD sg13_lv_pmos w={{ cell.sr_p_w|um }} l={{ cell.sr_l|um }} ng=1
-XMSP4 DOUTB DOUT VDD VDD sg13_lv_pmos w={{ cell.sr_p_w|um }} l={{ cell.sr_l|um }} ng=1
+XMBN1 SET OUTM VSS VSS sg13_lv_nmos w={{ cell.sr_n_w|um }} l={{ cell.sr_l|um }} ng=1
+XMBP1 SET OUTM VDD VDD sg13_lv_pmos w={{ cell.sr_p_w|um }} l={{ cell.sr_l|um }} ng=1
+XMBN2 RESET OUTP VSS VSS sg13_lv_nmos w={{ cell.sr_n_w|um }} l={{ cell.sr_l|um }} ng=1
+XMBP2 RESET OUTP VDD VDD sg13_lv_pmos w={{ cell.sr_p_w|um }} l={{ cell.sr_l|um }} ng=1
+XMSN1 DOUT RESET VSS VSS sg13_lv_nmos w={{ cell.sr_n_w|um }} l={{ cell.sr_l|um }} ng=1
+XMSN2 DOUT DOUTB VSS VSS sg13_lv_nmos w={{ cell.sr_n_w|um }} l={{ cell.sr_l|um }} ng=1
+XMSP1 S1 RESET VDD VDD sg13_lv_pmos w={{ cell.sr_p_w|um }} l={{ cell.sr_l|um }} ng=1
+XMSP2 DOUT DOUTB S1 VDD sg13_lv_pmos w={{ cell.sr_p_w|um }} l={{ cell.sr_l|um }} ng=1
+XMSN3 DOUTB SET VSS VSS sg13_lv_nmos w={{ cell.sr_n_w|um }} l={{ cell.sr_l|um }} ng=1
+XMSN4 DOUTB DOUT VSS VSS sg13_lv_nmos w={{ cell.sr_n_w|um }} l={{ cell.sr_l|um }} ng=1
+XMSP3 S2 SET VDD VDD sg13_lv_pmos w={{ cell.sr_p_w|um }} l={{ cell.sr_l|um }} ng=1
+XMSP4 DOUTB DOUT S2 VDD sg13_lv_pmos w={{ cell.sr_p_w|um }} l={{ cell.sr_l|um }} ng=1
 .ends
