@@ -7,7 +7,7 @@ offset of sense_latch by binary search of the RBL level at which it flips
 * 16 x RBL of the extracted bitcell_8t, measured with a 1 uA ramp at tt_27
 .param c_bitline = 16.8f
 .param vref_ratio = 0.5
-.param divider_share = 100k
+.param divider_share = 150k
 
 Xdut RBL VREF SAE DOUT VDD 0 sense_latch
 Vdd VDD 0 {vdd}
