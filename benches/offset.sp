@@ -4,8 +4,8 @@ offset of sense_latch by binary search of the RBL level at which it flips
 * array's divider and decoupling capacitor. The share of the capacitor equals the bitline, so the
 * kickback of the input pair moves both inputs alike and what is left enters the flip level.
 
-* 16 x RBL of the extracted bitcell_8t, measured with a 1 uA ramp at tt_27
-.param c_bitline = 16.8f
+* c_rbl_ff of the bitline bench on the extracted bitcell_8t at tt_27
+.param c_bitline = 17.2f
 .param vref_ratio = 0.5
 .param divider_share = 150k
 
