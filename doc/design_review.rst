@@ -30,8 +30,8 @@ This table carries every row of the plan's design review (R1 to R11) and the thr
    * - R4
      - Latch kickback on a floating RBL and a shared, undecoupled VREF are in neither the offset nor the swing.
      - medium to high
-     - VREF is decoupled in the array. The offset bench presents RBL as a floating node of the extracted bitline capacitance and VREF through the array's network.
-     - Not built yet. The offset and read benches are pending.
+     - The offset bench presents RBL as a floating node of the 16-row bitline capacitance and VREF through one latch's share of the array's divider and decoupling capacitor. We changed the size of that capacitor from the plan's: in trial ngspice runs of 2026-12-25 at tt_27 (first latch sizing with NAND2 hold stage, sixteen extracted bitcells on RBL), a share of 250 fF (VREF moving by a few mV) left the kickback on RBL alone and put the flip level 85 mV above VREF, while a share equal to the bitline moved both inputs alike and gave 0.4 mV. The array's VREF capacitor is therefore sized to sixteen bitlines.
+     - The offset bench in signoff at five corners and 40 samples, and the bitline bench that gives c_rbl_ff. The array's capacitor is not built yet.
    * - R5
      - With a diode clamp the shrunk-header fault cannot fail, and a header sized only for the active drop loses data at ff_125. The drop equation counted read current.
      - high
