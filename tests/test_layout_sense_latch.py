@@ -42,19 +42,32 @@ def _gates(cell):
     return found
 
 
-def _expected(c):
-    expected = Counter()
-    for key, count in (
+def _devices(c):
+    """(kind, W, L) and count of the StrongARM core's gates, and of the hold stage's."""
+    core = [
         (("nmos", c.sa_tail_w, c.sa_tail_l), 1),
         (("nmos", c.sa_in_w, c.sa_in_l), 2),
         (("nmos", c.sa_n_w, c.sa_n_l), 2),
         (("pmos", c.sa_p_w, c.sa_p_l), 2),
         (("pmos", c.sa_rst_w, c.sa_rst_l), 4),
-        (("nmos", c.sr_n_w, c.sr_l), 4),
-        (("pmos", c.sr_p_w, c.sr_l), 4),
-    ):
-        expected[key] += count
-    return expected
+    ]
+    hold = [
+        (("nmos", c.sr_n_w, c.sr_l), 6),
+        (("pmos", c.sr_p_w, c.sr_l), 6),
+    ]
+    return core, hold
+
+
+def _count(devices):
+    counter = Counter()
+    for key, count in devices:
+        counter[key] += count
+    return counter
+
+
+def _expected(c):
+    core, hold = _devices(c)
+    return _count(core + hold)
 
 
 @pytest.mark.parametrize("sizing", SIZINGS, ids=IDS)
@@ -70,25 +83,26 @@ def test_two_sizings_differ():
 
 
 @pytest.mark.parametrize("sizing", SIZINGS, ids=IDS)
-def test_matched_pairs_are_copies(sizing):
-    # input pair and both cross-coupled pairs: same height, same orientation, one half pitch apart
+def test_core_reflects_onto_itself(sizing):
     cell = _load(sizing)
     plan = sense_latch.Plan(cell)
     drawing = sense_latch.draw(cell).cell
-    gates = _gates(drawing)
-    for key in (("nmos", cell.sa_in_w, cell.sa_in_l), ("nmos", cell.sa_n_w, cell.sa_n_l),
-                ("pmos", cell.sa_p_w, cell.sa_p_l)):
-        left, right = sorted(gates[key])
-        assert (left[1], left[3]) == (right[1], right[3])
-        assert round(right[0] - left[0], 4) == plan.pitch
+    left, right = round(plan.centre - plan.core, 4), round(plan.centre + plan.core, 4)
 
-    # the diffusion around each input gate is the same shape
-    merged = gdstk.boolean(_layer(drawing, rules.ACTIV), [], "or")
-    strips = []
-    for x0, y0, x1, y1 in sorted(gates[("nmos", cell.sa_in_w, cell.sa_in_l)]):
-        strip = next(p for p in merged if p.contain(((x0 + x1) / 2, (y0 + y1) / 2)))
-        strips.append(sorted((round(x - x0, 4), round(y, 4)) for x, y in strip.points))
-    assert strips[0] == strips[1]
+    # the StrongARM gates lie inside the core window, the hold stage outside
+    found = {True: Counter(), False: Counter()}
+    for key, boxes in _gates(drawing).items():
+        for x0, _, x1, _ in boxes:
+            found[x0 >= left and x1 <= right][key] += 1
+    core, hold = _devices(cell)
+    assert found[True] == _count(core) and found[False] == _count(hold)
+
+    window = gdstk.rectangle((left, 0), (right, plan.height))
+    for layer in (rules.ACTIV, rules.GATPOLY):
+        shapes = gdstk.boolean(_layer(drawing, layer), window, "and")
+        mirrored = [shape.copy().mirror((plan.centre, 0), (plan.centre, 1)) for shape in shapes]
+        difference = gdstk.boolean(shapes, mirrored, "xor")
+        assert sum(shape.area() for shape in difference) < 1e-6, layer
 
 
 @pytest.mark.parametrize("sizing", SIZINGS, ids=IDS)
