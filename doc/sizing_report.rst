@@ -88,6 +88,100 @@ Tiling
 
 signoff checks the bitcell alone between two taps in one row. Mirrored neighbours are checked in ``bitcell_tile``, two rows by two columns in every mirror with a tap column at each side, drawn by the array tiler from the same cells. Its netlist repeats the instances of ``bitcell_8t`` and ``bitcell_tap``, and every port is labelled in its top cell, named by row (WWL0, RWL1) or by column (WBL0, RBL1). In ``signoff run signoff/pecan.toml`` at commit 2feb18e on 2026-12-25 it passed drc, lvs and pex. The second sizing, with unequal and narrow devices drawn as dogbones, passed drc and lvs of all three cells as the variant ``-D sizing=second -D views=build/second`` in the same CI run.
 
+Periphery
+---------
+
+The periphery cells are drawn by their own generators from the sizing files ``sizing/<cell>.toml``. Each is a block with a substrate tie under its VSS rail and an n-well tie under its VDD rail, and each generator refuses a sizing that would put a device more than 20 um from its tie (LU.a, LU.b). Every sizing is a start point for the first layout. The header's scheme and finger count, the latch's pairs, ``vref_ratio`` and the length of the SAE chain are still to be chosen by the tool.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - start sizing
+     - width x height (um)
+     - area (um2)
+   * - sense_latch
+     - input pair 6.0/0.40, tail 2.0/0.13, latch pairs 1.5/0.30, resets 0.30/0.13, hold stage 0.30/0.13
+     - 9.83 x 14.47
+     - 142.24
+   * - sleep_header
+     - 16 fingers of 2.0/0.13 and a 1.0/0.13 diode clamp
+     - 10.10 x 3.92
+     - 39.59
+   * - write_driver
+     - pull-downs 1.0/0.13, write pull-ups 0.5/0.13, precharge 1.0/0.13, DIN inverter 0.30 and 0.60/0.13
+     - 1.98 x 10.095
+     - 19.99
+   * - wordline_driver
+     - NAND2 0.60/0.13, inverter 0.60 and 1.20/0.13
+     - 3.13 x 3.16
+     - 9.89
+   * - sae_delay
+     - two inverters of 0.30/0.50
+     - 3.12 x 2.005
+     - 6.26
+
+Widths and lengths are in um. The sizes are those of ``signoff run signoff/pecan.toml`` at commit 19751d7 on 2026-12-25, where every cell passed drc, lvs, pex and lef.
+
+- ``sense_latch`` is drawn as two mirror-image halves about the tail, each with its StrongARM half, its output inverter and one NOR2 of the hold stage. In the extracted netlist OUTM and OUTP carry 5.45 fF each, and DP and DN 1.333 and 1.334 fF. The first drawing, with one half copied beside the other, had 5.76 and 5.24 fF on the outputs.
+- ``sleep_header`` shares source and drain diffusion between neighbouring fingers and carries VDD and VVDD on full-width Metal2 straps.
+- ``write_driver`` is narrow and tall, with WBL, RBL and WBLB leaving its top edge on Metal3 for the foot of a column.
+
+Sense latch offset
+------------------
+
+The offset bench searches, per mismatch sample, for the RBL level at which the latch decides 1. Two runs at the window ends, 300 mV either side of VREF, give the latch's sense, and eleven halvings then leave 0.3 mV. A window that does not bracket the flip prints no figure. RBL floats on the capacitance of a 16-row bitline. It is precharged to the searched level and released 100 ps before SAE, and the latch is given 2.4 ns to decide. The bitline bench gives that capacitance from sixteen extracted bitcells as ``c_rbl_ff``, 17.2 fF at tt_27 and 17.1 to 18.6 fF over the seven corners (``signoff sim signoff/pecan.toml bitline`` at commit d80b7e0).
+
+The reference is one latch's share of the array's VREF network. Three choices came out of trial runs of 2026-12-25 at tt_27:
+
+- The share of the VREF capacitor equals the bitline. With a stiff VREF (a 250 fF share) the kickback of the input pair moved only RBL, and the flip level sat 85 mV above VREF on sixteen extracted bitcells. With equal capacitance both inputs move alike, and it sat 0.4 mV above.
+- The divider share is 150 kOhm (9.4 kOhm for sixteen latches). A stiffer divider refills VREF during the decision while RBL cannot be refilled, and a softer one leaves a residue of every decision on VREF. On the schematic the flip level was 8.6 mV above VREF for one decision and 7.5 mV at a 20 ns read cycle with 100 kOhm, 6.0 and 6.5 mV with 150 kOhm, and 1.0 and 26.5 mV with 1 MOhm.
+- The latch outputs drive two inverters into a NOR2 hold stage. The first netlist had its NAND2 hold stage on OUTM and OUTP directly, and the NAND whose output changed fed charge back onto the deciding output. The flip level then depended on the held bit, by 7.3 mV at tt_27 and 27 mV at ss_m40 on the schematic. The inverters switch alike whatever is held. The bench still holds a 0 before each decision.
+
+Results of ``signoff run signoff/pecan.toml`` at commit 19751d7 on 2026-12-25, 40 samples at each corner on the extracted latch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - mean (mV)
+     - sigma (mV)
+     - mean less 3 sigma (mV)
+     - mean plus 3 sigma (mV)
+   * - tt_27
+     - 5.6
+     - 3.70
+     - -5.5
+     - 16.7
+   * - ss_m40
+     - 10.1
+     - 3.38
+     - 0.0
+     - 20.3
+   * - ss_125
+     - 6.3
+     - 3.90
+     - -5.4
+     - 18.1
+   * - ff_m40
+     - 4.7
+     - 3.67
+     - -6.3
+     - 15.7
+   * - ff_125
+     - 3.4
+     - 4.53
+     - -10.2
+     - 17.0
+
+Both stretch rows are met: sigma is at most 4.5 mV against 10 mV, and the three-sigma range lies within 30 mV. The first trial of the latch, with a 2.0 x 0.30 um input pair, gave a sigma of 10.7 mV over 20 schematic samples at tt_27.
+
+Three tests check the bench with ngspice on the schematic at tt_27:
+
+- A slow ramp of the precharge level, one decision every 20 ns in one transient, finds the flip level of a fixed mismatch sample within 2 mV of the binary search.
+- The sigma of 20 samples lies within a factor of 2 of Pelgrom's law for the input pair, sqrt(2) times the kit's threshold coefficient (3.9 mV um) over the root of the gate area, which is 3.56 mV. The extracted sigma of 3.70 mV at tt_27 is close to it.
+- A copy with RBL and VREF exchanged on the input pair gives the same sample's offset with its sign reversed about the nominal one, and a copy whose RBL device sees VDD gives no figure.
+
 CI time
 -------
 

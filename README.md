@@ -1,6 +1,6 @@
 # pecan-cell
 
-pecan-cell sizes and draws a small 8T SRAM bitcell on IHP SG13G2 with the 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos), for power-gated scratch arrays next to compute-in-memory logic. One sizing instance gives the cell's SPICE subcircuit, its GDS and its LEF, and the same views are drawn for the tap cell that ties the wells in the array. Later the tool also sizes the single-ended sense latch and the sleep header and proves a 16x16 array.
+pecan-cell sizes and draws a small 8T SRAM bitcell on IHP SG13G2 with the 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos), for power-gated scratch arrays next to compute-in-memory logic. One sizing instance gives the cell's SPICE subcircuit, its GDS and its LEF, and the same views are drawn for the tap cell that ties the wells in the array. The same flow draws the periphery of the array (sense latch, sleep header, write driver, word-line driver and SAE delay stage) from their own sizing files. The 16x16 array that proves them together is not built yet.
 
 ## Commands
 
@@ -35,6 +35,13 @@ The project needs these tools on PATH, as the machine image provides them:
 | bitcell_8t | WWL RWL WBL WBLB RBL VDD VSS | SPICE, GDS, LEF |
 | bitcell_tap | VDD VSS | SPICE, GDS, LEF |
 | bitcell_tile | WWL0 RWL0 WWL1 RWL1 WBL0 WBLB0 RBL0 WBL1 WBLB1 RBL1 VDD VSS | SPICE, GDS |
+| sense_latch | RBL VREF SAE DOUT VDD VSS | SPICE, GDS, LEF |
+| sleep_header | SLEEP VDD VVDD VSS | SPICE, GDS, LEF |
+| write_driver | DIN WE PREB SLEEP WBL WBLB RBL VDD VSS | SPICE, GDS, LEF |
+| wordline_driver | SEL EN WL VDD VSS | SPICE, GDS, LEF |
+| sae_delay | IN OUT VDD VSS | SPICE, GDS, LEF |
+
+The bitcell and its tap are row cells. The five periphery cells are blocks with their own substrate and n-well ties. `sense_latch` is a StrongARM latch whose outputs drive two inverters into a NOR2 hold stage, so DOUT holds the last decision until the next SAE. `sleep_header` is a PMOS switch of `hdr_fingers` fingers from VDD to VVDD with an optional diode clamp. `write_driver` pulls WBL or WBLB low while WE is high, and its write-bitline pull-ups and RBL precharge each have a SLEEP device in series, so they are off in sleep.
 
 `bitcell_tile` holds two rows by two columns of the bitcell in every mirror, with a tap column at each side. It is drawn by the array tiler and signed off in drc, lvs and pex like the other cells, so mirrored neighbours are checked before the array exists. The second sizing under `tests/cases/sizing_second` (narrow devices drawn as dogbones) is built into `build/second` and passes signoff's drc and lvs as the variant `-D sizing=second -D views=build/second`.
 
@@ -44,12 +51,25 @@ The n-well of the bitcell is tied to VDD in the tap cell. In the extracted bitce
 
 ## Status
 
-Figures from `signoff run signoff/pecan.toml` at commit 26c151a on 2026-12-24, with the hand start sizing of `sizing/bitcell_8t.toml`:
+Figures from `signoff run signoff/pecan.toml` at commit 19751d7 on 2026-12-25. The sizings are hand start points, not optimiser results.
 
 | figure | value | limit |
 |---|---|---|
 | bitcell_8t area | 7.765 um2 (2.55 x 3.045 um) | at most 8.0 um2 |
 | hold SNM, worst corner | 429.5 mV at ff_125 | at least 250 mV |
 | hold SNM, tt_27, mean less 3 sigma of 40 samples | 457.5 mV | at least 250 mV (stretch) |
+| sense_latch offset, worst mean | 10.1 mV at ss_m40 | |
+| sense_latch offset, worst sigma of 40 samples | 4.5 mV at ff_125 | at most 10 mV (stretch) |
+| sense_latch offset, mean plus and minus 3 sigma | -10.2 to 20.3 mV | within 30 mV (stretch) |
 
-In `.ci/run` on a fresh clone of commit 2feb18e on 2026-12-25, bitcell_8t, bitcell_tap and bitcell_tile passed drc, lvs and pex, the two library cells passed lef, and the second sizing passed drc and lvs. Every row, cell, fault and part of the plan that is not built or met yet stands on `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`. The layout and its start sizing are described in the Sizing report, and the project's review table is the Design review, both under `doc/`.
+| cell | width x height (um) | area (um2) |
+|---|---|---|
+| bitcell_8t | 2.55 x 3.045 | 7.765 |
+| bitcell_tap | 1.20 x 3.045 | 3.654 |
+| sense_latch | 9.83 x 14.47 | 142.24 |
+| sleep_header | 10.10 x 3.92 | 39.59 |
+| write_driver | 1.98 x 10.095 | 19.99 |
+| wordline_driver | 3.13 x 3.16 | 9.89 |
+| sae_delay | 3.12 x 2.005 | 6.26 |
+
+Every cell passes drc, lvs and pex, and every cell but the tile passes lef. The second sizing passes drc and lvs. What is not built or met yet stands on `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`. The layouts, the start sizings and the offset study are described in the Sizing report, and the project's review table is the Design review, both under `doc/`.
