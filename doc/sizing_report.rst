@@ -185,12 +185,25 @@ Three tests check the bench with ngspice on the schematic at tt_27:
 CI time
 -------
 
-The README's two commands were each run alone on a fresh clone of commit 2feb18e on 2026-12-25, with an empty HOME and held to two cores by ``taskset``:
+The README's two commands were each run alone on a fresh clone with an empty HOME, held to two cores by ``taskset``.
 
-- ``make test`` made ``build/venv`` from ``requirements.txt`` and ran 98 tests, in 13 s in all.
-- ``.ci/run`` took 36 s: the environment, both builds, the tests, signoff on the committed sizing (verdict ``SIGNOFF OPEN``) and drc and lvs of the second sizing.
+.. list-table::
+   :header-rows: 1
 
-The pip packages were downloaded in both runs, because an empty HOME has no pip cache. The plan's CI limit is 60 minutes on 2 cores.
+   * - commit
+     - date
+     - ``make test`` alone
+     - ``.ci/run``
+   * - 2feb18e
+     - 2026-12-25
+     - 13 s, 98 tests
+     - 36 s
+   * - 94c4e55
+     - 2026-12-25
+     - 33 s, 196 tests
+     - 150 s
+
+Each run made ``build/venv`` from ``requirements.txt`` and downloaded the pip packages, because an empty HOME has no pip cache. In the second row most of the added time is the offset bench in signoff (five corners of 40 samples) and the ngspice tests of the offset and bitline benches. The plan's CI limit is 60 minutes on 2 cores.
 
 Next steps
 ----------
