@@ -92,3 +92,19 @@ def on_grid(value):
 
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
+
+# METAL3 PARASITICS
+# $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech, style ngspice, lines "defaultareacap allm3
+# metal3 11.994" and "defaultsidewall allm3 metal3 37.679 -0.045"; magic divides the sidewall value by the
+# edge separation plus the offset, both in um.
+M3_AREA_CAP = 11.994e-18  # F/um2
+M3_SIDEWALL_CAP = 37.679e-18  # F/um at a separation of 1 um
+M3_SIDEWALL_OFFSET = -0.045  # um
+
+# LV NMOS GATE OVERLAP
+# $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib, model sg13g2_lv_nmos_psp with
+# pre_layout = 1 and the typical corner factor of 1: lov = 2.9423e-08, toxovo = 2.2404e-09, epsroxo = 3.9,
+# cfrw = 2e-16 / ng. Overlap over the oxide plus outer fringe, per um of width.
+EPSILON_0 = 8.8542e-18  # F/um
+NMOS_OVERLAP_CAP = 3.9 * EPSILON_0 * 2.9423e-2 / 2.2404e-3  # F/um, epsroxo lov / toxovo
+NMOS_FRINGE_CAP = 2e-16  # F/um, cfrw at one finger
