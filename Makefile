@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SECOND := build/second
 
-.PHONY: all views second test signoff clean
+.PHONY: all views second test signoff devices clean
 
 all: views
 
@@ -19,6 +19,10 @@ views: $(VENV)/.installed
 # narrow devices drawn as dogbones, signed off in drc and lvs as a variant
 second: $(VENV)/.installed
 	$(PYTHON) -m pecan build --sizing tests/cases/sizing_second --out $(SECOND)
+
+# device parameters of the hand equations, committed in pecan/devices.toml
+devices: $(VENV)/.installed
+	$(PYTHON) -m pecan.devices
 
 test: $(VENV)/.installed
 	$(PYTHON) -m pytest -q tests
