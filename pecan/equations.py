@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass, replace
 
-from pecan import rules
+from pecan import devices, rules
 from pecan.layout.bitcell import CONTACTED, Plan
 from pecan.params import Bitcell8T, SleepHeader
 
@@ -37,9 +37,9 @@ def _count(name, value):
     return value
 
 
-def _pair(devices):
+def _pair(pair):
     try:
-        return devices["nmos"], devices["pmos"]
+        return pair["nmos"], pair["pmos"]
     except (KeyError, TypeError):
         raise EquationError("expected a device pair with entries nmos and pmos") from None
 
@@ -90,20 +90,23 @@ def pull_up_ratio(cell):
     return (cell.pu_w / cell.pu_l) / (cell.ax_w / cell.ax_l)
 
 
-def cell_current_ratio(cell, devices, vdd):
-    """Pull-down over write-access current at |Vgs| = VDD, |Vds| = 0.1 V, which is CR at equal lengths."""
-    nmos, _ = _pair(devices)
-    return cell_ratio(cell) * (_per_square(nmos, cell.pd_l, vdd, LINEAR_VDS)
-                               / _per_square(nmos, cell.ax_l, vdd, LINEAR_VDS))
-
-
-def pull_up_current_ratio(cell, devices, vdd):
-    """Pull-up over write-access current at the same bias, so PR times the devices' currents per square."""
-    nmos, pmos = _pair(devices)
-    access = _per_square(nmos, cell.ax_l, vdd, LINEAR_VDS)
-    if access <= 0:
+def _access_per_square(nmos, cell, vdd):
+    current = _per_square(nmos, cell.ax_l, vdd, LINEAR_VDS)
+    if current <= 0:
         raise EquationError(f"the access device is off: vt = {nmos.vt:g} V at VDD = {vdd:g} V")
-    return pull_up_ratio(cell) * _per_square(pmos, cell.pu_l, vdd, LINEAR_VDS) / access
+    return current
+
+
+def cell_current_ratio(cell, pair, vdd):
+    """Pull-down over write-access current at |Vgs| = VDD, |Vds| = 0.1 V, which is CR at equal lengths."""
+    nmos, _ = _pair(pair)
+    return cell_ratio(cell) * _per_square(nmos, cell.pd_l, vdd, LINEAR_VDS) / _access_per_square(nmos, cell, vdd)
+
+
+def pull_up_current_ratio(cell, pair, vdd):
+    """Pull-up over write-access current at the same bias, so PR times the devices' currents per square."""
+    nmos, pmos = _pair(pair)
+    return pull_up_ratio(cell) * _per_square(pmos, cell.pu_l, vdd, LINEAR_VDS) / _access_per_square(nmos, cell, vdd)
 
 
 # READ PORT
@@ -151,6 +154,11 @@ def rbl_overlap(cell):
     return cell.ra_w * (rules.NMOS_OVERLAP_CAP + rules.NMOS_FRINGE_CAP)
 
 
+def rbl_device(cell, nmos):
+    """Drain junction, overlap and fringe of one read access device on RBL, in F."""
+    return rbl_junction(cell, nmos) + rbl_overlap(cell)
+
+
 def rbl_wire(cell):
     """Metal3 RBL over one cell height, in F: area to substrate and sidewall to WBL and WBLB.
 
@@ -166,7 +174,7 @@ def rbl_wire(cell):
 
 def rbl_capacitance(cell, nmos, rows=ROWS):
     rows = _count("rows", rows)
-    return rows * (rbl_junction(cell, nmos) + rbl_overlap(cell) + rbl_wire(cell))
+    return rows * (rbl_device(cell, nmos) + rbl_wire(cell))
 
 
 def discharge_time(cell, nmos, vdd, swing=SWING, rows=ROWS):
@@ -179,14 +187,14 @@ def discharge_time(cell, nmos, vdd, swing=SWING, rows=ROWS):
 
 # WRITE AND HEADER
 
-def write_current(cell, devices, vdd):
+def write_current(cell, pair, vdd):
     """Current of one cell being written, while its pull-up still fights the write access device.
 
     QB is still low, so the pull-up over Q is fully on, and WBL is at 0 V with WWL at VDD. Q settles where
     the two currents are equal, and that current flows from VVDD until the cell flips. The pull-down
     under Q is off and carries nothing.
     """
-    nmos, pmos = _pair(devices)
+    nmos, pmos = _pair(pair)
     low, high = 0.0, vdd
     for _ in range(BISECTIONS):
         node = (low + high) / 2
@@ -199,10 +207,10 @@ def write_current(cell, devices, vdd):
     return drain_current(nmos, cell.ax_w, cell.ax_l, vdd, (low + high) / 2)
 
 
-def row_write_current(cell, devices, vdd, rows=ROWS):
+def row_write_current(cell, pair, vdd, rows=ROWS):
     """Header current of one row write. Read current never passes the header, because RBL is precharged
     from the true supply."""
-    return _count("rows", rows) * write_current(cell, devices, vdd)
+    return _count("rows", rows) * write_current(cell, pair, vdd)
 
 
 def header_resistance(width, length, pmos, vdd):
@@ -239,14 +247,14 @@ def header_fingers(drop, current, header, pmos, vdd):
 
 # SLEEP
 
-def array_leakage(cell, devices, level, temp, vdd, cells=CELLS):
+def array_leakage(cell, pair, level, temp, vdd, cells=CELLS):
     """Hold leakage of the array at the virtual supply level, write bitlines at 0 V.
 
     In every cell the pull-down under the high node, the pull-up over the low node and the write access
     device from the high node to its bitline leak with Vgs = 0. RBL floats, so the read stack carries
     no DC current.
     """
-    nmos, pmos = _pair(devices)
+    nmos, pmos = _pair(pair)
     cells = _count("cells", cells)
     one = (subthreshold_current(nmos, cell.pd_w, cell.pd_l, 0.0, level, temp, vdd)
            + subthreshold_current(pmos, cell.pu_w, cell.pu_l, 0.0, level, temp, vdd)
@@ -266,16 +274,16 @@ def header_leakage(header, pmos, level, temp, vdd):
     return current
 
 
-def sleep_level(header, cell, devices, temp, vdd, cells=CELLS):
+def sleep_level(header, cell, pair, temp, vdd, cells=CELLS):
     """VVDD in sleep where the header's current equals the array's leakage, by bisection over 0 to VDD.
 
     The header current falls and the array leakage rises with VVDD, so the crossing is unique.
     """
-    _, pmos = _pair(devices)
+    _, pmos = _pair(pair)
     low, high = 0.0, vdd
     for _ in range(BISECTIONS):
         level = (low + high) / 2
-        if header_leakage(header, pmos, level, temp, vdd) > array_leakage(cell, devices, level, temp, vdd, cells):
+        if header_leakage(header, pmos, level, temp, vdd) > array_leakage(cell, pair, level, temp, vdd, cells):
             low = level
         else:
             high = level
@@ -300,16 +308,13 @@ def _grid_steps(start):
 def start_bitcell(table, corners, length=rules.MIN_L):
     """Smallest widths on the grid that meet the targets at every corner.
 
-    The write access, pull-down and pull-up start at the minimum width and give CR = 1 and PR = 1 at equal
-    lengths, the smallest that keep CR at least 1 and PR at most 1. The read stack is the smallest equal
-    width whose 100 mV swing on 16 rows stays within READ_BUDGET.
+    At equal lengths the minimum width for the pull-down, pull-up and write access gives CR = 1 and PR = 1,
+    the least that keeps CR at least 1 and PR at most 1. The read stack is the narrowest equal pair whose
+    100 mV swing on 16 rows stays within READ_BUDGET.
     """
-    access = rules.MIN_W
-    pull_down = next(w for w in _grid_steps(rules.MIN_W) if w >= access - 1e-9)
-    pull_up = rules.MIN_W
+    storage = dict(pd_w=rules.MIN_W, pd_l=length, pu_w=rules.MIN_W, pu_l=length, ax_w=rules.MIN_W, ax_l=length)
     for read in _grid_steps(rules.MIN_W):
-        cell = Bitcell8T(pd_w=pull_down, pd_l=length, pu_w=pull_up, pu_l=length, ax_w=access, ax_l=length,
-                         rd_w=read, rd_l=length, ra_w=read, ra_l=length)
+        cell = Bitcell8T(**storage, rd_w=read, rd_l=length, ra_w=read, ra_l=length)
         if all(discharge_time(cell, table[name]["nmos"], corners[name][2]) <= READ_BUDGET for name in corners):
             return cell
     raise EquationError(f"no read stack within {MAX_STEPS} grid steps meets {READ_BUDGET:g} s")
@@ -338,7 +343,11 @@ def start_header(cell, table, corners, template, sleep_corners=SLEEP_CORNERS):
     return drop_fingers, sleep_fingers, replace(leaky, hdr_fingers=fingers)
 
 
-def start(table, corners, template):
+def start(template, table=None, corners=None):
+    """Start sizing of the bitcell and of a header with the template's finger width, from the committed
+    device table and the corners of the specification unless others are given."""
+    table = devices.load() if table is None else table
+    corners = devices.corners() if corners is None else corners
     cell = start_bitcell(table, corners)
     drop_fingers, sleep_fingers, header = start_header(cell, table, corners, template)
     return Start(cell, drop_fingers, sleep_fingers, header)
