@@ -8,6 +8,7 @@ import pytest
 from pecan import lef, netlist, params, rules
 from pecan.layout import sae_delay, wordline_driver
 from pecan.layout.drawing import LayoutError
+from drawn import gates as _gates, layer as _layer
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDERS = {"committed": ROOT / "sizing", "second": ROOT / "tests" / "cases" / "sizing_second"}
@@ -20,22 +21,6 @@ def _load(cls, sizing):
     return params.load(cls, FOLDERS[sizing] / f"{cls.cell}.toml")
 
 
-def _layer(cell, layer):
-    return [p for p in cell.polygons if (p.layer, p.datatype) == layer]
-
-
-def _gates(cell):
-    """(kind, W, L) of every drawn gate, W across the channel (y) and L along it (x)."""
-    gates = gdstk.boolean(_layer(cell, rules.GATPOLY), _layer(cell, rules.ACTIV), "and")
-    psd = _layer(cell, rules.PSD)
-    found = []
-    for gate in gates:
-        (x0, y0), (x1, y1) = gate.bounding_box()
-        assert len(gate.points) == 4, "a gate that is not a rectangle"
-        centre = ((x0 + x1) / 2, (y0 + y1) / 2)
-        kind = "pmos" if any(p.contain(centre) for p in psd) else "nmos"
-        found.append((kind, round(y1 - y0, 4), round(x1 - x0, 4)))
-    return Counter(found)
 
 
 def _expected(instance):

@@ -7,7 +7,6 @@ from pathlib import Path
 import pytest
 
 from pecan import netlist, params
-from pecan.params import Bitcell8T, BitcellTap
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

@@ -162,7 +162,6 @@ class Plan:
 
     # ROWS
     def _rows(self):
-        c = self.cell
         self.tie = (rules.PSD_TIE_ENC, rules.PSD_TIE_ENC + CONTACTED)
         self.rail_vss = self.tie[0] + CONTACTED / 2 + HALF + rules.M1_ENDCAP
         self.y_tail = up(max(

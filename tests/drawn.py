@@ -1,0 +1,22 @@
+from collections import Counter
+
+import gdstk
+
+from pecan import rules
+
+
+def layer(cell, number):
+    return [p for p in cell.polygons if (p.layer, p.datatype) == number]
+
+
+def gates(cell):
+    """(kind, W, L) of every drawn gate, W across the channel (y) and L along it (x)."""
+    found = []
+    psd = layer(cell, rules.PSD)
+    for gate in gdstk.boolean(layer(cell, rules.GATPOLY), layer(cell, rules.ACTIV), "and"):
+        (x0, y0), (x1, y1) = gate.bounding_box()
+        assert len(gate.points) == 4, "a gate that is not a rectangle"
+        centre = ((x0 + x1) / 2, (y0 + y1) / 2)
+        kind = "pmos" if any(p.contain(centre) for p in psd) else "nmos"
+        found.append((kind, round(y1 - y0, 4), round(x1 - x0, 4)))
+    return Counter(found)
