@@ -18,7 +18,7 @@ Tests:
 make test
 ```
 
-This works alone on a fresh clone, because it makes `build/venv` first. `make` builds the views into `build/`, and `make signoff` runs sign-off on them.
+This works alone on a fresh clone, because it makes `build/venv` first. `make` builds the views into `build/`, and `make signoff` runs sign-off on them. `make devices` extracts the device parameters of the hand equations from ngspice into `pecan/devices.toml`; the equations, their comparison with ngspice and the start sizing they give are in the Hand equations note under `doc/`.
 
 ## Tools
 
