@@ -202,6 +202,10 @@ The README's two commands were each run alone on a fresh clone with an empty HOM
      - 2026-12-25
      - 33 s, 196 tests
      - 150 s
+   * - e4dc29d
+     - 2026-12-25
+     - 52 s, 265 tests and 13 expected failures
+     - 173 s
 
 Each run made ``build/venv`` from ``requirements.txt`` and downloaded the pip packages, because an empty HOME has no pip cache. In the second row most of the added time is the offset bench in signoff (five corners of 40 samples) and the ngspice tests of the offset and bitline benches. The plan's CI limit is 60 minutes on 2 cores.
 
