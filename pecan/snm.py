@@ -69,8 +69,9 @@ def lobes(q_forced, qb_forced):
     return upper, lower
 
 
-def lobes_rotated(q_forced, qb_forced, points=4001):
-    """The same two lobes from the 45 degree rotated frame, as a second method."""
+def rotated_difference(q_forced, qb_forced, points=4001):
+    """Both curves in the frame turned by 45 degrees: u along the diagonal Q = QB's normal, and the
+    gap between curve A and curve B along v at each u, over the range both cover."""
     q, qb_of_q = q_forced
     qb, q_of_qb = qb_forced
     root = math.sqrt(2.0)
@@ -82,7 +83,13 @@ def lobes_rotated(q_forced, qb_forced, points=4001):
     if high <= low:
         raise CurveError("the two curves do not overlap")
     u = np.linspace(low, high, points)
-    difference = np.interp(u, ua, va) - np.interp(u, ub, vb)
+    return u, np.interp(u, ua, va) - np.interp(u, ub, vb)
+
+
+def lobes_rotated(q_forced, qb_forced, points=4001):
+    """The same two lobes from the 45 degree rotated frame, as a second method."""
+    u, difference = rotated_difference(q_forced, qb_forced, points)
+    root = math.sqrt(2.0)
     upper = max(0.0, float(difference.max())) / root
     lower = max(0.0, float(-difference.min())) / root
     # the upper left lobe lies at negative u
