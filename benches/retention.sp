@@ -1,8 +1,10 @@
 retention of bitcell_8t, butterfly at falling supply steps
-* The cell supply falls from VDD in 10 mV steps. At each step Q, then QB, is forced through 1 mOhm
-* while the other path is opened, with both word lines low and both write bitlines at 0 V as they
-* are left in sleep (the worse case for a stored 1). RBL floats. The post script takes the lowest
-* supply of the unbroken run from VDD at which both lobes of the butterfly hold a square of 2 mV.
+* The cell supply falls from 0.70 V in 10 mV steps. The top step lies above the 0.6 V limit, so a
+* cell that fails there still gives a failing figure, and the hold bench covers VDD. At each step Q,
+* then QB, is forced through 1 mOhm while the other path is opened, with both word lines low and both
+* write bitlines at 0 V as they are left in sleep (the worse case for a stored 1). RBL floats. The
+* post script takes the lowest supply of the unbroken run from the top at which both lobes of the
+* butterfly hold a square of 2 mV.
 
 Xdut 0 0 0 0 RBL VVDD 0 bitcell_8t
 Vvvdd VVDD 0 {vdd}
@@ -15,12 +17,9 @@ Vqb FQB 0 0
 .control
 set num_threads=1
 set appendwrite
-op
-setplot const
-let level = op1.v(VVDD)
-destroy op1
+let level = 0.7
 let step = 0
-while step < 116
+while step < 66
   alter Vvvdd dc = $&level
   alter Rq 1e-3
   alter Rqb 1e12
