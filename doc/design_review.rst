@@ -46,7 +46,7 @@ This table carries every row of the plan's design review (R1 to R11) and the thr
      - A pull-up widened threefold still writes at the TT, SS and FF corners.
      - high
      - The skewed corners sf_m40 and fs_125 are part of the specification.
-     - The hold row already runs at all seven corners. The write bench and the fault pullup_3x are pending.
+     - The write bench runs at all seven corners, and the fault pullup_3x is caught by the write-margin row (93.1 mV at sf_m40 in a trial run of its extracted cell).
    * - R8
      - A CI pattern of 16 rows at three corners does not fit in 60 minutes.
      - high
@@ -71,7 +71,7 @@ This table carries every row of the plan's design review (R1 to R11) and the thr
      - Sleep retention is judged against the DRV of one nominal cell, while the weakest of 256 mismatched cells loses its bit first.
      - high
      - The sleep margin subtracts, at each corner, the DRV plus a recorded mismatch allowance for the weakest of 256 cells, simulated with the write bitlines at their sleep levels. The header is sized against that figure.
-     - Not built yet. Listed on ``signoff/pending`` as case:sleep_retention_weakest_cell.
+     - The allowance is measured: our own row drv_mismatch gives 0.136 V at tt_27 as mean plus three sigma of 40 samples, with the write bitlines at 0 V. The sleep margin of the array is not built yet, so the case stays on ``signoff/pending``.
    * - C2
      - A pattern that never overwrites an opposite bit can pass with a write driver too weak to flip a stored 1.
      - high

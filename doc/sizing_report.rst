@@ -55,33 +55,57 @@ Every shape lies inside the 2.55 by 3.045 um pitch, and the width is a whole num
 Results
 -------
 
-Run: ``signoff run signoff/pecan.toml`` at commit 26c151a on 2026-12-24, on the extracted cell.
+Run: ``signoff run signoff/pecan.toml`` at commit 308b68e on 2026-12-25, on the extracted cell.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - hold SNM (mV)
+     - write margin (mV)
+     - retention voltage (V)
    * - tt_27
      - 485.0
+     - 345.7
+     - 0.08
    * - ss_m40
      - 527.0
+     - 301.5
+     - 0.14
    * - ss_125
      - 480.0
+     - 342.3
+     - 0.09
    * - ff_m40
      - 479.0
+     - 343.3
+     - 0.08
    * - ff_125
      - 429.5
+     - 384.2
+     - 0.10
    * - sf_m40
      - 502.0
+     - 273.8
+     - 0.16
    * - fs_125
      - 445.0
+     - 419.5
+     - 0.11
 
 - Area 7.765 um2 against the limit of 8.0 um2. The stretch row of 5.5 um2 is missed.
-- Hold SNM at tt_27 over 40 mismatch samples: mean less three sigma is 457.5 mV.
+- The write margin is smallest at sf_m40, where a slow NMOS access device fights a fast pull-up, and the retention voltage is highest there too.
+- Over 40 mismatch samples at tt_27, hold SNM is 457.5 mV and write margin 289.8 mV as mean less three sigma, and the retention voltage is 0.136 V as mean plus three sigma. That 0.136 V is the allowance that the array's sleep margin will take for the weakest of its 256 cells (second review, case 1), against the 0.6 V limit.
 - Extracted wiring capacitance of the cell is 3.78 fF.
 
-The hold bench forces Q, then QB, through 1 mOhm while the other path is opened to 1 TOhm, so both halves of the butterfly come from one cell with one mismatch sample. The post script ``pecan.snm`` takes the largest square in each lobe. A test compares these squares with the series noise voltage that flips the same schematic cell at tt_27 (Seevinck's definition). In the run of 2026-12-24 the two agreed within 1 mV (485 mV against 486 mV for both lobes).
+The fault ``pullup_3x`` (both pull-ups widened from 0.30 to 0.90 um) was caught by the write-margin row in the same run. On its extracted cell a trial ``signoff sim`` of the write bench gave 93.1 mV at sf_m40 and 142.9 to 212.5 mV at the other corners.
+
+Benches
+-------
+
+- Hold. Q, then QB, is forced through 1 mOhm while the other path is opened to 1 TOhm, so both halves of the butterfly come from one cell with one mismatch sample. The post script ``pecan.snm`` takes the largest square in each lobe. A test compares these squares with the series noise voltage that flips the same schematic cell at tt_27 (Seevinck's definition). In the run of 2026-12-24 the two agreed within 1 mV (485 mV against 486 mV for both lobes).
+- Write. The cell starts with Q high. WWL ramps from 0 to VDD over 200 ns with WBL low and WBLB high, falls, and ramps again with the bitlines swapped, so one cell and one mismatch sample give both states. The ramps are slow enough for the cell to follow them as in a DC sweep. The post script ``pecan.trip`` takes the WWL level at which Q and QB cross in each ramp, and the margin is VDD less the higher level. A state that never flips gives 0 mV, which fails the row.
+- Retention. The cell supply falls from 0.70 V in 10 mV steps with both word lines low, both write bitlines at 0 V as they are left in sleep, and RBL floating. At each step the butterfly is traced as in the hold bench. The post script ``pecan.retention`` counts a step as held when the two curves cross three times and both lobes between the crossings hold a square of at least 2 mV, and the retention voltage is the lowest step of the unbroken run from the top. The largest-square search of the hold bench is not used here, because below the point where the half-cell gain falls under 1 it finds squares in the open wedges beside a single crossing.
 
 Tiling
 ------

@@ -51,13 +51,17 @@ The n-well of the bitcell is tied to VDD in the tap cell. In the extracted bitce
 
 ## Status
 
-Figures from `signoff run signoff/pecan.toml` at commit 19751d7 on 2026-12-25. The sizings are hand start points, not optimiser results.
+Figures from `signoff run signoff/pecan.toml` at commit 308b68e on 2026-12-25. The sizings are hand start points, not optimiser results.
 
 | figure | value | limit |
 |---|---|---|
 | bitcell_8t area | 7.765 um2 (2.55 x 3.045 um) | at most 8.0 um2 |
 | hold SNM, worst corner | 429.5 mV at ff_125 | at least 250 mV |
 | hold SNM, tt_27, mean less 3 sigma of 40 samples | 457.5 mV | at least 250 mV (stretch) |
+| write margin, worst corner | 273.8 mV at sf_m40 | at least 200 mV |
+| write margin, tt_27, mean less 3 sigma of 40 samples | 289.8 mV | at least 200 mV (stretch) |
+| retention voltage, worst corner | 0.16 V at sf_m40 | at most 0.6 V |
+| retention voltage, tt_27, mean plus 3 sigma of 40 samples | 0.136 V | at most 0.6 V (own row) |
 | sense_latch offset, worst mean | 10.1 mV at ss_m40 | |
 | sense_latch offset, worst sigma of 40 samples | 4.5 mV at ff_125 | at most 10 mV (stretch) |
 | sense_latch offset, mean plus and minus 3 sigma | -10.2 to 20.3 mV | within 30 mV (stretch) |
