@@ -49,8 +49,10 @@ def closed_lobes(q_forced, qb_forced):
     """Half diagonals (V) of the two lobes enclosed between the three crossings of the curves, lower u
     first; (0, 0) when the curves cross once and the cell has a single state."""
     u, difference = snm.rotated_difference(q_forced, qb_forced)
-    sign = np.sign(difference)
-    crossings = list(np.flatnonzero(sign[1:] * sign[:-1] < 0) + 1)
+    # a symmetric butterfly meets its middle crossing at an exact zero, so compare signs across zeros
+    nonzero = np.flatnonzero(difference)
+    sign = np.sign(difference[nonzero])
+    crossings = list(nonzero[1:][sign[1:] != sign[:-1]])
     # where both curves reach the rails, the stable points are the ends of the common range
     if abs(difference[0]) < TOUCH and (not crossings or crossings[0] > 1):
         crossings.insert(0, 0)
