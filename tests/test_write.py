@@ -3,10 +3,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pecan import trip
+from pecan import netlist, params, spice, trip
 
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "write.sp"
 SUPPLY = 1.2
 SLOPE = 20.0  # Q - QB against WWL near a synthetic trip, V/V
+OFFSET = 0.010  # V, WWL above and below each trip level in the held transients
+HOLD = 1000  # ns
 
 
 # SYNTHETIC CELL
@@ -160,3 +164,92 @@ def test_missing_curves_or_folder_fail(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert trip.main([]) == 1
 
+
+# SECOND METHOD
+
+def _cell():
+    return netlist.subcircuit(params.load_bitcell(ROOT / "sizing" / "bitcell_8t.toml"))
+
+
+def _bench_body():
+    return BENCH.read_text().split("\n", 1)[1]
+
+
+def _bench(folder, subcircuit, body=None):
+    spice.run(spice.header("write trip") + subcircuit + (body or _bench_body()), folder)
+    return Path(folder) / trip.CURVES
+
+
+def _held(subcircuit, level, write_zero):
+    """WWL ramped in 10 ns to level and held, against the state that is written over."""
+    q, qb = ("{vdd}", "0") if write_zero else ("0", "{vdd}")
+    wbl, wblb = ("0", "{vdd}") if write_zero else ("{vdd}", "0")
+    return spice.header("held word line") + subcircuit + f"""
+Xdut WWL 0 WBL WBLB VDD VDD 0 bitcell_8t
+Vdd VDD 0 {{vdd}}
+Vwwl WWL 0 PWL(0 0 10n {level:.6f})
+Vwbl WBL 0 {wbl}
+Vwblb WBLB 0 {wblb}
+.ic v(xdut.q)={q} v(xdut.qb)={qb}
+
+.control
+set num_threads=1
+tran 100p {10 + HOLD}n
+wrdata held.txt v(xdut.q) v(xdut.qb)
+.endc
+.end
+"""
+
+
+@pytest.mark.ngspice
+def test_trip_levels_against_held_word_line(tmp_path):
+    """The cell flips with WWL held 10 mV above each trip level of the bench and keeps its state
+    10 mV below, for the write of a 0 and of a 1. WWL is held for 1 us because the cell moves
+    slowly this close to its static trip level."""
+    subcircuit = _cell()
+    write_zero, write_one, vdd = trip.read_ramps(_bench(tmp_path / "bench", subcircuit))
+    levels = {True: trip.trip(write_zero, starts_high=True), False: trip.trip(write_one, starts_high=False)}
+    assert all(level is not None and 0.3 < level < vdd - 0.1 for level in levels.values()), levels
+
+    cases = [(state, sign) for state in (True, False) for sign in (1, -1)]
+    decks = [_held(subcircuit, levels[state] + sign * OFFSET, state) for state, sign in cases]
+    spice.run_all(decks, tmp_path / "held")
+    for index, (writes_zero, sign) in enumerate(cases):
+        data = np.loadtxt(tmp_path / "held" / f"run{index}" / "held.txt")
+        final = data[-1, 1] - data[-1, 3]
+        ends_high = writes_zero != (sign == 1)  # flipped when WWL is above the trip level
+        assert (final > 0) == ends_high and abs(final) > vdd / 2, (writes_zero, sign, data[-1])
+
+
+# PLANTED FAULTS
+
+@pytest.mark.ngspice
+def test_wide_pull_up_lowers_margin(tmp_path):
+    subcircuit = _cell()
+    wide = subcircuit
+    for name in ("XMPU1", "XMPU2"):
+        line = next(line for line in subcircuit.splitlines() if line.startswith(name + " "))
+        width = next(word for word in line.split() if word.startswith("w="))
+        wider = f"w={float(width[2:-1]) * 3:.3f}u"
+        wide = wide.replace(line, line.replace(width, wider))
+    assert wide.count("w=0.900u") == 2, wide
+
+    nominal = trip.margin(_bench(tmp_path / "nominal", subcircuit))
+    planted = trip.margin(_bench(tmp_path / "wide", wide))
+    assert nominal > 100
+    assert 0 <= planted < nominal - 100, (nominal, planted)
+
+
+@pytest.mark.ngspice
+def test_unswapped_bitlines_never_write_the_one(tmp_path):
+    # deliberate test bug: the second ramp keeps WBL low and WBLB high, so it writes a 0 again
+    body = _bench_body()
+    swapped = body.replace("Vwbl WBL 0 PWL(0 0 203n 0 203.1n {vdd})", "Vwbl WBL 0 0")
+    swapped = swapped.replace("Vwblb WBLB 0 PWL(0 {vdd} 203n {vdd} 203.1n 0)", "Vwblb WBLB 0 {vdd}")
+    assert swapped.count("Vwbl") == 2 and "PWL(0 0 203n" not in swapped and "203.1n" not in swapped
+
+    path = _bench(tmp_path, _cell(), swapped)
+    write_zero, write_one, _ = trip.read_ramps(path)
+    assert trip.trip(write_zero, starts_high=True) is not None
+    assert trip.trip(write_one, starts_high=False) is None
+    assert trip.margin(path) == 0.0
