@@ -3,12 +3,17 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pecan import retention, snm
+from pecan import netlist, params, retention, snm, spice
 
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "retention.sp"
 SUPPLY = 1.2
 LEVELS = [round(0.30 - 0.01 * step, 2) for step in range(26)]  # 0.30 V down to 0.05 V
 FORCED = 0.002  # V, step of the forced node as in the bench
 KNEE = 0.078  # V, supply where the gain of the linear half-cell falls to 1
+MARGIN = 0.020  # V, supply above and below drv_v in the hold transients
+RAMP = 10  # us
+HOLD = 10000  # us
 
 
 # SYNTHETIC HALF-CELLS
@@ -254,3 +259,46 @@ def test_missing_curves_or_folder_fail(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert retention.main([]) == 1
 
+
+# SECOND METHOD
+
+def _hold(subcircuit, level, high):
+    """The supply ramps down to level, is held there and ramps back to VDD, with the word lines and
+    write bitlines low as in the retention bench."""
+    q, qb = ("{vdd}", "0") if high else ("0", "{vdd}")
+    down, back, stop = RAMP, RAMP + HOLD, 2 * RAMP + HOLD
+    return spice.header("hold and restore") + subcircuit + f"""
+Xdut 0 0 0 0 RBL VVDD 0 bitcell_8t
+Vvvdd VVDD 0 PWL(0 {{vdd}} {down}u {level:.4f} {back}u {level:.4f} {stop}u {{vdd}} {stop + RAMP}u {{vdd}})
+.ic v(xdut.q)={q} v(xdut.qb)={qb}
+
+.control
+set num_threads=1
+tran 1u {stop + RAMP}u
+wrdata hold.txt v(xdut.q) v(xdut.qb)
+.endc
+.end
+"""
+
+
+def _kept(path, high):
+    q, qb = np.loadtxt(path)[-1, [1, 3]]
+    return abs(q - qb) > SUPPLY / 2 and (q > qb) == high
+
+
+@pytest.mark.ngspice
+def test_drv_against_hold_and_restore(tmp_path):
+    """Both stored states survive a hold 20 mV above drv_v, and at least one is lost 20 mV below.
+    The hold lasts 10 ms because the nodes move on leakage currents at these supplies, and a
+    lost state took about 1 ms to collapse at 60 mV on the schematic at tt_27."""
+    subcircuit = netlist.subcircuit(params.load_bitcell(ROOT / "sizing" / "bitcell_8t.toml"))
+    bench = tmp_path / "bench"
+    spice.run(spice.header("retention") + subcircuit + BENCH.read_text().split("\n", 1)[1], bench)
+    level = _drv(bench)
+    assert 0.04 < level < SUPPLY / 2, level
+
+    cases = [(sign, high) for sign in (1, -1) for high in (True, False)]
+    spice.run_all([_hold(subcircuit, level + sign * MARGIN, high) for sign, high in cases], tmp_path / "hold")
+    kept = {case: _kept(tmp_path / "hold" / f"run{index}" / "hold.txt", case[1]) for index, case in enumerate(cases)}
+    assert kept[(1, True)] and kept[(1, False)], kept
+    assert not (kept[(-1, True)] and kept[(-1, False)]), kept
