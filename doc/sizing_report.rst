@@ -107,6 +107,12 @@ Benches
 - Write. The cell starts with Q high. WWL ramps from 0 to VDD over 200 ns with WBL low and WBLB high, falls, and ramps again with the bitlines swapped, so one cell and one mismatch sample give both states. The ramps are slow enough for the cell to follow them as in a DC sweep. The post script ``pecan.trip`` takes the WWL level at which Q and QB cross in each ramp, and the margin is VDD less the higher level. A state that never flips gives 0 mV, which fails the row.
 - Retention. The cell supply falls from 0.70 V in 10 mV steps with both word lines low, both write bitlines at 0 V as they are left in sleep, and RBL floating. At each step the butterfly is traced as in the hold bench. The post script ``pecan.retention`` counts a step as held when the two curves cross three times and both lobes between the crossings hold a square of at least 2 mV, and the retention voltage is the lowest step of the unbroken run from the top. The largest-square search of the hold bench is not used here, because below the point where the half-cell gain falls under 1 it finds squares in the open wedges beside a single crossing.
 
+Tests check both benches with ngspice on the schematic cell at tt_27, in the run of ``make test`` at commit c0265f7:
+
+- The write bench gave trip levels of 0.8538 V (writing a 0) and 0.8543 V (writing a 1), a margin of 345.7 mV. In transients that hold WWL 10 mV above each level for 1 us, both states flip, and 10 mV below, neither does.
+- The retention bench gave 0.080 V. Holding each state for 10 ms at 0.100 V and restoring VDD keeps both states, and at 0.060 V both are lost (Q and QB end at 0.581 V). The supply ramps over 10 us each way, and the hold is long because at these supplies the nodes move only on leakage.
+- A test copy of the cell with both pull-ups widened threefold gives a write margin of 156.8 mV, and a copy of the write bench whose second ramp writes a 0 again gives 0 mV.
+
 Tiling
 ------
 
