@@ -19,20 +19,7 @@ class RetentionError(ValueError):
 
 def read_steps(path):
     """Curves of one forced node, keyed by supply level in V, from the highest level down."""
-    path = Path(path)
-    if not path.is_file():
-        raise RetentionError(f"{path}: curve file not found")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise RetentionError(f"{path}:{number}: unreadable line {line.strip()!r}") from None
-        if len(values) != 4 or not all(math.isfinite(value) for value in values):
-            raise RetentionError(f"{path}:{number}: expected four finite numbers")
-        rows.append(values)
+    rows = snm.read_rows(path, 4, RetentionError)
     if not rows:
         raise RetentionError(f"{path}: no curve")
     data = np.array(rows)

@@ -14,10 +14,11 @@ class CurveError(ValueError):
     pass
 
 
-def read_curve(path):
+def read_rows(path, columns, error=CurveError):
+    """Rows of a wrdata file, each of exactly `columns` finite numbers; error is raised otherwise."""
     path = Path(path)
     if not path.is_file():
-        raise CurveError(f"{path}: curve file not found")
+        raise error(f"{path}: curve file not found")
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip():
@@ -25,10 +26,15 @@ def read_curve(path):
         try:
             values = [float(word) for word in line.split()]
         except ValueError:
-            raise CurveError(f"{path}:{number}: unreadable line {line.strip()!r}") from None
-        if len(values) != 2 or not all(math.isfinite(value) for value in values):
-            raise CurveError(f"{path}:{number}: expected two finite numbers")
+            raise error(f"{path}:{number}: unreadable line {line.strip()!r}") from None
+        if len(values) != columns or not all(math.isfinite(value) for value in values):
+            raise error(f"{path}:{number}: expected {columns} finite numbers")
         rows.append(values)
+    return rows
+
+
+def read_curve(path):
+    rows = read_rows(path, 2)
     if len(rows) < 3:
         raise CurveError(f"{path}: fewer than three points")
     data = np.array(rows)

@@ -1,9 +1,10 @@
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from pecan import snm
 
 CURVES = "write.txt"  # time, WWL, Q, QB and VDD of both ramps
 
@@ -14,20 +15,7 @@ class TripError(ValueError):
 
 def read_ramps(path):
     """The two WWL ramps as (wwl, q, qb) arrays, split where WWL falls back to zero, and VDD."""
-    path = Path(path)
-    if not path.is_file():
-        raise TripError(f"{path}: curve file not found")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise TripError(f"{path}:{number}: unreadable line {line.strip()!r}") from None
-        if len(values) != 8 or not all(math.isfinite(value) for value in values):
-            raise TripError(f"{path}:{number}: expected eight finite numbers")
-        rows.append(values)
+    rows = snm.read_rows(path, 8, TripError)
     if len(rows) < 10:
         raise TripError(f"{path}: too few points")
     data = np.array(rows)
