@@ -50,23 +50,35 @@ def _check_length(instance, name, value):
     object.__setattr__(instance, name, value)
 
 
+def _check_choice(name, value, choices):
+    if not isinstance(value, str):
+        raise TypeError(f"{name} must be a string, got {type(value).__name__} {value!r}")
+    if value not in choices:
+        raise ValueError(f"{name} = {value!r} is none of {', '.join(choices)}")
+
+
 def _check(instance):
-    # fields typed int are counts and bool are flags; every other field is a length in um
+    # fields typed int are counts, bool are flags and str are choices; every other field is a length in um
     for field in fields(instance):
         value = getattr(instance, field.name)
         if field.type is int:
             _check_count(field.name, value)
         elif field.type is bool:
             _check_flag(field.name, value)
+        elif field.type is str:
+            _check_choice(field.name, value, instance.choices[field.name])
         else:
             _check_length(instance, field.name, value)
 
 
 # CELL SIZINGS
 
+ARRANGEMENTS = ("rows", "thin")  # the first row cell, or the thin cell of five diffusion strips
+
 @dataclass(frozen=True)
 class Bitcell8T:
     cell: ClassVar[str] = "bitcell_8t"
+    choices: ClassVar[dict] = {"arrangement": ARRANGEMENTS}
 
     pd_w: float  # pull-down
     pd_l: float
@@ -78,6 +90,7 @@ class Bitcell8T:
     rd_l: float
     ra_w: float  # read access
     ra_l: float
+    arrangement: str  # rows or thin
 
     def __post_init__(self):
         _check(self)

@@ -4,14 +4,14 @@ from pathlib import Path
 import pytest
 
 from pecan import params
-from pecan.params import Bitcell8T, BitcellTap, SizingError
+from pecan.params import Bitcell8T, BitcellTap, SizingError, SizingTypeError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SIZING = ROOT / "sizing"
 
 START = dict(pd_w=0.30, pd_l=0.13, pu_w=0.30, pu_l=0.13, ax_w=0.30,
-             ax_l=0.13, rd_w=0.30, rd_l=0.13, ra_w=0.30, ra_l=0.13)
+             ax_l=0.13, rd_w=0.30, rd_l=0.13, ra_w=0.30, ra_l=0.13, arrangement="rows")
 WIDTHS = [name for name in START if name.endswith("_w")]
 LENGTHS = [name for name in START if name.endswith("_l")]
 
@@ -51,7 +51,7 @@ def test_length_just_under_minimum(name):
         Bitcell8T(**with_value(name, 0.125))
 
 
-@pytest.mark.parametrize("name", list(START))
+@pytest.mark.parametrize("name", WIDTHS + LENGTHS)
 def test_off_grid(name):
     with pytest.raises(ValueError, match=rf"{name} .*grid"):
         Bitcell8T(**with_value(name, 0.152))
@@ -74,6 +74,42 @@ def test_not_finite(value):
 def test_wrong_type(value):
     with pytest.raises(TypeError, match="pu_w"):
         Bitcell8T(**with_value("pu_w", value))
+
+
+# ARRANGEMENT
+
+@pytest.mark.parametrize("value", ["rows", "thin"])
+def test_arrangement_choices(value):
+    assert Bitcell8T(**with_value("arrangement", value)).arrangement == value
+
+
+@pytest.mark.parametrize("value", ["Thin", "columns", ""])
+def test_wrong_arrangement(value):
+    with pytest.raises(ValueError, match=r"arrangement = .* is none of rows, thin"):
+        Bitcell8T(**with_value("arrangement", value))
+
+
+@pytest.mark.parametrize("value", [1, None, True])
+def test_arrangement_not_a_string(value):
+    with pytest.raises(TypeError, match="arrangement must be a string"):
+        Bitcell8T(**with_value("arrangement", value))
+
+
+def test_arrangement_read_from_file(tmp_path):
+    text = (SIZING / "bitcell_8t.toml").read_text()
+    path = tmp_path / "bitcell_8t.toml"
+    path.write_text(text.replace('arrangement = "rows"', 'arrangement = "thin"'))
+    assert params.load_bitcell(path).arrangement == "thin"
+    path.write_text(text.replace('arrangement = "rows"', 'arrangement = "diagonal"'))
+    with pytest.raises(SizingError, match="arrangement = 'diagonal'") as caught:
+        params.load_bitcell(path)
+    assert str(path) in str(caught.value)
+    path.write_text(text.replace('arrangement = "rows"', "arrangement = 2"))
+    with pytest.raises(SizingTypeError, match="arrangement must be a string"):
+        params.load_bitcell(path)
+    path.write_text(text.replace('arrangement = "rows"\n', ""))
+    with pytest.raises(SizingError, match="missing key arrangement"):
+        params.load_bitcell(path)
 
 
 def test_tap_limits():
