@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass, replace
 
 from pecan import devices, rules
-from pecan.layout.bitcell import CONTACTED, Plan
+from pecan.layout import arrangement
 from pecan.params import Bitcell8T, SleepHeader
 
 ROWS = 16  # cells on one read bitline, and cells written at once in one row
@@ -126,18 +126,8 @@ def read_current(cell, nmos, vdd):
 
 
 def rbl_drain(cell):
-    """Area (um2) and perimeter (um) of the read access drain, from the RBL contact Activ of the drawn cell.
-
-    A read access gate narrower than the contacted Activ keeps its width for POLY_ACT_SPACE before the
-    step, and that strip is part of the drain. The perimeter goes all round, gate edge included, as the
-    kit's schematic default (pd = 2 (w + z1)) counts it.
-    """
-    plan = Plan(cell)
-    step = rules.POLY_ACT_SPACE if cell.ra_w < plan.h_rbl - 1e-9 else 0.0
-    contacted = plan.ra_left - step - (plan.x_rbl - CONTACTED / 2)
-    area = contacted * plan.h_rbl + step * cell.ra_w
-    perimeter = 2 * (contacted + step + plan.h_rbl)
-    return area, perimeter
+    """Area (um2) and perimeter (um) of the read access drain in the drawn cell."""
+    return arrangement.plan(cell).rbl_drain()
 
 
 def rbl_junction(cell, nmos):
@@ -160,15 +150,15 @@ def rbl_device(cell, nmos):
 
 
 def rbl_wire(cell):
-    """Metal3 RBL over one cell height, in F: area to substrate and sidewall to WBL and WBLB.
+    """RBL wire over one cell, in F: area to substrate and sidewall to the wires beside it.
 
-    The write bitlines are held during a read, so their coupling loads RBL fully.
+    The write bitlines and rails are held during a read, so their coupling loads RBL fully.
     """
-    plan = Plan(cell)
-    capacitance = rules.M3_AREA_CAP * rules.MN_W * plan.height
-    for neighbour in (plan.x_wbl3, plan.x_wblb3):
-        separation = abs(plan.x_rbl3 - neighbour) - rules.MN_W
-        capacitance += rules.M3_SIDEWALL_CAP * plan.height / (separation + rules.M3_SIDEWALL_OFFSET)
+    metal, length, neighbours = arrangement.plan(cell).rbl_run()
+    area, sidewall, offset = rules.WIRE_CAPS[metal]
+    capacitance = area * rules.MN_W * length
+    for separation, beside in neighbours:
+        capacitance += sidewall * beside / (separation + offset)
     return capacitance
 
 
@@ -305,7 +295,7 @@ def _grid_steps(start):
         yield rules.snap(start + step * rules.GRID)
 
 
-def start_bitcell(table, corners, length=rules.MIN_L):
+def start_bitcell(table, corners, length=rules.MIN_L, arrangement="rows"):
     """Smallest widths on the grid that meet the targets at every corner.
 
     At equal lengths the minimum width for the pull-down, pull-up and write access gives CR = 1 and PR = 1,
@@ -314,7 +304,7 @@ def start_bitcell(table, corners, length=rules.MIN_L):
     """
     storage = dict(pd_w=rules.MIN_W, pd_l=length, pu_w=rules.MIN_W, pu_l=length, ax_w=rules.MIN_W, ax_l=length)
     for read in _grid_steps(rules.MIN_W):
-        cell = Bitcell8T(**storage, rd_w=read, rd_l=length, ra_w=read, ra_l=length)
+        cell = Bitcell8T(**storage, rd_w=read, rd_l=length, ra_w=read, ra_l=length, arrangement=arrangement)
         if all(discharge_time(cell, table[name]["nmos"], corners[name][2]) <= READ_BUDGET for name in corners):
             return cell
     raise EquationError(f"no read stack within {MAX_STEPS} grid steps meets {READ_BUDGET:g} s")

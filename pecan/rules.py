@@ -93,13 +93,20 @@ def on_grid(value):
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
 
-# METAL3 PARASITICS
+# METAL2 AND METAL3 PARASITICS
 # $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech, style ngspice, lines "defaultareacap allm3
-# metal3 11.994" and "defaultsidewall allm3 metal3 37.679 -0.045"; magic divides the sidewall value by the
-# edge separation plus the offset, both in um.
-M3_AREA_CAP = 11.994e-18  # F/um2
-M3_SIDEWALL_CAP = 37.679e-18  # F/um at a separation of 1 um
-M3_SIDEWALL_OFFSET = -0.045  # um
+# metal3 11.994" and "defaultsidewall allm3 metal3 37.679 -0.045", and for allm2 metal2 18.180 and
+# 40.981 -0.033; magic divides the sidewall value by the edge separation plus the offset, both in um.
+M2_AREA_CAP = 18.180e-18  # F/um2
+M2_SIDEWALL_CAP = 40.981e-18  # F/um at a separation of 1 um
+M2_SIDEWALL_OFFSET = -0.033  # um
+M3_AREA_CAP = 11.994e-18
+M3_SIDEWALL_CAP = 37.679e-18
+M3_SIDEWALL_OFFSET = -0.045
+WIRE_CAPS = {
+    "Metal2": (M2_AREA_CAP, M2_SIDEWALL_CAP, M2_SIDEWALL_OFFSET),
+    "Metal3": (M3_AREA_CAP, M3_SIDEWALL_CAP, M3_SIDEWALL_OFFSET),
+}
 
 # LV NMOS GATE OVERLAP
 # $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib, model sg13g2_lv_nmos_psp with

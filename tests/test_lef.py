@@ -73,7 +73,7 @@ def test_width_off_site_is_refused():
 
 
 def test_bitcell_pins_and_size(tmp_path):
-    cell = params.Bitcell8T(**{name: 0.30 if name.endswith("_w") else 0.13 for name in
+    cell = params.Bitcell8T(arrangement="rows", **{name: 0.30 if name.endswith("_w") else 0.13 for name in
                                ("pd_w", "pd_l", "pu_w", "pu_l", "ax_w", "ax_l", "rd_w", "rd_l", "ra_w", "ra_l")})
     drawing, plan = bitcell.draw(cell)
     text = lef.write(drawing.cell, tmp_path).read_text()

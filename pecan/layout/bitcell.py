@@ -38,6 +38,8 @@ class Plan:
     def __init__(self, cell):
         if not isinstance(cell, Bitcell8T):
             raise TypeError(f"expected Bitcell8T, got {type(cell).__name__}")
+        if cell.arrangement != "rows":
+            raise LayoutError(f"arrangement = {cell.arrangement!r} is not drawn by the row cell")
         self.cell = cell
         self._columns()
         self._rows()
@@ -183,6 +185,22 @@ class Plan:
 
     def mirror(self, x):
         return round(self.width - x, 4)
+
+    def rbl_drain(self):
+        """Area (um2) and perimeter (um) of the read access drain, from the RBL contact Activ.
+
+        A read access gate narrower than the contacted Activ keeps its width for POLY_ACT_SPACE before the
+        step, and that strip is part of the drain. The perimeter goes all round, gate edge included, as the
+        kit's schematic default (pd = 2 (w + z1)) counts it.
+        """
+        step = rules.POLY_ACT_SPACE if self.cell.ra_w < self.h_rbl - 1e-9 else 0.0
+        contacted = self.ra_left - step - (self.x_rbl - CONTACTED / 2)
+        return contacted * self.h_rbl + step * self.cell.ra_w, 2 * (contacted + step + self.h_rbl)
+
+    def rbl_run(self):
+        """RBL on Metal3 over the cell height, with WBL and WBLB beside it all the way."""
+        return "Metal3", self.height, [(abs(self.x_rbl3 - x) - rules.MN_W, self.height)
+                                       for x in (self.x_wbl3, self.x_wblb3)]
 
 
 def _strip(drawing, bottom, items):
