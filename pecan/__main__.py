@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from pecan import lef, netlist, params
-from pecan.layout import bitcell, sae_delay, sense_latch, sleep_header, tap, tiling, wordline_driver, write_driver
+from pecan.layout import arrangement, sae_delay, sense_latch, sleep_header, tap, tiling, wordline_driver, write_driver
 from pecan.layout.drawing import LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,19 +25,20 @@ def build(sizing, out):
     for folder in ("spice", "gds", "lef"):
         (out / folder).mkdir(parents=True, exist_ok=True)
 
-    drawing, plan = bitcell.draw(cell)
+    drawing, plan = arrangement.draw(cell)
     tap_drawing, tap_width = tap.draw(tap_cell, plan.frame)
+    site_width = lef.SITE_WIDTH if cell.arrangement == "rows" else lef.common_site(plan.width, tap_width)
     written = []
     for instance, picture, cell_class in ((cell, drawing, "CORE"), (tap_cell, tap_drawing, "CORE WELLTAP")):
         written += [netlist.write(instance, out / "spice"), picture.write(out / "gds" / f"{instance.cell}.gds"),
-                    lef.write(picture.cell, out / "lef", cell_class)]
+                    lef.write(picture.cell, out / "lef", cell_class, site_width)]
     site = out / "lef" / f"{lef.SITE}.lef"
-    site.write_text(lef.site(plan.height))
+    site.write_text(lef.site(plan.height, site_width))
     written.append(site)
 
     # mirrored neighbours, signed off as a block of its own
     tile = tiling.tile(cell, drawing, tap_drawing, tap_width)
-    written += [netlist.write_tile(out / "spice"), tile.write(out / "gds" / f"{tiling.TILE}.gds")]
+    written += [netlist.write_tile(out / "spice", cell.arrangement), tile.write(out / "gds" / f"{tiling.TILE}.gds")]
 
     for name, cls in params.CELLS.items():
         if cls in (params.Bitcell8T, params.BitcellTap):
@@ -65,7 +66,8 @@ def main(argv=None):
         return 1
     for path in written:
         print(path)
-    print(f"bitcell_8t {plan.width:.3f} x {plan.height:.3f} um = {plan.width * plan.height:.4f} um2")
+    print(f"bitcell_8t ({arguments.sizing.name}, {plan.cell.arrangement}) {plan.width:.3f} x {plan.height:.3f} um"
+          f" = {plan.width * plan.height:.4f} um2")
     return 0
 
 

@@ -295,7 +295,7 @@ def _grid_steps(start):
         yield rules.snap(start + step * rules.GRID)
 
 
-def start_bitcell(table, corners, length=rules.MIN_L, arrangement="rows"):
+def start_bitcell(table, corners, length=rules.MIN_L, arrangement="thin"):
     """Smallest widths on the grid that meet the targets at every corner.
 
     At equal lengths the minimum width for the pull-down, pull-up and write access gives CR = 1 and PR = 1,

@@ -22,17 +22,17 @@ def subcircuit(instance):
     return template.render(cell=instance)
 
 
-def tile(ports, rows, columns):
+def tile(ports, rows, columns, kind="rows"):
     template = _environment.get_template("bitcell_tile.spice.j2")
-    return template.render(ports=ports, rows=rows, columns=columns)
+    return template.render(ports=ports, rows=rows, columns=columns, thin=kind == "thin")
 
 
 def write(instance, folder):
     return _save(Path(folder) / f"{instance.cell}.spice", subcircuit(instance))
 
 
-def write_tile(folder, rows=tiling.TILE_ROWS, columns=tiling.TILE_COLUMNS):
-    text = tile(tiling.tile_ports(rows, columns), rows, columns)
+def write_tile(folder, kind="rows", rows=tiling.TILE_ROWS, columns=tiling.TILE_COLUMNS):
+    text = tile(tiling.tile_ports(rows, columns, kind), rows, columns, kind)
     return _save(Path(folder) / f"{tiling.TILE}.spice", text)
 
 

@@ -51,4 +51,4 @@ def test_undrawable_sizing_fails(tmp_path):
     (sizing / "bitcell_8t.toml").write_text(text)
     shutil.copy(ROOT / "sizing" / "bitcell_tap.toml", sizing / "bitcell_tap.toml")
     result = _build(sizing, tmp_path / "out")
-    assert result.returncode == 1 and "read stack" in result.stderr
+    assert result.returncode == 1 and "X node" in result.stderr and "Gat.b" in result.stderr

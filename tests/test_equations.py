@@ -18,7 +18,7 @@ COLUMNS = 16
 
 # pull-down twice the access device and pull-up half of it, so an inverted ratio is a factor of 4 off
 UNEQUAL = Bitcell8T(pd_w=0.60, pd_l=0.13, pu_w=0.15, pu_l=0.13, ax_w=0.30, ax_l=0.13,
-                    rd_w=0.45, rd_l=0.13, ra_w=0.30, ra_l=0.13, arrangement="rows")
+                    rd_w=0.45, rd_l=0.13, ra_w=0.30, ra_l=0.13, arrangement="thin")
 
 
 # DEVICE TABLE

@@ -4,16 +4,21 @@ from pathlib import Path
 
 import pytest
 
-from pecan import params, rules
-from pecan.layout import bitcell, tap, tiling
+from pecan import lef, params, rules
+from pecan.layout import arrangement, bitcell, tap, thin, tiling
 from pecan.layout.drawing import LayoutError
 from drawn import gates as _gates
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-SIZINGS = [ROOT / "sizing" / "bitcell_8t.toml", CASES / "sizing_second" / "bitcell_8t.toml"]
+THIN = [ROOT / "sizing", CASES / "sizing_second"]
+ROWS = [CASES / "sizing_rows", CASES / "sizing_rows_second"]
+FOLDERS = THIN + ROWS
+IDS = ["thin", "thin_second", "rows", "rows_second"]
 
 
+def _cell(folder):
+    return params.load_bitcell(folder / "bitcell_8t.toml")
 
 
 def _expected(cell):
@@ -25,31 +30,54 @@ def _expected(cell):
     return expected
 
 
-@pytest.mark.parametrize("sizing", SIZINGS, ids=["committed", "second"])
-def test_drawn_gates_equal_fields(sizing):
-    cell = params.load_bitcell(sizing)
-    drawing, _ = bitcell.draw(cell)
+def _pair(folder):
+    drawing, plan = arrangement.draw(_cell(folder))
+    tap_drawing, tap_width = tap.draw(params.load_tap(folder / "bitcell_tap.toml"), plan.frame)
+    return drawing, plan, tap_drawing, tap_width
+
+
+# GATES
+
+def test_sizing_folders_hold_their_arrangement():
+    assert [_cell(folder).arrangement for folder in FOLDERS] == ["thin", "thin", "rows", "rows"]
+
+
+@pytest.mark.parametrize("folder", FOLDERS, ids=IDS)
+def test_drawn_gates_equal_fields(folder):
+    cell = _cell(folder)
+    drawing, _ = arrangement.draw(cell)
     assert _gates(drawing.cell) == _expected(cell)
 
 
-def test_two_sizings_differ():
-    # the second sizing must exercise other widths and lengths than the committed one
-    first, second = (_expected(params.load_bitcell(path)) for path in SIZINGS)
+@pytest.mark.parametrize("pair", [THIN, ROWS], ids=["thin", "rows"])
+def test_two_sizings_differ(pair):
+    # the second sizing must exercise other widths and lengths than the first
+    first, second = (_expected(_cell(folder)) for folder in pair)
     assert first != second
 
 
-@pytest.mark.parametrize("sizing", [ROOT / "sizing" / "bitcell_tap.toml", CASES / "sizing_second" / "bitcell_tap.toml"])
-def test_tap_gate_equals_fields(sizing):
-    cap = params.load_tap(sizing)
-    _, plan = bitcell.draw(params.load_bitcell(SIZINGS[0]))
-    drawing, _ = tap.draw(cap, plan.frame)
+@pytest.mark.parametrize("folder", FOLDERS, ids=IDS)
+def test_tap_gate_equals_fields(folder):
+    cap = params.load_tap(folder / "bitcell_tap.toml")
+    _, _, drawing, _ = _pair(folder)
     assert _gates(drawing.cell) == Counter({("nmos", cap.cap_w, cap.cap_l): 1})
 
 
-@pytest.mark.parametrize("sizing", SIZINGS, ids=["committed", "second"])
-def test_bounding_box_is_tiling_pitch(sizing):
-    cell = params.load_bitcell(sizing)
-    drawing, _ = bitcell.draw(cell)
+def test_each_drawer_refuses_the_other_arrangement():
+    cell = _cell(THIN[0])
+    with pytest.raises(LayoutError, match="arrangement = 'thin'"):
+        bitcell.Plan(cell)
+    with pytest.raises(LayoutError, match="arrangement = 'rows'"):
+        thin.Plan(replace(cell, arrangement="rows"))
+
+
+# PITCH AND TILING
+
+@pytest.mark.parametrize("folder", FOLDERS, ids=IDS)
+def test_bounding_box_is_tiling_pitch(folder):
+    # every shape lies inside the pitch, so the overhang is none in either arrangement
+    cell = _cell(folder)
+    drawing, _ = arrangement.draw(cell)
     width, height = tiling.pitch(cell)
     (x0, y0), (x1, y1) = drawing.cell.bounding_box()
     assert (round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4)) == (0, 0, width, height)
@@ -58,8 +86,18 @@ def test_bounding_box_is_tiling_pitch(sizing):
         assert a >= -1e-9 and b >= -1e-9 and c <= width + 1e-9 and d <= height + 1e-9
 
 
-def test_tiling_abuts_without_gap_or_overlap():
-    cell = params.load_bitcell(SIZINGS[0])
+@pytest.mark.parametrize("folder", FOLDERS, ids=IDS)
+def test_tiling_pitch_is_lef_size(folder, tmp_path):
+    drawing, plan, _, tap_width = _pair(folder)
+    site = lef.SITE_WIDTH if plan.cell.arrangement == "rows" else lef.common_site(plan.width, tap_width)
+    text = lef.write(drawing.cell, tmp_path, site_width=site).read_text()
+    width, height = tiling.pitch(plan.cell)
+    assert f"SIZE {width:.3f} BY {height:.3f} ;" in text
+
+
+@pytest.mark.parametrize("folder", [THIN[0], ROWS[0]], ids=["thin", "rows"])
+def test_tiling_abuts_without_gap_or_overlap(folder):
+    cell = _cell(folder)
     width, height = tiling.pitch(cell)
     boxes = []
     for _, _, x, y, mirror_x, mirror_y in tiling.place(cell, 2, 3):
@@ -69,35 +107,71 @@ def test_tiling_abuts_without_gap_or_overlap():
     assert sorted(boxes) == sorted((round(c * width, 4), round(r * height, 4)) for r in range(2) for c in range(3))
 
 
-def test_tap_shares_rails_and_height():
-    _, plan = bitcell.draw(params.load_bitcell(SIZINGS[0]))
-    drawing, width = tap.draw(params.load_tap(ROOT / "sizing" / "bitcell_tap.toml"), plan.frame)
-    (_, y0), (x1, y1) = drawing.cell.bounding_box()
-    assert (round(y0, 4), round(y1, 4), round(x1, 4)) == (0, plan.height, width)
-    assert round(width / 0.05, 6) == round(width / 0.05)
+@pytest.mark.parametrize("folder", FOLDERS, ids=IDS)
+def test_tap_shares_height_and_site(folder):
+    _, plan, drawing, width = _pair(folder)
+    (x0, y0), (x1, y1) = drawing.cell.bounding_box()
+    assert (round(x0, 4), round(y0, 4), round(y1, 4), round(x1, 4)) == (0, 0, plan.height, width)
+    site = lef.SITE_WIDTH if plan.cell.arrangement == "rows" else lef.common_site(plan.width, width)
+    for size in (plan.width, width):
+        assert round(size / site, 6) == round(size / site)
 
 
-def test_every_coordinate_on_grid():
-    for sizing in SIZINGS:
-        drawing, _ = bitcell.draw(params.load_bitcell(sizing))
-        for polygon in drawing.cell.polygons:
+def test_site_divides_exactly():
+    assert lef.common_site(1.68, 1.20) == 0.24
+    assert lef.common_site(1.53, 1.20) == 0.03
+    with pytest.raises(lef.LefError, match="off the grid"):
+        lef.common_site(1.5325, 1.20)
+
+
+@pytest.mark.parametrize("folder", THIN, ids=IDS[:2])
+def test_thin_tap_meets_the_rails_and_well(folder):
+    drawing, plan, tap_drawing, _ = _pair(folder)
+    frame = plan.frame
+
+    def spans(cell, layer):
+        return {(round(p.bounding_box()[0][1], 4), round(p.bounding_box()[1][1], 4))
+                for p in cell.polygons if (p.layer, p.datatype) == layer}
+
+    for layer in (rules.NWELL, rules.METAL2_PIN, rules.METAL1_PIN):
+        assert spans(tap_drawing.cell, layer) <= spans(drawing.cell, layer), layer
+    assert spans(tap_drawing.cell, rules.NWELL) == {frame.nwell}
+
+
+# GRID AND REFUSALS
+
+@pytest.mark.parametrize("folder", FOLDERS, ids=IDS)
+def test_every_coordinate_on_grid(folder):
+    drawing, _, tap_drawing, _ = _pair(folder)
+    for cell in (drawing.cell, tap_drawing.cell):
+        for polygon in cell.polygons:
             for x, y in polygon.points:
-                assert rules.on_grid(x) and rules.on_grid(y), (polygon.layer, x, y)
+                assert rules.on_grid(x) and rules.on_grid(y), (cell.name, polygon.layer, x, y)
 
 
 def test_unreachable_read_stack_is_refused():
-    cell = params.load_bitcell(SIZINGS[0])
+    cell = _cell(ROWS[0])
     with pytest.raises(LayoutError, match="read stack"):
-        bitcell.draw(replace(cell, ra_l=0.60))
+        arrangement.draw(replace(cell, ra_l=0.60))
+
+
+def test_thin_read_stack_too_long_names_the_rule():
+    cell = _cell(THIN[0])
+    with pytest.raises(LayoutError, match=r"X node .* under Gat\.b"):
+        arrangement.draw(replace(cell, ra_l=0.60))
+    with pytest.raises(LayoutError, match=r"X node .* under Act\.c"):
+        arrangement.draw(replace(cell, ra_l=0.60, ra_w=0.40))
 
 
 def test_wrong_instance_type_is_refused():
-    with pytest.raises(TypeError):
-        bitcell.Plan(params.load_tap(ROOT / "sizing" / "bitcell_tap.toml"))
+    for drawer in (bitcell.Plan, thin.Plan):
+        with pytest.raises(TypeError):
+            drawer(params.load_tap(ROOT / "sizing" / "bitcell_tap.toml"))
 
 
-def test_narrow_tap_capacitor_is_refused():
-    _, plan = bitcell.draw(params.load_bitcell(SIZINGS[0]))
+@pytest.mark.parametrize("folder", [THIN[0], ROWS[0]], ids=["thin", "rows"])
+def test_narrow_tap_capacitor_is_refused(folder):
+    _, plan = arrangement.draw(_cell(folder))
     with pytest.raises(LayoutError, match="cap_w = 0.295"):
         tap.draw(params.BitcellTap(cap_w=0.295, cap_l=0.30), plan.frame)
     drawing, _ = tap.draw(params.BitcellTap(cap_w=0.30, cap_l=0.30), plan.frame)

@@ -2,7 +2,7 @@ import gdstk
 import pytest
 
 from pecan import lef, params, rules
-from pecan.layout import bitcell, tap
+from pecan.layout import arrangement, tap
 
 
 def _toy(label_pin=True, stray_label=False, boundary=True):
@@ -72,17 +72,27 @@ def test_width_off_site_is_refused():
         lef.macro("odd", (1.02, 2.0), {}, [])
 
 
-def test_bitcell_pins_and_size(tmp_path):
-    cell = params.Bitcell8T(arrangement="rows", **{name: 0.30 if name.endswith("_w") else 0.13 for name in
-                               ("pd_w", "pd_l", "pu_w", "pu_l", "ax_w", "ax_l", "rd_w", "rd_l", "ra_w", "ra_l")})
-    drawing, plan = bitcell.draw(cell)
-    text = lef.write(drawing.cell, tmp_path).read_text()
-    assert f"SIZE {plan.width:.3f} BY {plan.height:.3f} ;" in text
-    layers = {pin: {layer for layer, _ in boxes} for pin, boxes in _blocks(text).items() if pin}
-    assert layers == {"VDD": {"Metal1"}, "VSS": {"Metal1"}, "WWL": {"Metal2"}, "RWL": {"Metal2"},
-                      "WBL": {"Metal3"}, "WBLB": {"Metal3"}, "RBL": {"Metal3"}}
-
+@pytest.mark.parametrize("kind, layers", [
+    ("rows", {"VDD": {"Metal1"}, "VSS": {"Metal1"}, "WWL": {"Metal2"}, "RWL": {"Metal2"},
+              "WBL": {"Metal3"}, "WBLB": {"Metal3"}, "RBL": {"Metal3"}}),
+    ("thin", {"VDD": {"Metal2"}, "VSS": {"Metal1", "Metal2"}, "WWL": {"Metal3"}, "RWL": {"Metal3"},
+              "WBL": {"Metal2"}, "WBLB": {"Metal2"}, "RBL": {"Metal2"}}),
+])
+def test_bitcell_pins_and_size(tmp_path, kind, layers):
+    cell = params.Bitcell8T(arrangement=kind, **{name: 0.30 if name.endswith("_w") else 0.13 for name in
+                                                 ("pd_w", "pd_l", "pu_w", "pu_l", "ax_w", "ax_l", "rd_w", "rd_l",
+                                                  "ra_w", "ra_l")})
+    drawing, plan = arrangement.draw(cell)
     tap_drawing, width = tap.draw(params.BitcellTap(cap_w=0.30, cap_l=0.30), plan.frame)
-    text = lef.write(tap_drawing.cell, tmp_path, "CORE WELLTAP").read_text()
+    site = lef.SITE_WIDTH if kind == "rows" else lef.common_site(plan.width, width)
+    text = lef.write(drawing.cell, tmp_path, site_width=site).read_text()
+    assert f"SIZE {plan.width:.3f} BY {plan.height:.3f} ;" in text
+    assert {pin: {layer for layer, _ in boxes} for pin, boxes in _blocks(text).items() if pin} == layers
+
+    text = lef.write(tap_drawing.cell, tmp_path, "CORE WELLTAP", site).read_text()
     assert "CLASS CORE WELLTAP ;" in text and f"SIZE {width:.3f} BY {plan.height:.3f} ;" in text
     assert set(_blocks(text)) == {"VDD", "VSS", None}
+
+
+def test_site_file_gives_the_width():
+    assert "SIZE 0.240 BY 4.515 ;" in lef.site(4.515, 0.24)

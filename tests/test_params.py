@@ -11,7 +11,7 @@ CASES = ROOT / "tests" / "cases"
 SIZING = ROOT / "sizing"
 
 START = dict(pd_w=0.30, pd_l=0.13, pu_w=0.30, pu_l=0.13, ax_w=0.30,
-             ax_l=0.13, rd_w=0.30, rd_l=0.13, ra_w=0.30, ra_l=0.13, arrangement="rows")
+             ax_l=0.13, rd_w=0.30, rd_l=0.13, ra_w=0.30, ra_l=0.13, arrangement="thin")
 WIDTHS = [name for name in START if name.endswith("_w")]
 LENGTHS = [name for name in START if name.endswith("_l")]
 
@@ -98,16 +98,16 @@ def test_arrangement_not_a_string(value):
 def test_arrangement_read_from_file(tmp_path):
     text = (SIZING / "bitcell_8t.toml").read_text()
     path = tmp_path / "bitcell_8t.toml"
-    path.write_text(text.replace('arrangement = "rows"', 'arrangement = "thin"'))
-    assert params.load_bitcell(path).arrangement == "thin"
-    path.write_text(text.replace('arrangement = "rows"', 'arrangement = "diagonal"'))
+    path.write_text(text.replace('arrangement = "thin"', 'arrangement = "rows"'))
+    assert params.load_bitcell(path).arrangement == "rows"
+    path.write_text(text.replace('arrangement = "thin"', 'arrangement = "diagonal"'))
     with pytest.raises(SizingError, match="arrangement = 'diagonal'") as caught:
         params.load_bitcell(path)
     assert str(path) in str(caught.value)
-    path.write_text(text.replace('arrangement = "rows"', "arrangement = 2"))
+    path.write_text(text.replace('arrangement = "thin"', "arrangement = 2"))
     with pytest.raises(SizingTypeError, match="arrangement must be a string"):
         params.load_bitcell(path)
-    path.write_text(text.replace('arrangement = "rows"\n', ""))
+    path.write_text(text.replace('arrangement = "thin"\n', ""))
     with pytest.raises(SizingError, match="missing key arrangement"):
         params.load_bitcell(path)
 

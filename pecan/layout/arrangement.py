@@ -1,6 +1,10 @@
-from pecan.layout import bitcell
+from pecan.layout import bitcell, thin
 
-DRAWERS = {"rows": bitcell}
+DRAWERS = {"rows": bitcell, "thin": thin}
+
+# nets that run along a row of the array, and along a column
+ROW_NETS = {"rows": ("WWL", "RWL"), "thin": ("WBL", "WBLB", "RBL")}
+COLUMN_NETS = {"rows": ("WBL", "WBLB", "RBL"), "thin": ("WWL", "RWL")}
 
 
 def plan(cell):

@@ -3,18 +3,18 @@ import math
 import gdstk
 
 from pecan import rules
-from pecan.layout.bitcell import Plan
+from pecan.layout import arrangement
 from pecan.layout.drawing import Drawing
 
 TILE = "bitcell_tile"
 TILE_ROWS = 2
 TILE_COLUMNS = 2
-ROW_NETS = ("WWL", "RWL")
-COLUMN_NETS = ("WBL", "WBLB", "RBL")
+WORD_LINES = ("WWL", "RWL")
+BITLINES = ("WBL", "WBLB", "RBL")
 
 
 def pitch(cell):
-    plan = Plan(cell)
+    plan = arrangement.plan(cell)
     return plan.width, plan.height
 
 
@@ -60,10 +60,10 @@ def block(cell, bitcell_cell, tap_cell, tap_width, rows, columns, name="block"):
     return top
 
 
-def net_name(label, row, column):
-    if label in ROW_NETS:
+def net_name(label, row, column, kind="rows"):
+    if label in arrangement.ROW_NETS[kind]:
         return f"{label}{row}"
-    if label in COLUMN_NETS:
+    if label in arrangement.COLUMN_NETS[kind]:
         return f"{label}{column}"
     return label
 
@@ -84,7 +84,7 @@ def tile(cell, bitcell_drawing, tap_drawing, tap_width, rows=TILE_ROWS, columns=
         x, y = label.origin
         row = min(int((y + 1e-6) // height), rows - 1)
         column = min(max(int((x - tap_width + 1e-6) // width), 0), columns - 1)
-        name = net_name(label.text, row, column)
+        name = net_name(label.text, row, column, cell.arrangement)
         for polygon in flat.polygons:
             if (polygon.layer, polygon.datatype) != pin or not polygon.contain(label.origin):
                 continue
@@ -97,7 +97,9 @@ def tile(cell, bitcell_drawing, tap_drawing, tap_width, rows=TILE_ROWS, columns=
     return drawing
 
 
-def tile_ports(rows=TILE_ROWS, columns=TILE_COLUMNS):
-    ports = [f"{net}{row}" for row in range(rows) for net in ROW_NETS]
-    ports += [f"{net}{column}" for column in range(columns) for net in COLUMN_NETS]
+def tile_ports(rows=TILE_ROWS, columns=TILE_COLUMNS, kind="rows"):
+    """Word lines, then bitlines, each numbered by the row or column of cells it runs along."""
+    word, bit = (rows, columns) if kind == "rows" else (columns, rows)
+    ports = [f"{net}{index}" for index in range(word) for net in WORD_LINES]
+    ports += [f"{net}{index}" for index in range(bit) for net in BITLINES]
     return ports + ["VDD", "VSS"]

@@ -1,5 +1,5 @@
 [bitcell_8t]
-arrangement = "rows"
+arrangement = "thin"
 pd_w = 0.42
 pd_l = 0.15
 pu_w = 0.17
