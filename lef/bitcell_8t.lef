@@ -6,7 +6,7 @@ MACRO bitcell_8t
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN bitcell_8t 0 0 ;
-  SIZE 1.680 BY 4.515 ;
+  SIZE 1.530 BY 4.575 ;
   SYMMETRY X Y ;
   SITE pecan_site ;
   PIN RBL
@@ -14,7 +14,7 @@ MACRO bitcell_8t
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 3.800 1.680 4.000 ;
+        RECT 0.000 3.830 1.530 4.030 ;
     END
   END RBL
   PIN RWL
@@ -22,7 +22,7 @@ MACRO bitcell_8t
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 1.150 0.000 1.350 4.515 ;
+        RECT 1.075 0.000 1.275 4.575 ;
     END
   END RWL
   PIN VDD
@@ -31,8 +31,8 @@ MACRO bitcell_8t
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 1.280 1.680 1.480 ;
-        RECT 0.000 2.040 1.680 2.240 ;
+        RECT 0.000 1.310 1.530 1.510 ;
+        RECT 0.000 2.070 1.530 2.270 ;
     END
   END VDD
   PIN VSS
@@ -41,9 +41,9 @@ MACRO bitcell_8t
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 0.000 1.680 0.160 ;
+        RECT 0.000 0.000 1.530 0.160 ;
       LAYER Metal2 ;
-        RECT 0.000 3.370 1.680 3.570 ;
+        RECT 0.000 3.400 1.530 3.600 ;
     END
   END VSS
   PIN WBL
@@ -51,7 +51,7 @@ MACRO bitcell_8t
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 2.960 1.680 3.160 ;
+        RECT 0.000 2.990 1.530 3.190 ;
     END
   END WBL
   PIN WBLB
@@ -59,7 +59,7 @@ MACRO bitcell_8t
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 0.360 1.680 0.560 ;
+        RECT 0.000 0.390 1.530 0.590 ;
     END
   END WBLB
   PIN WWL
@@ -67,41 +67,41 @@ MACRO bitcell_8t
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.740 0.000 0.940 4.515 ;
+        RECT 0.665 0.000 0.865 4.575 ;
     END
   END WWL
   OBS
     LAYER Metal1 ;
-      RECT 0.095 1.260 0.475 1.500 ;
-      RECT 0.095 2.940 0.475 3.180 ;
-      RECT 0.095 3.780 0.475 4.020 ;
-      RECT 0.200 0.380 0.460 0.540 ;
-      RECT 0.250 0.000 0.410 0.540 ;
-      RECT 0.280 2.400 0.580 2.710 ;
-      RECT 0.455 1.680 0.715 1.840 ;
-      RECT 0.505 1.760 0.665 2.140 ;
-      RECT 0.505 2.060 0.840 2.220 ;
-      RECT 0.555 4.190 0.960 4.415 ;
-      RECT 0.710 0.380 0.970 0.540 ;
-      RECT 0.710 1.300 0.970 1.460 ;
-      RECT 0.710 2.060 0.970 2.220 ;
-      RECT 0.710 2.980 0.970 3.140 ;
-      RECT 0.760 0.460 0.920 1.380 ;
-      RECT 0.760 2.140 0.920 3.060 ;
-      RECT 0.840 1.300 1.175 1.460 ;
-      RECT 0.965 1.680 1.225 1.840 ;
-      RECT 1.015 1.380 1.175 1.760 ;
-      RECT 1.100 0.760 1.400 1.070 ;
-      RECT 1.205 0.340 1.585 0.580 ;
-      RECT 1.205 2.020 1.585 2.260 ;
-      RECT 1.220 2.980 1.480 3.140 ;
-      RECT 1.220 3.820 1.480 3.980 ;
-      RECT 1.245 3.325 1.455 3.615 ;
-      RECT 1.270 2.980 1.430 3.980 ;
+      RECT 0.090 2.940 0.400 3.240 ;
+      RECT 0.090 3.780 0.400 4.080 ;
+      RECT 0.095 1.290 0.475 1.530 ;
+      RECT 0.125 0.410 0.385 0.570 ;
+      RECT 0.175 0.000 0.335 0.570 ;
+      RECT 0.205 2.430 0.505 2.740 ;
+      RECT 0.395 1.710 0.655 1.870 ;
+      RECT 0.445 1.790 0.605 2.170 ;
+      RECT 0.445 2.090 0.765 2.250 ;
+      RECT 0.480 4.245 0.915 4.455 ;
+      RECT 0.560 2.090 0.820 2.250 ;
+      RECT 0.635 0.410 0.895 0.570 ;
+      RECT 0.635 3.010 0.895 3.170 ;
+      RECT 0.685 0.490 0.845 1.490 ;
+      RECT 0.685 2.090 0.845 3.090 ;
+      RECT 0.710 1.330 0.970 1.490 ;
+      RECT 0.765 1.330 1.085 1.490 ;
+      RECT 0.875 1.710 1.135 1.870 ;
+      RECT 0.925 1.410 1.085 1.790 ;
+      RECT 1.025 0.820 1.325 1.130 ;
+      RECT 1.055 2.050 1.435 2.290 ;
+      RECT 1.130 0.340 1.440 0.640 ;
+      RECT 1.145 3.010 1.405 3.170 ;
+      RECT 1.145 3.850 1.405 4.010 ;
+      RECT 1.170 3.355 1.380 3.645 ;
+      RECT 1.195 3.010 1.355 4.010 ;
     LAYER Metal2 ;
-      RECT 0.285 2.455 1.010 2.655 ;
-      RECT 0.555 4.210 1.395 4.410 ;
-      RECT 0.695 0.815 1.420 1.015 ;
+      RECT 0.210 2.485 0.935 2.685 ;
+      RECT 0.480 4.250 1.320 4.450 ;
+      RECT 0.620 0.875 1.345 1.075 ;
   END
 END bitcell_8t
 

@@ -6,12 +6,13 @@ from pecan.layout.bitcell import CONTACTED, HALF, PAD, RAIL, VIA_PAD, _strip, ga
 from pecan.layout.drawing import Drawing, LayoutError, down, up
 from pecan.params import Bitcell8T
 
-# The PMOS strips end in a contact at the cell side, and their pSD must stay inside the pitch.
-EDGE = max(rules.ACT_SPACE / 2, rules.PSD_PACT_ENC)
+# The PMOS strips end in a contact at the cell side, and their pSD must stay inside the pitch, so they
+# keep further from the side than the NMOS strips; their gate lines jog in the well gaps to follow.
+EDGE_N = rules.ACT_SPACE / 2
+EDGE_P = rules.PSD_PACT_ENC
 CAP = HALF + rules.M1_ENDCAP  # half width of a contact's Metal1 with endcaps across the wire
 VIA_CAP = rules.VIA_W / 2 + rules.M1_ENDCAP
-LANDING_Y = 0.12  # half height of a contact's via landing
-LANDING = up(rules.M1_AREA / (2 * LANDING_Y) + rules.GRID)  # its length, for M1_AREA
+LANDING_Y = 0.12  # half height of a via landing that has room to reach outwards
 WORD_X = 0.15  # half sides of a word-line contact's Metal1 pad, for M1_AREA
 WORD_Y = 0.155
 TRACK = rules.MN_W + rules.MN_SPACE
@@ -69,18 +70,26 @@ class Plan:
         self.h_x = max(c.ra_w, c.rd_w)
         self.h_vss5 = max(CONTACTED, c.rd_w)
 
-        # gate lines are kept by their left edge, so any length on the grid draws
-        self.x_c0 = round(EDGE + CONTACTED / 2, 4)
+        # NMOS columns; gate lines are kept by their left edge, so any length on the grid draws
+        self.x_c0 = round(EDGE_N + CONTACTED / 2, 4)
         self.g1 = up(self.x_c0 + HALF + max(
-            gap(c.pd_w, self.h_vss1), gap(c.pu_w, self.h_p), gap(c.ax_w, self.h_wbl), gap(c.ra_w, self.h_rbl)))
-        self.x_c1 = up(self.g1 + HALF + max(
-            c.pd_l + gap(c.pd_w, self.h_qb1), c.pu_l + gap(c.pu_w, self.h_p), c.ax_l + gap(c.ax_w, self.h_q4)))
-        self.g2 = up(self.x_c1 + HALF + max(
-            gap(c.ax_w, self.h_qb1), gap(c.pu_w, self.h_p), gap(c.pd_w, self.h_q4)))
+            gap(c.pd_w, self.h_vss1), gap(c.ax_w, self.h_wbl), gap(c.ra_w, self.h_rbl)))
+        self.x_c1 = up(self.g1 + HALF + max(c.pd_l + gap(c.pd_w, self.h_qb1), c.ax_l + gap(c.ax_w, self.h_q4)))
+        self.g2 = up(self.x_c1 + HALF + max(gap(c.ax_w, self.h_qb1), gap(c.pd_w, self.h_q4)))
         self.x_c2 = up(self.g2 + HALF + max(
-            c.ax_l + gap(c.ax_w, self.h_wblb), c.pu_l + gap(c.pu_w, self.h_p),
-            c.pd_l + gap(c.pd_w, self.h_vss4), c.rd_l + gap(c.rd_w, self.h_vss5)))
-        self.width = round(self.x_c2 + CONTACTED / 2 + EDGE, 4)
+            c.ax_l + gap(c.ax_w, self.h_wblb), c.pd_l + gap(c.pd_w, self.h_vss4), c.rd_l + gap(c.rd_w, self.h_vss5)))
+        self.width = round(self.x_c2 + CONTACTED / 2 + EDGE_N, 4)
+
+        # PMOS columns, each strip pushed in from the side where its VDD contact stands
+        pull_up = HALF + gap(c.pu_w, self.h_p)
+        self.x_p0 = max(self.x_c0, round(EDGE_P + CONTACTED / 2, 4))
+        self.g1p = max(self.g1, up(self.x_p0 + pull_up))
+        self.x_p1 = up(self.g1p + c.pu_l + pull_up)
+        self.x_p3 = min(self.x_c2, round(self.width - EDGE_P - CONTACTED / 2, 4))
+        self.g2p = min(self.g2, down(self.x_p3 - pull_up - c.pu_l))
+        self.x_p2 = down(self.g2p - pull_up)
+        if self.x_p1 + CONTACTED / 2 > self.width - EDGE_P + 1e-9 or self.x_p2 - CONTACTED / 2 < EDGE_P - 1e-9:
+            raise LayoutError("a PMOS strip breaks pSD.c at the cell side")
 
         # the read stack's X node lies between the two gate columns, uncontacted
         node = self.g2 - self.g1 - c.ra_l
@@ -90,11 +99,17 @@ class Plan:
         if abs(c.ra_w - c.rd_w) > 1e-9 and node < need - 1e-9:
             raise LayoutError(f"the read stack's X node is {node:.3f} um long, under Act.c and Gat.d ({need:g} um)")
 
-        # cross-couple contacts on the gate lines in the PMOS gap
-        self.x_qpad = up(self.g1 + c.pu_l / 2)
-        self.x_qbpad = up(self.g2 + c.pu_l / 2)
-        if self.x_qbpad - self.x_qpad < 2 * PAD + rules.POLY_SPACE - 1e-9:
-            raise LayoutError("the cross-couple poly pads break Gat.b")
+        # cross-couple contacts on the gate lines in the PMOS gap, moved apart along their lines if need be
+        need = 2 * PAD + rules.POLY_SPACE
+        self.x_qpad = up(self.g1p + c.pu_l / 2)
+        self.x_qbpad = up(self.g2p + c.pu_l / 2)
+        short = need - (self.x_qbpad - self.x_qpad)
+        if short > 1e-9:
+            left = min(up(short / 2), self.x_qpad - up(self.g1p + c.pu_l - PAD))
+            self.x_qpad = round(self.x_qpad - left, 4)
+            self.x_qbpad = round(max(self.x_qbpad, self.x_qpad + need), 4)
+        if self.x_qbpad - PAD > self.g2p + rules.GRID:
+            raise LayoutError("Gat.b between the cross-couple pads pushes the QB pad off its gate line")
 
         # write word-line contacts beside the storage node verticals in the well gaps
         self.x_wwl1 = up(max(self.g2 + c.ax_l / 2, self.x_c1 + HALF + rules.M1_SPACE + WORD_X))
@@ -115,11 +130,20 @@ class Plan:
         if self.x_rwl3 + rules.MN_W / 2 > self.width - rules.MN_SPACE / 2:
             raise LayoutError("Mn.b leaves no room for the read word line beside the write word line")
 
-        # via landings reach outwards, never past half a Metal1 space from the side
-        self.landing_left = (round(self.x_c0 + VIA_CAP - LANDING, 4), round(self.x_c0 + VIA_CAP, 4))
-        self.landing_right = (round(self.x_c2 - VIA_CAP, 4), round(self.x_c2 - VIA_CAP + LANDING, 4))
-        if self.landing_left[0] < rules.M1_SPACE / 2 - 1e-9:
+        # via landings of WBLB, VDD, VDD, WBL and RBL
+        self.landings = [self.landing(self.x_c2, 1), self.landing(self.x_p0, -1), self.landing(self.x_p3, 1),
+                         self.landing(self.x_c0, -1), self.landing(self.x_c0, -1)]
+
+    def landing(self, x, side):
+        """Metal1 under a via on the contact at x: it reaches outwards (side -1 left, +1 right), never
+        past half a Metal1 space from the cell side, and grows in height for M1_AREA where it cannot."""
+        inner = x - side * VIA_CAP
+        outer = inner + side * up(rules.M1_AREA / (2 * LANDING_Y) + rules.GRID)
+        outer = max(outer, rules.M1_SPACE / 2) if side < 0 else min(outer, self.width - rules.M1_SPACE / 2)
+        x0, x1 = sorted((round(inner, 4), round(outer, 4)))
+        if x1 - x0 < 2 * VIA_CAP - 1e-9:
             raise LayoutError("a via landing breaks M1.b at the cell side")
+        return x0, x1, max(LANDING_Y, up(rules.M1_AREA / (2 * (x1 - x0)))), x
 
     # ROWS
     def _rows(self):
@@ -127,12 +151,14 @@ class Plan:
         word_right = (self.x_wwl1 - WORD_X, self.x_wwl1 + WORD_X)
         word_left = (self.x_wwl2 - WORD_X, self.x_wwl2 + WORD_X)
         node = (self.x_c1 - CAP, self.x_c1 + CAP)
-        lower = (self.x_c0 - CONTACTED / 2, self.x_c1 + CONTACTED / 2)  # Activ of the first PMOS strip
-        upper = (self.x_c1 - CONTACTED / 2, self.x_c2 + CONTACTED / 2)
+        lower = (self.x_p0 - CONTACTED / 2, self.x_p1 + CONTACTED / 2)  # Activ of the first PMOS strip
+        upper = (self.x_p2 - CONTACTED / 2, self.x_p3 + CONTACTED / 2)
         q_pad = (self.x_qpad - CAP, self.x_qpad + CAP)
         qb_pad = (self.x_qbpad - CAP, self.x_qbpad + CAP)
-        qb_run = (self.x_c1 - CAP, self.x_qbpad + HALF)  # QB along the first PMOS strip
-        q_run = (self.x_qpad - HALF, self.x_c1 + CAP)
+        qb_run = (min(self.x_c1 - HALF, self.x_p1 - CAP), self.x_qbpad + HALF)  # QB along the first PMOS strip
+        q_run = (self.x_qpad - HALF, max(self.x_c1 + HALF, self.x_p2 + CAP))
+        wblb, vdd_lower, vdd_upper, wbl, rbl = ((x0, x1) for x0, x1, _, _ in self.landings)
+        wblb_y, lower_y, upper_y, wbl_y, rbl_y = (half for _, _, half, _ in self.landings)
         space = rules.M1_SPACE
 
         def poly_clear(x, strip):
@@ -141,14 +167,14 @@ class Plan:
                        PAD + clear(apart((x - PAD, x + PAD), strip), rules.POLY_ACT_SPACE))
 
         # storage NMOS with WBLB, over the VSS rail on Metal1
-        self.b1 = up(max(rules.POLY_ENDCAP + rules.POLY_SPACE / 2, RAIL + space + LANDING_Y - CONTACTED / 2))
+        self.b1 = up(max(rules.POLY_ENDCAP + rules.POLY_SPACE / 2, RAIL + space + wblb_y - CONTACTED / 2))
         self.y1 = round(self.b1 + CONTACTED / 2, 4)
         self.t1 = round(self.b1 + max(self.h_vss1, self.h_qb1, self.h_wblb), 4)
 
         # WWL contact in the lower well gap, on Metal2 between WBLB and VDD
         self.y_wwl1 = up(max(
             self.y1 + TRACK,
-            self.y1 + LANDING_Y + WORD_Y + clear(apart(word_right, self.landing_right), space),
+            self.y1 + wblb_y + WORD_Y + clear(apart(word_right, wblb), space),
             self.y1 + HALF + WORD_Y + clear(apart(word_right, node), space),
             self.t1 + HALF + rules.POLYCONT_ACT_SPACE,
             self.t1 + PAD + rules.POLY_ACT_SPACE,
@@ -169,13 +195,13 @@ class Plan:
         self.y_pad = up(max(
             self.t2 + poly_clear(self.x_qpad, lower),
             self.t2 + poly_clear(self.x_qbpad, lower),
-            self.y2 + LANDING_Y + HALF + clear(apart(q_pad, self.landing_left), space),
+            self.y2 + lower_y + HALF + clear(apart(q_pad, vdd_lower), space),
             self.y2 + 2 * HALF + clear(apart(q_pad, qb_run), space),
         ))
         self.b3 = up(max(
             self.y_pad + poly_clear(self.x_qpad, upper),
             self.y_pad + poly_clear(self.x_qbpad, upper),
-            self.y_pad + HALF + LANDING_Y + clear(apart(qb_pad, self.landing_right), space) - CONTACTED / 2,
+            self.y_pad + HALF + upper_y + clear(apart(qb_pad, vdd_upper), space) - CONTACTED / 2,
             self.y_pad + 2 * HALF + clear(apart(qb_pad, q_run), space) - CONTACTED / 2,
             self.y2 + TRACK - CONTACTED / 2,
         ))
@@ -195,7 +221,7 @@ class Plan:
             self.y_wwl2 + HALF + rules.POLYCONT_ACT_SPACE,
             self.y_wwl2 + PAD + rules.POLY_ACT_SPACE,
             self.y_wwl2 + TRACK - CONTACTED / 2,
-            self.y_wwl2 + WORD_Y + LANDING_Y + clear(apart(word_left, self.landing_left), space) - CONTACTED / 2,
+            self.y_wwl2 + WORD_Y + wbl_y + clear(apart(word_left, wbl), space) - CONTACTED / 2,
             self.y_wwl2 + WORD_Y + HALF + clear(apart(word_left, node), space) - CONTACTED / 2,
         ))
         self.nwell_top = round(self.b4 - rules.NWELL_NACT_SPACE, 4)
@@ -213,7 +239,8 @@ class Plan:
 
     def _top(self):
         # RWL contact above the read stack, its via on a Metal2 island over RBL
-        floor = self.y5 + LANDING_Y + clear(self.x_rwl - VIA_CAP - self.landing_left[1], rules.M1_SPACE)
+        x0, x1, half, _ = self.landings[4]
+        floor = self.y5 + half + clear(self.x_rwl - VIA_CAP - x1, rules.M1_SPACE)
         self.y_rwl = up(max(self.t5 + rules.POLYCONT_ACT_SPACE + HALF, floor + HALF))
         self.y_rwl_via = up(max(self.y_rwl, self.y5 + TRACK))
         bottom = min(self.y_rwl - HALF, self.y_rwl_via - VIA_PAD)
@@ -281,14 +308,14 @@ def draw(cell):
         ("contact", p.x_c2, p.h_wblb),
     ])
     _strip(d, p.b2, [
-        ("contact", p.x_c0, p.h_p),
-        ("gate", p.g1, c.pu_w, c.pu_l),
-        ("contact", p.x_c1, p.h_p),
+        ("contact", p.x_p0, p.h_p),
+        ("gate", p.g1p, c.pu_w, c.pu_l),
+        ("contact", p.x_p1, p.h_p),
     ])
     _strip(d, p.b3, [
-        ("contact", p.x_c1, p.h_p),
-        ("gate", p.g2, c.pu_w, c.pu_l),
-        ("contact", p.x_c2, p.h_p),
+        ("contact", p.x_p2, p.h_p),
+        ("gate", p.g2p, c.pu_w, c.pu_l),
+        ("contact", p.x_p3, p.h_p),
     ])
     _strip(d, p.b4, [
         ("contact", p.x_c0, p.h_wbl),
@@ -317,10 +344,13 @@ def draw(cell):
     gap12 = up((p.t1 + p.b2) / 2)
     gap34 = up((p.t3 + p.b4) / 2)
     gap45 = up((p.t4 + p.b5) / 2)
-    line(p.g1, c.pd_l, p.b1 - endcap, gap12)  # Q: pull-down and pull-up under the left pad
-    line(p.g1, c.pu_l, gap12, p.y_pad)
-    line(p.g2, c.pu_l, p.y_pad, gap34)  # QB: pull-up, pull-down and read driver
-    line(p.g2, c.pd_l, gap34, gap45)
+    bar = rules.POLY_W / 2
+    line(p.g1, c.pd_l, p.b1 - endcap, gap12 + bar)  # Q: pull-down and pull-up, jogged in the well gap
+    d.rect(rules.GATPOLY, p.g1, gap12 - bar, max(p.g1 + c.pd_l, p.g1p + c.pu_l), gap12 + bar)
+    line(p.g1p, c.pu_l, gap12 - bar, p.y_pad)
+    line(p.g2p, c.pu_l, p.y_pad, gap34 + bar)  # QB: pull-up, pull-down and read driver
+    d.rect(rules.GATPOLY, p.g2p, gap34 - bar, max(p.g2p + c.pu_l, p.g2 + c.pd_l), gap34 + bar)
+    line(p.g2, c.pd_l, gap34 - bar, gap45)
     line(p.g2, c.rd_l, gap45, p.t5 + endcap)
     d.poly_contact(p.x_qpad, p.y_pad)
     d.poly_contact(p.x_qbpad, p.y_pad)
@@ -337,10 +367,9 @@ def draw(cell):
     half = rules.MN_W / 2
     for name, y in (("WBLB", p.y1), ("VDD", p.y2), ("VDD", p.y3), ("WBL", p.y4), ("VSS", p.y_vss), ("RBL", p.y5)):
         d.pin("Metal2", name, 0, y - half, w, y + half)
-    for (x0, x1), y in ((p.landing_right, p.y1), (p.landing_left, p.y2), (p.landing_right, p.y3),
-                        (p.landing_left, p.y4), (p.landing_left, p.y5)):
-        d.rect(rules.METAL1, x0, y - LANDING_Y, x1, y + LANDING_Y)
-        d.via(rules.VIA1, p.x_c0 if x0 < w / 2 else p.x_c2, y)
+    for (x0, x1, landing, x), y in zip(p.landings, (p.y1, p.y2, p.y3, p.y4, p.y5)):
+        d.rect(rules.METAL1, x0, y - landing, x1, y + landing)
+        d.via(rules.VIA1, x, y)
 
     # VSS contacts: down to the Metal1 rail, and up across the read stack to the Metal2 rail
     d.rect(rules.METAL1, p.x_c0 - HALF, 0, p.x_c0 + HALF, p.y1 + HALF)
@@ -353,18 +382,18 @@ def draw(cell):
 
     # STORAGE NODES
     # QB: lower contacts joined across the well gap, then right and up to the QB pad
-    for y in (p.y1, p.y2):
-        d.rect(rules.METAL1, p.x_c1 - CAP, y - HALF, p.x_c1 + CAP, y + HALF)
-    d.rect(rules.METAL1, p.x_c1 - HALF, p.y1, p.x_c1 + HALF, p.y2)
-    d.rect(rules.METAL1, p.x_c1, p.y2 - HALF, p.x_qbpad + HALF, p.y2 + HALF)
+    for x, y in ((p.x_c1, p.y1), (p.x_p1, p.y2)):
+        d.rect(rules.METAL1, x - CAP, y - HALF, x + CAP, y + HALF)
+    d.rect(rules.METAL1, p.x_c1 - HALF, p.y1, p.x_c1 + HALF, p.y2 + HALF)
+    d.rect(rules.METAL1, min(p.x_c1, p.x_p1), p.y2 - HALF, p.x_qbpad + HALF, p.y2 + HALF)
     d.rect(rules.METAL1, p.x_qbpad - HALF, p.y2, p.x_qbpad + HALF, p.y_pad)
     d.rect(rules.METAL1, p.x_qbpad - CAP, p.y_pad - HALF, p.x_qbpad + CAP, p.y_pad + HALF)
 
     # Q: upper contacts joined across the well gap, then left and down to the Q pad
-    for y in (p.y3, p.y4):
-        d.rect(rules.METAL1, p.x_c1 - CAP, y - HALF, p.x_c1 + CAP, y + HALF)
-    d.rect(rules.METAL1, p.x_c1 - HALF, p.y3, p.x_c1 + HALF, p.y4)
-    d.rect(rules.METAL1, p.x_qpad - HALF, p.y3 - HALF, p.x_c1, p.y3 + HALF)
+    for x, y in ((p.x_p2, p.y3), (p.x_c1, p.y4)):
+        d.rect(rules.METAL1, x - CAP, y - HALF, x + CAP, y + HALF)
+    d.rect(rules.METAL1, p.x_c1 - HALF, p.y3 - HALF, p.x_c1 + HALF, p.y4)
+    d.rect(rules.METAL1, p.x_qpad - HALF, p.y3 - HALF, max(p.x_c1, p.x_p2), p.y3 + HALF)
     d.rect(rules.METAL1, p.x_qpad - HALF, p.y_pad, p.x_qpad + HALF, p.y3)
     d.rect(rules.METAL1, p.x_qpad - CAP, p.y_pad - HALF, p.x_qpad + CAP, p.y_pad + HALF)
 
