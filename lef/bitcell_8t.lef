@@ -6,7 +6,7 @@ MACRO bitcell_8t
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN bitcell_8t 0 0 ;
-  SIZE 1.530 BY 4.575 ;
+  SIZE 1.530 BY 4.480 ;
   SYMMETRY X Y ;
   SITE pecan_site ;
   PIN RBL
@@ -14,7 +14,7 @@ MACRO bitcell_8t
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 3.830 1.530 4.030 ;
+        RECT 0.000 3.765 1.530 3.965 ;
     END
   END RBL
   PIN RWL
@@ -22,7 +22,7 @@ MACRO bitcell_8t
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 1.075 0.000 1.275 4.575 ;
+        RECT 1.075 0.000 1.275 4.480 ;
     END
   END RWL
   PIN VDD
@@ -31,8 +31,8 @@ MACRO bitcell_8t
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 1.310 1.530 1.510 ;
-        RECT 0.000 2.070 1.530 2.270 ;
+        RECT 0.000 1.265 1.530 1.465 ;
+        RECT 0.000 2.005 1.530 2.205 ;
     END
   END VDD
   PIN VSS
@@ -43,7 +43,7 @@ MACRO bitcell_8t
       LAYER Metal1 ;
         RECT 0.000 0.000 1.530 0.160 ;
       LAYER Metal2 ;
-        RECT 0.000 3.400 1.530 3.600 ;
+        RECT 0.000 3.335 1.530 3.535 ;
     END
   END VSS
   PIN WBL
@@ -51,7 +51,7 @@ MACRO bitcell_8t
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 2.990 1.530 3.190 ;
+        RECT 0.000 2.925 1.530 3.125 ;
     END
   END WBL
   PIN WBLB
@@ -59,7 +59,7 @@ MACRO bitcell_8t
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 0.390 1.530 0.590 ;
+        RECT 0.000 0.345 1.530 0.545 ;
     END
   END WBLB
   PIN WWL
@@ -67,41 +67,41 @@ MACRO bitcell_8t
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.665 0.000 0.865 4.575 ;
+        RECT 0.665 0.000 0.865 4.480 ;
     END
   END WWL
   OBS
     LAYER Metal1 ;
-      RECT 0.090 2.940 0.400 3.240 ;
-      RECT 0.090 3.780 0.400 4.080 ;
-      RECT 0.095 1.290 0.475 1.530 ;
-      RECT 0.125 0.410 0.385 0.570 ;
-      RECT 0.175 0.000 0.335 0.570 ;
-      RECT 0.205 2.430 0.505 2.740 ;
-      RECT 0.395 1.710 0.655 1.870 ;
-      RECT 0.445 1.790 0.605 2.170 ;
-      RECT 0.445 2.090 0.765 2.250 ;
-      RECT 0.480 4.245 0.915 4.455 ;
-      RECT 0.560 2.090 0.820 2.250 ;
-      RECT 0.635 0.410 0.895 0.570 ;
-      RECT 0.635 3.010 0.895 3.170 ;
-      RECT 0.685 0.490 0.845 1.490 ;
-      RECT 0.685 2.090 0.845 3.090 ;
-      RECT 0.710 1.330 0.970 1.490 ;
-      RECT 0.765 1.330 1.085 1.490 ;
-      RECT 0.875 1.710 1.135 1.870 ;
-      RECT 0.925 1.410 1.085 1.790 ;
-      RECT 1.025 0.820 1.325 1.130 ;
-      RECT 1.055 2.050 1.435 2.290 ;
-      RECT 1.130 0.340 1.440 0.640 ;
-      RECT 1.145 3.010 1.405 3.170 ;
-      RECT 1.145 3.850 1.405 4.010 ;
-      RECT 1.170 3.355 1.380 3.645 ;
-      RECT 1.195 3.010 1.355 4.010 ;
+      RECT 0.090 2.920 0.400 3.215 ;
+      RECT 0.090 3.675 0.400 3.970 ;
+      RECT 0.095 1.230 0.475 1.470 ;
+      RECT 0.125 0.365 0.385 0.525 ;
+      RECT 0.135 2.390 0.505 2.640 ;
+      RECT 0.175 0.000 0.335 0.525 ;
+      RECT 0.395 1.655 0.655 1.815 ;
+      RECT 0.445 1.735 0.605 2.105 ;
+      RECT 0.445 2.025 0.765 2.185 ;
+      RECT 0.480 4.155 0.885 4.380 ;
+      RECT 0.560 2.025 0.820 2.185 ;
+      RECT 0.635 0.365 0.895 0.525 ;
+      RECT 0.635 2.945 0.895 3.105 ;
+      RECT 0.685 0.445 0.845 1.445 ;
+      RECT 0.685 2.025 0.845 3.025 ;
+      RECT 0.710 1.285 0.970 1.445 ;
+      RECT 0.765 1.285 1.085 1.445 ;
+      RECT 0.875 1.655 1.135 1.815 ;
+      RECT 0.925 1.365 1.085 1.735 ;
+      RECT 1.025 0.815 1.395 1.065 ;
+      RECT 1.055 2.000 1.435 2.240 ;
+      RECT 1.130 0.340 1.440 0.635 ;
+      RECT 1.145 2.945 1.405 3.105 ;
+      RECT 1.145 3.785 1.405 3.945 ;
+      RECT 1.170 3.290 1.380 3.580 ;
+      RECT 1.195 2.945 1.355 3.945 ;
     LAYER Metal2 ;
-      RECT 0.210 2.485 0.935 2.685 ;
-      RECT 0.480 4.250 1.320 4.450 ;
-      RECT 0.620 0.875 1.345 1.075 ;
+      RECT 0.175 2.415 0.910 2.615 ;
+      RECT 0.480 4.175 1.320 4.375 ;
+      RECT 0.620 0.840 1.355 1.040 ;
   END
 END bitcell_8t
 

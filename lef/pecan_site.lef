@@ -3,7 +3,7 @@ VERSION 5.8 ;
 SITE pecan_site
   CLASS CORE ;
   SYMMETRY X Y ;
-  SIZE 0.030 BY 4.575 ;
+  SIZE 0.030 BY 4.480 ;
 END pecan_site
 
 END LIBRARY

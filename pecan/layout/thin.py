@@ -13,8 +13,8 @@ EDGE_P = rules.PSD_PACT_ENC
 CAP = HALF + rules.M1_ENDCAP  # half width of a contact's Metal1 with endcaps across the wire
 VIA_CAP = rules.VIA_W / 2 + rules.M1_ENDCAP
 LANDING_Y = 0.12  # half height of a via landing that has room to reach outwards
-WORD_X = 0.15  # half sides of a word-line contact's Metal1 pad, for M1_AREA
-WORD_Y = 0.155
+WORD_X = 0.185  # half sides of a word-line contact's Metal1 pad, for M1_AREA
+WORD_Y = 0.125
 TRACK = rules.MN_W + rules.MN_SPACE
 ISLAND = up(rules.MN_AREA / rules.MN_W + rules.GRID)  # shortest Metal2 island
 
@@ -130,20 +130,28 @@ class Plan:
         if self.x_rwl3 + rules.MN_W / 2 > self.width - rules.MN_SPACE / 2:
             raise LayoutError("Mn.b leaves no room for the read word line beside the write word line")
 
-        # via landings of WBLB, VDD, VDD, WBL and RBL
-        self.landings = [self.landing(self.x_c2, 1), self.landing(self.x_p0, -1), self.landing(self.x_p3, 1),
-                         self.landing(self.x_c0, -1), self.landing(self.x_c0, -1)]
+        # via landings of WBLB, VDD, VDD, WBL and RBL, grown away from the word-line and cross-couple pads
+        self.landings = [self.landing(self.x_c2, 1, 1), self.landing(self.x_p0, -1, -1),
+                         self.landing(self.x_p3, 1, 1), self.landing(self.x_c0, -1, 1),
+                         self.landing(self.x_c0, -1, -1)]
 
-    def landing(self, x, side):
-        """Metal1 under a via on the contact at x: it reaches outwards (side -1 left, +1 right), never
-        past half a Metal1 space from the cell side, and grows in height for M1_AREA where it cannot."""
+    def landing(self, x, side, grow):
+        """Metal1 under a via on the contact at x: it reaches outwards (side -1 left, +1 right), never past
+        half a Metal1 space from the cell side. Where that leaves it short of M1_AREA, it grows in height,
+        up (grow 1), down (grow -1) or both ways (grow 0). Gives x0, x1, the reach below and above the
+        contact and the contact's x."""
         inner = x - side * VIA_CAP
         outer = inner + side * up(rules.M1_AREA / (2 * LANDING_Y) + rules.GRID)
         outer = max(outer, rules.M1_SPACE / 2) if side < 0 else min(outer, self.width - rules.M1_SPACE / 2)
         x0, x1 = sorted((round(inner, 4), round(outer, 4)))
         if x1 - x0 < 2 * VIA_CAP - 1e-9:
             raise LayoutError("a via landing breaks M1.b at the cell side")
-        return x0, x1, max(LANDING_Y, up(rules.M1_AREA / (2 * (x1 - x0)))), x
+        height = max(2 * LANDING_Y, up(rules.M1_AREA / (x1 - x0)))
+        if grow == 0:
+            return x0, x1, height / 2, height / 2, x
+        # the via sits in the landing's end, with V1.c on that side and its endcaps across
+        short = VIA_PAD
+        return (x0, x1, short, round(height - short, 4), x) if grow > 0 else (x0, x1, round(height - short, 4), short, x)
 
     # ROWS
     def _rows(self):
@@ -157,8 +165,9 @@ class Plan:
         qb_pad = (self.x_qbpad - CAP, self.x_qbpad + CAP)
         qb_run = (min(self.x_c1 - HALF, self.x_p1 - CAP), self.x_qbpad + HALF)  # QB along the first PMOS strip
         q_run = (self.x_qpad - HALF, max(self.x_c1 + HALF, self.x_p2 + CAP))
-        wblb, vdd_lower, vdd_upper, wbl, rbl = ((x0, x1) for x0, x1, _, _ in self.landings)
-        wblb_y, lower_y, upper_y, wbl_y, rbl_y = (half for _, _, half, _ in self.landings)
+        wblb, vdd_lower, vdd_upper, wbl, rbl = ((x0, x1) for x0, x1, _, _, _ in self.landings)
+        (_, _, wblb_below, wblb_above, _), (_, _, _, lower_above, _), (_, _, upper_below, _, _), \
+            (_, _, wbl_below, _, _), _ = self.landings
         space = rules.M1_SPACE
 
         def poly_clear(x, strip):
@@ -167,14 +176,14 @@ class Plan:
                        PAD + clear(apart((x - PAD, x + PAD), strip), rules.POLY_ACT_SPACE))
 
         # storage NMOS with WBLB, over the VSS rail on Metal1
-        self.b1 = up(max(rules.POLY_ENDCAP + rules.POLY_SPACE / 2, RAIL + space + wblb_y - CONTACTED / 2))
+        self.b1 = up(max(rules.POLY_ENDCAP + rules.POLY_SPACE / 2, RAIL + space + wblb_below - CONTACTED / 2))
         self.y1 = round(self.b1 + CONTACTED / 2, 4)
         self.t1 = round(self.b1 + max(self.h_vss1, self.h_qb1, self.h_wblb), 4)
 
         # WWL contact in the lower well gap, on Metal2 between WBLB and VDD
         self.y_wwl1 = up(max(
             self.y1 + TRACK,
-            self.y1 + wblb_y + WORD_Y + clear(apart(word_right, wblb), space),
+            self.y1 + wblb_above + WORD_Y + clear(apart(word_right, wblb), space),
             self.y1 + HALF + WORD_Y + clear(apart(word_right, node), space),
             self.t1 + HALF + rules.POLYCONT_ACT_SPACE,
             self.t1 + PAD + rules.POLY_ACT_SPACE,
@@ -195,13 +204,13 @@ class Plan:
         self.y_pad = up(max(
             self.t2 + poly_clear(self.x_qpad, lower),
             self.t2 + poly_clear(self.x_qbpad, lower),
-            self.y2 + lower_y + HALF + clear(apart(q_pad, vdd_lower), space),
+            self.y2 + lower_above + HALF + clear(apart(q_pad, vdd_lower), space),
             self.y2 + 2 * HALF + clear(apart(q_pad, qb_run), space),
         ))
         self.b3 = up(max(
             self.y_pad + poly_clear(self.x_qpad, upper),
             self.y_pad + poly_clear(self.x_qbpad, upper),
-            self.y_pad + HALF + upper_y + clear(apart(qb_pad, vdd_upper), space) - CONTACTED / 2,
+            self.y_pad + HALF + upper_below + clear(apart(qb_pad, vdd_upper), space) - CONTACTED / 2,
             self.y_pad + 2 * HALF + clear(apart(qb_pad, q_run), space) - CONTACTED / 2,
             self.y2 + TRACK - CONTACTED / 2,
         ))
@@ -221,7 +230,7 @@ class Plan:
             self.y_wwl2 + HALF + rules.POLYCONT_ACT_SPACE,
             self.y_wwl2 + PAD + rules.POLY_ACT_SPACE,
             self.y_wwl2 + TRACK - CONTACTED / 2,
-            self.y_wwl2 + WORD_Y + wbl_y + clear(apart(word_left, wbl), space) - CONTACTED / 2,
+            self.y_wwl2 + WORD_Y + wbl_below + clear(apart(word_left, wbl), space) - CONTACTED / 2,
             self.y_wwl2 + WORD_Y + HALF + clear(apart(word_left, node), space) - CONTACTED / 2,
         ))
         self.nwell_top = round(self.b4 - rules.NWELL_NACT_SPACE, 4)
@@ -239,8 +248,8 @@ class Plan:
 
     def _top(self):
         # RWL contact above the read stack, its via on a Metal2 island over RBL
-        x0, x1, half, _ = self.landings[4]
-        floor = self.y5 + half + clear(self.x_rwl - VIA_CAP - x1, rules.M1_SPACE)
+        x0, x1, _, above, _ = self.landings[4]
+        floor = self.y5 + above + clear(self.x_rwl - VIA_CAP - x1, rules.M1_SPACE)
         self.y_rwl = up(max(self.t5 + rules.POLYCONT_ACT_SPACE + HALF, floor + HALF))
         self.y_rwl_via = up(max(self.y_rwl, self.y5 + TRACK))
         bottom = min(self.y_rwl - HALF, self.y_rwl_via - VIA_PAD)
@@ -367,8 +376,8 @@ def draw(cell):
     half = rules.MN_W / 2
     for name, y in (("WBLB", p.y1), ("VDD", p.y2), ("VDD", p.y3), ("WBL", p.y4), ("VSS", p.y_vss), ("RBL", p.y5)):
         d.pin("Metal2", name, 0, y - half, w, y + half)
-    for (x0, x1, landing, x), y in zip(p.landings, (p.y1, p.y2, p.y3, p.y4, p.y5)):
-        d.rect(rules.METAL1, x0, y - landing, x1, y + landing)
+    for (x0, x1, below, above, x), y in zip(p.landings, (p.y1, p.y2, p.y3, p.y4, p.y5)):
+        d.rect(rules.METAL1, x0, y - below, x1, y + above)
         d.via(rules.VIA1, x, y)
 
     # VSS contacts: down to the Metal1 rail, and up across the read stack to the Metal2 rail
