@@ -49,6 +49,21 @@ def test_drawn_gates_equal_fields(folder):
     assert _gates(drawing.cell) == _expected(cell)
 
 
+# widths and lengths away from both sizings, the pull-ups of the fault pullup_3x among them
+SPREAD = [dict(pu_w=0.90), dict(pd_w=0.60, rd_w=0.45), dict(pd_w=0.15, pu_w=0.15, ax_w=0.15, rd_w=0.15, ra_w=0.15),
+          dict(pd_l=0.20, pu_l=0.25, ax_l=0.18, rd_l=0.30, ra_l=0.15), dict(ax_w=0.55, ra_w=0.20, rd_w=0.70)]
+
+
+@pytest.mark.parametrize("change", SPREAD, ids=[",".join(change) for change in SPREAD])
+def test_thin_gates_over_a_spread_of_sizings(change):
+    # a gate line that strays across another strip shows up here as a gate too many
+    cell = replace(_cell(THIN[0]), **change)
+    drawing, plan = arrangement.draw(cell)
+    assert _gates(drawing.cell) == _expected(cell)
+    (x0, y0), (x1, y1) = drawing.cell.bounding_box()
+    assert (round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4)) == (0, 0, plan.width, plan.height)
+
+
 @pytest.mark.parametrize("pair", [THIN, ROWS], ids=["thin", "rows"])
 def test_two_sizings_differ(pair):
     # the second sizing must exercise other widths and lengths than the first

@@ -175,6 +175,10 @@ class Plan:
             return max(HALF + clear(apart((x - HALF, x + HALF), strip), rules.POLYCONT_ACT_SPACE),
                        PAD + clear(apart((x - PAD, x + PAD), strip), rules.POLY_ACT_SPACE))
 
+        def line_clear(left, length, strip):
+            # a gate line that ends at its contact keeps POLY_ACT_SPACE from a strip it runs beside
+            return clear(apart((left, left + length), strip), rules.POLY_ACT_SPACE)
+
         # storage NMOS with WBLB, over the VSS rail on Metal1
         self.b1 = up(max(rules.POLY_ENDCAP + rules.POLY_SPACE / 2, RAIL + space + wblb_below - CONTACTED / 2))
         self.y1 = round(self.b1 + CONTACTED / 2, 4)
@@ -194,6 +198,7 @@ class Plan:
         self.b2 = up(max(
             self.nwell_bottom + rules.NWELL_PACT_ENC,
             self.y_wwl1 + poly_clear(self.x_wwl1, lower),
+            self.y_wwl1 + line_clear(self.g2, c.ax_l, lower),
             self.y_wwl1 + TRACK - CONTACTED / 2,
             self.y_wwl1 + WORD_Y + HALF + clear(apart(word_right, qb_run), space) - CONTACTED / 2,
         ))
@@ -222,6 +227,7 @@ class Plan:
             self.y3 + TRACK,
             self.y3 + HALF + WORD_Y + clear(apart(word_left, q_run), space),
             self.t3 + poly_clear(self.x_wwl2, upper),
+            self.t3 + line_clear(self.g1, c.ax_l, upper),
         ))
 
         # storage NMOS with WBL
