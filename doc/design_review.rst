@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries every row of the plan's design review (R1 to R11) and the three cases of the second review (C1 to C3), with the fix that we adopted and what covers it today. A row whose part is not built yet says so, and its cover stands on ``signoff/pending``.
+This table carries every row of the plan's design review (R1 to R11) the three cases of the second review (C1 to C3) and the three rows of the review of the thin-cell change (T1 to T3), with the fix that we adopted and what covers it today. A row whose part is not built yet says so, and its cover stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +82,21 @@ This table carries every row of the plan's design review (R1 to R11) and the thr
      - high
      - SLEEP forces the RBL precharge and the write-bitline pull-ups off inside the array, whatever PREB is. The retention and leakage benches enter sleep with PREB still low.
      - Not built yet. Listed on ``signoff/pending`` as case:sleep_gates_precharge.
+   * - T1
+     - Contacts shared at the edges of a thin cell fail signoff's check of the lone cell between taps, and one tap cannot complete both sides.
+     - high
+     - Two routes are tried apart. In the one built here (route b of issue 10) every contact, with its Activ, Metal1, via and implant, lies inside the pitch, so the lone cell is whole and its bounding box is the pitch. The PMOS strips keep pSD.c inside the pitch and their gate lines jog in the well gaps.
+     - signoff drc, lvs, pex and lef of bitcell_8t (1.53 x 4.48 um), bitcell_tap and bitcell_tile at commit a33f33b, and a test that the bounding box equals the tiling pitch and the LEF size. The shared-edge route is not covered here.
+   * - T2
+     - The thin cell's width is not a whole number of 0.05 um sites.
+     - medium
+     - The LEF site is the widest step of the 5 nm grid that divides both the cell and the tap (0.03 um for 1.53 and 1.20 um).
+     - signoff's lef check of both cells, and tests that the site divides both widths.
+   * - T3
+     - Differential evolution over a flat area spends its budget on the first population, in two arrangements.
+     - medium
+     - Area from the layout plan without ngspice, area levels visited from the smallest up.
+     - Not built yet. The optimiser is pending.
 
 Checks that signoff makes
 -------------------------

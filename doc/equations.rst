@@ -33,7 +33,7 @@ Equations
 
 - Cell ratio and pull-up ratio, CR = (W/L)pd / (W/L)ax and PR = (W/L)pu / (W/L)ax, and the ratios of the linear-region currents (Vgs = 1.2 V, Vds = 0.1 V), in which kp and the overdrive of each device enter.
 - Read-stack current. The read driver and read access device act as one device whose squares add and whose length is the sum, with velocity saturation over that length. The body effect of the upper device is left out.
-- RBL discharge time t = C_RBL dV / I_read for 16 rows. C_RBL is taken from the drawn cell: the read access drain (the RBL contact Activ of the layout plan) with cj and cjsw, the gate overlap and fringe of the read access device from the kit's model card, and the Metal3 wire over the cell height with the kit's extraction coefficients (11.994 aF/um2 to substrate and 37.679 aF/um sidewall, applied to WBL and WBLB beside it).
+- RBL discharge time t = C_RBL dV / I_read for 16 rows. C_RBL is taken from the drawn cell: the read access drain (the RBL contact Activ of the layout plan) with cj and cjsw, the gate overlap and fringe of the read access device from the kit's model card, and the wire over one cell with the kit's extraction coefficients. In the row cell RBL runs on Metal3 over the cell height beside WBL and WBLB (11.994 aF/um2 to substrate, 37.679 aF/um sidewall). In the thin cell it runs on Metal2 across the cell width, beside the VSS rail and the RWL island (18.180 aF/um2, 40.981 aF/um).
 - Row write current. In each of 16 cells the pull-up over Q, fully on, fights the write access device that pulls Q towards WBL at 0 V, and Q settles where the two currents are equal. Read current never passes the header, because RBL is precharged from the true supply.
 - Header active drop dV = I_write R_on, with the header in deep triode, and its inverse, the header width for a given drop.
 - Sleep level. VVDD settles where the header's current equals the leakage of 256 cells, both in subthreshold with the slope and DIBL parameters. In each cell the pull-down under the high node, the pull-up over the low node and the write access device leak, the write bitlines sit at 0 V and RBL floats. With the clamp, the diode-connected PMOS adds its current at |Vgs| = |Vds| = VDD - VVDD.

@@ -35,7 +35,9 @@ The tap cell carries an NMOS decoupling capacitor of 0.30 by 0.30 um between its
 Layout
 ------
 
-The cell is drawn like a standard cell, with horizontal rails and vertical gate lines, so that it tiles by mirroring and its n-well runs across the whole width to the tap columns. From bottom to top:
+The generator draws two arrangements of the same circuit, and the sizing file chooses one with the key ``arrangement``. The committed sizing uses the thin cell (``thin``, next section). The first arrangement (``rows``) is kept for comparison, with its two sizings under ``tests/cases/sizing_rows`` and ``tests/cases/sizing_rows_second``.
+
+The ``rows`` cell is drawn like a standard cell, with horizontal rails and vertical gate lines, so that it tiles by mirroring and its n-well runs across the whole width to the tap columns. From bottom to top:
 
 - the VSS rail on Metal1 and the read word line RWL on Metal2;
 - the read stack (RBL contact, read access gate, uncontacted node X, read driver gate, VSS contact);
@@ -52,8 +54,8 @@ Two choices set the height:
 
 Every shape lies inside the 2.55 by 3.045 um pitch, and the width is a whole number of 0.05 um sites. The generator raises an error for an instance that it cannot draw under the rules.
 
-Results
--------
+Results of the ``rows`` cell
+----------------------------
 
 Run: ``signoff run signoff/pecan.toml`` at commit 308b68e on 2026-12-25, on the extracted cell.
 
@@ -99,6 +101,174 @@ Run: ``signoff run signoff/pecan.toml`` at commit 308b68e on 2026-12-25, on the 
 - Extracted wiring capacitance of the cell is 3.78 fF.
 
 The fault ``pullup_3x`` (both pull-ups widened from 0.30 to 0.90 um) was caught by the write-margin row in the same run. On its extracted cell a trial ``signoff sim`` of the write bench gave 93.1 mV at sf_m40 and 142.9 to 212.5 mV at the other corners.
+
+Thin arrangement
+----------------
+
+The thin cell is drawn turned a quarter turn, so that its n-well stripe runs along signoff's row and the tap cells at the row ends tie it (R3). Five diffusion strips run along the row, and the gate lines stand across them in two columns between three contact columns. From bottom to top:
+
+- the storage NMOS with WBLB (pull-down under Q's gate line, write access, WBLB contact);
+- the first PMOS strip (VDD, pull-up, QB) and the second (Q, pull-up, VDD), with the two cross-couple contacts between them;
+- the storage NMOS with WBL (WBL contact, write access, Q, pull-down);
+- the read stack (RBL contact, read access, uncontacted node X, read driver).
+
+The read driver's gate continues the QB gate line through the second storage strip. The n-well stripe covers the two PMOS strips, and the tap cell continues it at each end of the row. Every contact lies whole inside the pitch, with its Activ, Metal1, via and implant (route b of issue 10), so the bounding box is the tiling pitch and the LEF size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - layer
+     - direction in the drawn cell
+   * - VSS
+     - Metal1 rail at the bottom edge, Metal2 rail between the second storage strip and the read stack
+     - along the row
+   * - VDD
+     - two Metal2 rails, one over each PMOS strip
+     - along the row
+   * - WBL, WBLB, RBL
+     - Metal2, over their own strips
+     - along the row
+   * - WWL, RWL
+     - Metal3, on Metal2 islands to their poly contacts
+     - across the row
+   * - Q, QB
+     - Metal1
+     - inside the cell
+
+The bitlines therefore run along signoff's row, and the word lines across it. In the array a row of thin cells shares its bitlines, and the WWL and RWL drivers stand at opposite ends of the word lines. The tile cell numbers the word lines by column and the bitlines by row. Each row's VDD rails are joined by its own taps only, so the tile lists VDD as joined, as it does VSS.
+
+The cell measures 1.53 x 4.48 um (6.854 um2). The width holds three contact columns and two gate columns at minimum rules, from half of Act.b (0.105 um) at each side. The PMOS strips must keep pSD.c (0.18 um) inside the pitch, so they stand 0.075 um further in, and their gate lines jog by that much in the well gaps. The cross-couple pads then move apart along their gate lines to keep Gat.b. The height is set as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - height (um)
+     - set by
+   * - bottom edge to the WBLB strip
+     - 0.295
+     - VSS rail (M1.a) and M1.b to the WBLB via landing
+   * - each of the five strips
+     - 0.30
+     - contacted Activ (Cnt.a, Cnt.c)
+   * - each well gap
+     - 0.62
+     - NW.c and NW.d
+   * - PMOS gap
+     - 0.44
+     - Cnt.e on both sides of the cross-couple contacts
+   * - gap under the read stack
+     - 0.54
+     - Gat.c, Gat.b and Gat.c between the WWL and RWL gate ends
+   * - read stack to top edge
+     - 0.465
+     - RWL contact (Cnt.e), its Metal2 island one track above RBL (Mn.b) and half of Mn.b to the edge
+
+The count of issue 10 (4.07 x 1.02 um) shares the edge contacts with the neighbours and leaves the word-line and cross-couple contacts out. The figure above is for the lone cell, and it stays over the 5.5 um2 stretch row.
+
+The tap cell is 1.20 x 4.48 um. It holds a substrate tie under the Metal1 VSS rail, an n-well tie across both VDD rails and the NMOS decoupling device, whose gate contact drops onto the n-well tie's Metal1. The LEF site is the widest on the 5 nm grid that divides both the cell and the tap, which is 0.03 x 4.48 um.
+
+We tried three sets of edges, each signed off with ``signoff run signoff/pecan.toml --only drc,lvs,pex,lef`` on its commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit
+     - edges
+     - width x height (um)
+     - area (um2)
+     - signoff
+   * - 69cd461
+     - every strip 0.18 um from the side, straight gate lines
+     - 1.68 x 4.515
+     - 7.585
+     - drc, lvs, pex and lef pass for the cell, tap and tile
+   * - 2daf12e
+     - NMOS strips 0.105 um from the side, PMOS gate lines jogged
+     - 1.53 x 4.575
+     - 7.000
+     - drc, lvs, pex and lef pass
+   * - ed362ed
+     - as before, via landings grown away from the word-line and cross-couple pads
+     - 1.53 x 4.48
+     - 6.854
+     - drc, lvs, pex and lef pass
+
+The full run at ed362ed failed its fault check. The copy with the fault ``pullup_3x`` (pull-ups of 0.90 um) gave no write margin, because a PMOS of its extracted cell was broken. Built as a variant, that copy failed drc (Gat.c) and lvs, since the upper WWL contact sat beside the second PMOS strip and its gate line crossed the strip. Commit a33f33b keeps that gate end clear by Gat.d and draws the committed cell unchanged. A test now counts the drawn gates of five spread sizings, and each of them also passed drc, lvs and lef as a variant.
+
+Results of ``signoff run signoff/pecan.toml`` at commit a33f33b on 2026-12-25, on the extracted thin cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - hold SNM (mV)
+     - write margin (mV)
+     - retention voltage (V)
+   * - tt_27
+     - 485.0
+     - 345.7
+     - 0.08
+   * - ss_m40
+     - 527.0
+     - 301.9
+     - 0.14
+   * - ss_125
+     - 480.0
+     - 342.7
+     - 0.09
+   * - ff_m40
+     - 479.0
+     - 343.3
+     - 0.08
+   * - ff_125
+     - 429.5
+     - 384.7
+     - 0.10
+   * - sf_m40
+     - 502.0
+     - 274.3
+     - 0.16
+   * - fs_125
+     - 445.0
+     - 419.6
+     - 0.11
+
+- drc, lvs, pex and lef pass for every cell, and the second sizing (1.66 x 4.915 um) passes drc and lvs.
+- Over 40 mismatch samples at tt_27, hold SNM is 458.0 mV and write margin 290.8 mV as mean less three sigma, and the retention voltage is 0.135 V as mean plus three sigma.
+- The fault ``pullup_3x`` gave a write margin of 93.1 mV at sf_m40 and was caught.
+- Extracted wiring capacitance of the cell is 5.19 fF.
+
+The corner figures lie within 0.5 mV of those of the ``rows`` cell. The three benches sweep at DC or slowly, where the wiring capacitance, the largest difference between the two extracted cells, hardly enters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arrangement
+     - width x height (um)
+     - area (um2)
+     - set by
+     - worst hold SNM (mV)
+     - worst write margin (mV)
+     - worst retention voltage (V)
+     - run
+   * - rows
+     - 2.55 x 3.045
+     - 7.765
+     - width by the nine items of the storage row, height by the read-stack gate end and the well gap
+     - 429.5 at ff_125
+     - 273.8 at sf_m40
+     - 0.16 at sf_m40
+     - 308b68e
+   * - thin
+     - 1.53 x 4.48
+     - 6.854
+     - width by two contacted gate pitches and pSD.c, height as in the table above
+     - 429.5 at ff_125
+     - 274.3 at sf_m40
+     - 0.16 at sf_m40
+     - a33f33b
 
 Benches
 -------
@@ -247,4 +417,5 @@ Next steps
 ----------
 
 - The optimiser, which will trade the start point against the write margin and retention rows once their benches exist.
-- The empty corner under the right half of the storage row could take the read stack, which would shorten the cell further.
+- The empty corner under the right half of the storage row of the ``rows`` cell could take the read stack, which would shorten it further.
+- The thin cell with shared edges (route a of issue 10), whose repeat pitch could reach the 5.5 um2 stretch row.

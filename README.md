@@ -41,9 +41,9 @@ The project needs these tools on PATH, as the machine image provides them:
 | wordline_driver | SEL EN WL VDD VSS | SPICE, GDS, LEF |
 | sae_delay | IN OUT VDD VSS | SPICE, GDS, LEF |
 
-The bitcell and its tap are row cells. The five periphery cells are blocks with their own substrate and n-well ties. `sense_latch` is a StrongARM latch whose outputs drive two inverters into a NOR2 hold stage, so DOUT holds the last decision until the next SAE. `sleep_header` is a PMOS switch of `hdr_fingers` fingers from VDD to VVDD with an optional diode clamp. `write_driver` pulls WBL or WBLB low while WE is high, and its write-bitline pull-ups and RBL precharge each have a SLEEP device in series, so they are off in sleep.
+The bitcell and its tap are row cells. The bitcell is drawn in one of two arrangements, chosen by the key `arrangement` of its sizing file. The committed sizing uses the thin cell (`thin`), whose five diffusion strips and n-well stripe run along the row, with the bitlines and rails on Metal2 along the row and the word lines on Metal3 across it. The first arrangement (`rows`, 2.55 x 3.045 um) stays drawable and tested from `tests/cases/sizing_rows`. The LEF site is the widest on the 5 nm grid that divides both the bitcell and the tap. The five periphery cells are blocks with their own substrate and n-well ties. `sense_latch` is a StrongARM latch whose outputs drive two inverters into a NOR2 hold stage, so DOUT holds the last decision until the next SAE. `sleep_header` is a PMOS switch of `hdr_fingers` fingers from VDD to VVDD with an optional diode clamp. `write_driver` pulls WBL or WBLB low while WE is high, and its write-bitline pull-ups and RBL precharge each have a SLEEP device in series, so they are off in sleep.
 
-`bitcell_tile` holds two rows by two columns of the bitcell in every mirror, with a tap column at each side. It is drawn by the array tiler and signed off in drc, lvs and pex like the other cells, so mirrored neighbours are checked before the array exists. The second sizing under `tests/cases/sizing_second` (narrow devices drawn as dogbones) is built into `build/second` and passes signoff's drc and lvs as the variant `-D sizing=second -D views=build/second`.
+`bitcell_tile` holds two rows by two columns of the bitcell in every mirror, with a tap column at each side. It is drawn by the array tiler and signed off in drc, lvs and pex like the other cells, so mirrored neighbours are checked before the array exists. The second sizing under `tests/cases/sizing_second` (thin cell, narrow devices drawn as dogbones) is built into `build/second` and passes signoff's drc and lvs as the variant `-D sizing=second -D views=build/second`.
 
 The LEF views are written from the drawn cells. That their pin boxes match the GDS labels is signoff's lef check (pins on their own nets, all metal covered), and the project has no check of its own for it.
 
@@ -51,25 +51,25 @@ The n-well of the bitcell is tied to VDD in the tap cell. In the extracted bitce
 
 ## Status
 
-Figures from `signoff run signoff/pecan.toml` at commit 308b68e on 2026-12-25. The sizings are hand start points, not optimiser results.
+Figures from `signoff run signoff/pecan.toml` at commit a33f33b on 2026-12-25. The sizings are hand start points, not optimiser results.
 
 | figure | value | limit |
 |---|---|---|
-| bitcell_8t area | 7.765 um2 (2.55 x 3.045 um) | at most 8.0 um2 |
+| bitcell_8t area, thin cell | 6.854 um2 (1.53 x 4.48 um) | at most 8.0 um2, and 5.5 um2 (stretch, missed) |
 | hold SNM, worst corner | 429.5 mV at ff_125 | at least 250 mV |
-| hold SNM, tt_27, mean less 3 sigma of 40 samples | 457.5 mV | at least 250 mV (stretch) |
-| write margin, worst corner | 273.8 mV at sf_m40 | at least 200 mV |
-| write margin, tt_27, mean less 3 sigma of 40 samples | 289.8 mV | at least 200 mV (stretch) |
+| hold SNM, tt_27, mean less 3 sigma of 40 samples | 458.0 mV | at least 250 mV (stretch) |
+| write margin, worst corner | 274.3 mV at sf_m40 | at least 200 mV |
+| write margin, tt_27, mean less 3 sigma of 40 samples | 290.8 mV | at least 200 mV (stretch) |
 | retention voltage, worst corner | 0.16 V at sf_m40 | at most 0.6 V |
-| retention voltage, tt_27, mean plus 3 sigma of 40 samples | 0.136 V | at most 0.6 V (own row) |
+| retention voltage, tt_27, mean plus 3 sigma of 40 samples | 0.135 V | at most 0.6 V (own row) |
 | sense_latch offset, worst mean | 10.1 mV at ss_m40 | |
 | sense_latch offset, worst sigma of 40 samples | 4.5 mV at ff_125 | at most 10 mV (stretch) |
 | sense_latch offset, mean plus and minus 3 sigma | -10.2 to 20.3 mV | within 30 mV (stretch) |
 
 | cell | width x height (um) | area (um2) |
 |---|---|---|
-| bitcell_8t | 2.55 x 3.045 | 7.765 |
-| bitcell_tap | 1.20 x 3.045 | 3.654 |
+| bitcell_8t | 1.53 x 4.48 | 6.854 |
+| bitcell_tap | 1.20 x 4.48 | 5.376 |
 | sense_latch | 9.83 x 14.47 | 142.24 |
 | sleep_header | 10.10 x 3.92 | 39.59 |
 | write_driver | 1.98 x 10.095 | 19.99 |
