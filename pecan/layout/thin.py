@@ -38,7 +38,6 @@ class ThinFrame:
     nwell: tuple  # bottom and top of the n-well stripe
     vdd: tuple  # centres of the VDD rails on Metal2
     vss: float  # centre of the VSS rail on Metal2, beside the VSS rail on Metal1 at the bottom
-    strips: tuple  # bottom and top of each diffusion strip
 
 
 class Plan:
@@ -165,7 +164,7 @@ class Plan:
         qb_pad = (self.x_qbpad - CAP, self.x_qbpad + CAP)
         qb_run = (min(self.x_c1 - HALF, self.x_p1 - CAP), self.x_qbpad + HALF)  # QB along the first PMOS strip
         q_run = (self.x_qpad - HALF, max(self.x_c1 + HALF, self.x_p2 + CAP))
-        wblb, vdd_lower, vdd_upper, wbl, rbl = ((x0, x1) for x0, x1, _, _, _ in self.landings)
+        wblb, vdd_lower, vdd_upper, wbl, _ = ((x0, x1) for x0, x1, _, _, _ in self.landings)
         (_, _, wblb_below, wblb_above, _), (_, _, _, lower_above, _), (_, _, upper_below, _, _), \
             (_, _, wbl_below, _, _), _ = self.landings
         space = rules.M1_SPACE
@@ -254,8 +253,8 @@ class Plan:
 
     def _top(self):
         # RWL contact above the read stack, its via on a Metal2 island over RBL
-        x0, x1, _, above, _ = self.landings[4]
-        floor = self.y5 + above + clear(self.x_rwl - VIA_CAP - x1, rules.M1_SPACE)
+        _, right, _, above, _ = self.landings[4]
+        floor = self.y5 + above + clear(self.x_rwl - VIA_CAP - right, rules.M1_SPACE)
         self.y_rwl = up(max(self.t5 + rules.POLYCONT_ACT_SPACE + HALF, floor + HALF))
         self.y_rwl_via = up(max(self.y_rwl, self.y5 + TRACK))
         bottom = min(self.y_rwl - HALF, self.y_rwl_via - VIA_PAD)
@@ -276,10 +275,8 @@ class Plan:
 
     @property
     def frame(self):
-        strips = ((self.b1, self.t1), (self.b2, self.t2), (self.b3, self.t3), (self.b4, self.t4),
-                  (self.b5, self.t5))
         return ThinFrame(self.width, self.height, (self.nwell_bottom, self.nwell_top), (self.y2, self.y3),
-                         self.y_vss, strips)
+                         self.y_vss)
 
     def island(self, left, right):
         """Metal2 island from the via at left to the via at right, grown to MN_AREA."""
