@@ -2,25 +2,14 @@ from dataclasses import dataclass
 
 from pecan import rules
 from pecan.lef import SITE_WIDTH
-from pecan.layout.drawing import Drawing, LayoutError, down, up
+from pecan.layout.drawing import CONTACTED, HALF, PAD, Drawing, LayoutError, down, gap, strip, up
 from pecan.params import Bitcell8T
 
-CONTACTED = round(rules.CONT_W + 2 * rules.CONT_ACT_ENC, 4)  # Activ height under one contact
-HALF = rules.CONT_W / 2
-PAD = rules.CONT_W / 2 + rules.CONT_POLY_ENC  # half side of a poly contact pad
 RAIL = rules.M1_W
 EDGE_ACT = rules.ACT_SPACE / 2  # mirrored neighbours share every spacing
 EDGE_M1 = rules.M1_SPACE / 2
 VIA_PAD = rules.VIA_W / 2 + rules.M1_VIA_ENC
 LANDING = 0.155  # half height of a 0.30 um wide bitline landing that meets M1_AREA
-
-
-def gap(gate_w, region_h):
-    # A narrow gate keeps its width for POLY_ACT_SPACE beyond the poly before the
-    # Activ steps up to the contacted height, so that the step clears the gate.
-    if gate_w < region_h - 1e-9:
-        return rules.POLY_ACT_SPACE + rules.CONT_ACT_ENC
-    return rules.CONT_GATE_SPACE
 
 
 @dataclass(frozen=True)
@@ -185,28 +174,6 @@ class Plan:
         return round(self.width - x, 4)
 
 
-def _strip(drawing, bottom, items):
-    """Draw one diffusion strip. items run left to right: ("contact", x, height)
-    or ("gate", left edge, w, l) or ("node", height) for an uncontacted shared node."""
-    edges = {}  # item index: Activ x extent of that gate
-    for index, item in enumerate(items):
-        if item[0] == "gate":
-            _, x, w, length = item
-            step_left = rules.POLY_ACT_SPACE if w < items[index - 1][-1] - 1e-9 else 0.0
-            step_right = rules.POLY_ACT_SPACE if w < items[index + 1][-1] - 1e-9 else 0.0
-            x0, x1 = x - step_left, x + length + step_right
-            drawing.rect(rules.ACTIV, x0, bottom, x1, bottom + w)
-            edges[index] = (x0, x1)
-    for index, item in enumerate(items):
-        if item[0] == "gate":
-            continue
-        x0 = edges[index - 1][1] if index - 1 in edges else item[1] - CONTACTED / 2
-        x1 = edges[index + 1][0] if index + 1 in edges else item[1] + CONTACTED / 2
-        drawing.rect(rules.ACTIV, x0, bottom, x1, bottom + item[-1])
-        if item[0] == "contact":
-            drawing.contact(item[1], bottom + CONTACTED / 2)
-
-
 def draw(cell):
     plan = Plan(cell)
     p = plan
@@ -216,14 +183,14 @@ def draw(cell):
     w, h = p.width, p.height
 
     # DIFFUSION
-    _strip(d, p.c_bottom, [
+    strip(d, p.c_bottom, [
         ("contact", p.x_rbl, p.h_rbl),
         ("gate", p.ra_left, c.ra_w, c.ra_l),
         ("node", p.h_x),
         ("gate", p.p1_left, c.rd_w, c.rd_l),
         ("contact", p.x_vss, p.h_vss),
     ])
-    _strip(d, p.a_bottom, [
+    strip(d, p.a_bottom, [
         ("contact", p.x_wbl, p.h_wbl),
         ("gate", p.ax_left, c.ax_w, c.ax_l),
         ("contact", p.x_q, p.h_q),
@@ -234,7 +201,7 @@ def draw(cell):
         ("gate", m(p.ax_left + c.ax_l), c.ax_w, c.ax_l),
         ("contact", m(p.x_wbl), p.h_wbl),
     ])
-    _strip(d, p.b_bottom, [
+    strip(d, p.b_bottom, [
         ("contact", p.x_q, p.h_pq),
         ("gate", p.p1_left, c.pu_w, c.pu_l),
         ("contact", p.x_vss, p.h_pq),

@@ -5,6 +5,11 @@ import gdstk
 from pecan import rules
 
 
+CONTACTED = round(rules.CONT_W + 2 * rules.CONT_ACT_ENC, 4)  # Activ height under one contact
+HALF = rules.CONT_W / 2
+PAD = rules.CONT_W / 2 + rules.CONT_POLY_ENC  # half side of a poly contact pad
+
+
 class LayoutError(ValueError):
     pass
 
@@ -15,6 +20,14 @@ def up(value, step=rules.GRID):
 
 def down(value, step=rules.GRID):
     return round(math.floor(value / step + 1e-6) * step, 4)
+
+
+def gap(gate_w, region_h):
+    # A narrow gate keeps its width for POLY_ACT_SPACE beyond the poly before the
+    # Activ steps up to the contacted height, so that the step clears the gate.
+    if gate_w < region_h - 1e-9:
+        return rules.POLY_ACT_SPACE + rules.CONT_ACT_ENC
+    return rules.CONT_GATE_SPACE
 
 
 class Drawing:
@@ -57,3 +70,25 @@ class Drawing:
         library.add(self.cell, *self.cell.dependencies(True))
         library.write_gds(path)
         return path
+
+
+def strip(drawing, bottom, items):
+    """Draw one diffusion strip. items run left to right: ("contact", x, height)
+    or ("gate", left edge, w, l) or ("node", height) for an uncontacted shared node."""
+    edges = {}  # item index: Activ x extent of that gate
+    for index, item in enumerate(items):
+        if item[0] == "gate":
+            _, x, w, length = item
+            step_left = rules.POLY_ACT_SPACE if w < items[index - 1][-1] - 1e-9 else 0.0
+            step_right = rules.POLY_ACT_SPACE if w < items[index + 1][-1] - 1e-9 else 0.0
+            x0, x1 = x - step_left, x + length + step_right
+            drawing.rect(rules.ACTIV, x0, bottom, x1, bottom + w)
+            edges[index] = (x0, x1)
+    for index, item in enumerate(items):
+        if item[0] == "gate":
+            continue
+        x0 = edges[index - 1][1] if index - 1 in edges else item[1] - CONTACTED / 2
+        x1 = edges[index + 1][0] if index + 1 in edges else item[1] + CONTACTED / 2
+        drawing.rect(rules.ACTIV, x0, bottom, x1, bottom + item[-1])
+        if item[0] == "contact":
+            drawing.contact(item[1], bottom + CONTACTED / 2)

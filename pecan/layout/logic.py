@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 
 from pecan import rules
-from pecan.layout.bitcell import CONTACTED, HALF, PAD, _strip, gap
+from pecan.layout.drawing import CONTACTED, HALF, PAD, gap, strip
 from pecan.layout.drawing import Drawing, LayoutError, up
 
 PSD_NTIE_SPACE = 0.03  # pSD.d1, pSD to N+Activ in NWell
@@ -186,7 +186,7 @@ class Block:
                 if index < len(self.gates):
                     gate = self.gates[index]
                     items.append(("gate", self.left[index], getattr(gate, f"{row[0]}_w"), getattr(gate, f"{row[0]}_l")))
-            _strip(d, self.bottom(row), items)
+            strip(d, self.bottom(row), items)
             for index, column in enumerate(self.columns):
                 if getattr(column, row) is not None:
                     for y in self.contacts(row, index)[1:]:

@@ -1,5 +1,6 @@
 from pecan import rules
-from pecan.layout.bitcell import CONTACTED, EDGE_ACT, HALF, PAD, _strip, gap
+from pecan.layout.bitcell import EDGE_ACT
+from pecan.layout.drawing import CONTACTED, HALF, PAD, gap, strip
 from pecan.layout.drawing import Drawing, LayoutError, down, up
 from pecan.params import SenseLatch
 
@@ -38,7 +39,7 @@ class Side:
         return tuple(sorted((self.x(inner), self.x(outer))))
 
     def strip(self, drawing, bottom, items):
-        """_strip with items listed outward and gates given by their inner edge."""
+        """strip with items listed outward and gates given by their inner edge."""
         placed = []
         for item in items:
             if item[0] == "contact":
@@ -48,7 +49,7 @@ class Side:
                 placed.append(("gate", self.span(inner, inner + length)[0], width, length))
             else:
                 placed.append(item)
-        _strip(drawing, bottom, placed if self.sign > 0 else placed[::-1])
+        strip(drawing, bottom, placed if self.sign > 0 else placed[::-1])
 
 
 class Plan:
@@ -228,7 +229,7 @@ class Plan:
 # SHAPES
 
 def _column(drawing, x, bottom, height):
-    """Contacts up one diffusion column whose lowest contact _strip has drawn;
+    """Contacts up one diffusion column whose lowest contact strip has drawn;
     returns the Metal1 strap's bottom and top."""
     count = 1 + int((height - CONTACTED) / CONT_PITCH + 1e-6)
     pitch = down((height - CONTACTED) / (count - 1)) if count > 1 else 0.0
@@ -414,7 +415,7 @@ def draw(cell):
     d.pin("Metal1", "VDD", 0, p.rail_vdd, w, h)
 
     # TAIL
-    _strip(d, p.y_tail, [
+    strip(d, p.y_tail, [
         ("contact", p.x_tail_t, p.h_tail),
         ("gate", p.tail_left, c.sa_tail_w, c.sa_tail_l),
         ("contact", p.x_tail_vss, p.h_tail),
