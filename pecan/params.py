@@ -50,14 +50,24 @@ def _check_length(instance, name, value):
     object.__setattr__(instance, name, value)
 
 
+def _check_choice(instance, name, value):
+    allowed = instance.CHOICES[name]
+    if not isinstance(value, str):
+        raise TypeError(f"{name} must be one of {', '.join(allowed)}, got {type(value).__name__} {value!r}")
+    if value not in allowed:
+        raise ValueError(f"{name} = {value!r} is not one of {', '.join(allowed)}")
+
+
 def _check(instance):
-    # fields typed int are counts and bool are flags; every other field is a length in um
+    # fields typed int are counts, bool are flags and str are choices; every other field is a length in um
     for field in fields(instance):
         value = getattr(instance, field.name)
         if field.type is int:
             _check_count(field.name, value)
         elif field.type is bool:
             _check_flag(field.name, value)
+        elif field.type is str:
+            _check_choice(instance, field.name, value)
         else:
             _check_length(instance, field.name, value)
 
@@ -67,6 +77,7 @@ def _check(instance):
 @dataclass(frozen=True)
 class Bitcell8T:
     cell: ClassVar[str] = "bitcell_8t"
+    CHOICES: ClassVar[dict] = {"arrangement": ("rows", "thin")}
 
     pd_w: float  # pull-down
     pd_l: float
@@ -78,6 +89,7 @@ class Bitcell8T:
     rd_l: float
     ra_w: float  # read access
     ra_l: float
+    arrangement: str = "rows"  # rows: vertical gate lines in standard-cell rows; thin: horizontal gate lines
 
     def __post_init__(self):
         _check(self)

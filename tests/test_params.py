@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from pecan import params
-from pecan.params import Bitcell8T, BitcellTap, SizingError
+from pecan.params import Bitcell8T, BitcellTap, SizingError, SizingTypeError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -23,7 +23,7 @@ def with_value(name, value):
 # FIELDS
 
 def test_field_order():
-    assert [field.name for field in fields(Bitcell8T)] == list(START)
+    assert [field.name for field in fields(Bitcell8T)] == [*START, "arrangement"]
     assert [field.name for field in fields(BitcellTap)] == ["cap_w", "cap_l"]
     assert list(params.CELLS) == ["bitcell_8t", "bitcell_tap", "sense_latch", "sleep_header", "write_driver",
                                   "wordline_driver", "sae_delay"]
@@ -86,6 +86,45 @@ def test_tap_limits():
         BitcellTap(cap_w=0.30, cap_l=False)
 
 
+# ARRANGEMENT
+
+@pytest.mark.parametrize("value", ["rows", "thin"])
+def test_arrangement_choices(value):
+    assert Bitcell8T(**START, arrangement=value).arrangement == value
+
+
+def test_arrangement_defaults_to_rows():
+    assert Bitcell8T(**START).arrangement == "rows"
+
+
+@pytest.mark.parametrize("value", ["Thin", "ring", ""])
+def test_unknown_arrangement(value):
+    with pytest.raises(ValueError, match=r"arrangement = .* is not one of rows, thin"):
+        Bitcell8T(**START, arrangement=value)
+
+
+@pytest.mark.parametrize("value", [1, None, True])
+def test_arrangement_wrong_type(value):
+    with pytest.raises(TypeError, match="arrangement must be one of rows, thin"):
+        Bitcell8T(**START, arrangement=value)
+
+
+def test_arrangement_in_file(tmp_path):
+    text = (SIZING / "bitcell_8t.toml").read_text()
+    path = tmp_path / "bitcell_8t.toml"
+    path.write_text(text.replace('arrangement = "rows"', 'arrangement = "thin"'))
+    assert params.load_bitcell(path).arrangement == "thin"
+    path.write_text(text.replace('arrangement = "rows"', 'arrangement = "ring"'))
+    with pytest.raises(SizingError, match="arrangement = 'ring'"):
+        params.load_bitcell(path)
+    path.write_text(text.replace('arrangement = "rows"', "arrangement = 2"))
+    with pytest.raises(SizingTypeError, match="arrangement"):
+        params.load_bitcell(path)
+    path.write_text(text.replace('arrangement = "rows"\n', ""))
+    with pytest.raises(SizingError, match="missing key arrangement"):
+        params.load_bitcell(path)
+
+
 def test_missing_field():
     arguments = dict(START)
     del arguments["rd_l"]
@@ -96,7 +135,7 @@ def test_missing_field():
 # LOADING
 
 def test_committed_sizings_load():
-    assert params.load_bitcell(SIZING / "bitcell_8t.toml") == Bitcell8T(**START)
+    assert params.load_bitcell(SIZING / "bitcell_8t.toml") == Bitcell8T(**START, arrangement="rows")
     assert params.load_tap(SIZING / "bitcell_tap.toml") == BitcellTap(cap_w=0.30, cap_l=0.30)
     assert params.load(Bitcell8T, str(SIZING / "bitcell_8t.toml")).ax_w == 0.30
 

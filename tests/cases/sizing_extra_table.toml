@@ -1,4 +1,5 @@
 [bitcell_8t]
+arrangement = "rows"
 pd_w = 0.30
 pd_l = 0.13
 pu_w = 0.15

@@ -1,4 +1,5 @@
 [bitcell_8t]
+arrangement = "rows"
 pd_w = 0.42
 pd_l = 0.15
 pu_w = 0.17
