@@ -1,8 +1,9 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SECOND := build/second
+THIN := build/thin
 
-.PHONY: all views second test signoff devices clean
+.PHONY: all views second thin test signoff devices clean
 
 all: views
 
@@ -19,6 +20,14 @@ views: $(VENV)/.installed
 # narrow devices drawn as dogbones, signed off in drc and lvs as a variant
 second: $(VENV)/.installed
 	$(PYTHON) -m pecan build --sizing tests/cases/sizing_second --out $(SECOND)
+
+# the thin arrangement with the committed periphery, signed off in drc, lvs, pex and lef as a variant
+thin: $(VENV)/.installed
+	rm -rf $(THIN)/sizing
+	mkdir -p $(THIN)/sizing
+	cp sizing/*.toml $(THIN)/sizing/
+	cp tests/cases/sizing_thin/*.toml $(THIN)/sizing/
+	$(PYTHON) -m pecan build --sizing $(THIN)/sizing --out $(THIN)
 
 # device parameters of the hand equations, committed in pecan/devices.toml
 devices: $(VENV)/.installed

@@ -30,9 +30,9 @@ def build(sizing, out):
     written = []
     for instance, picture, cell_class in ((cell, drawing, "CORE"), (tap_cell, tap_drawing, "CORE WELLTAP")):
         written += [netlist.write(instance, out / "spice"), picture.write(out / "gds" / f"{instance.cell}.gds"),
-                    lef.write(picture.cell, out / "lef", cell_class)]
+                    lef.write(picture.cell, out / "lef", cell_class, plan.site)]
     site = out / "lef" / f"{lef.SITE}.lef"
-    site.write_text(lef.site(plan.height))
+    site.write_text(lef.site(plan.height, plan.site))
     written.append(site)
 
     # mirrored neighbours, signed off as a block of its own
@@ -65,7 +65,8 @@ def main(argv=None):
         return 1
     for path in written:
         print(path)
-    print(f"bitcell_8t {plan.width:.3f} x {plan.height:.3f} um = {plan.width * plan.height:.4f} um2")
+    print(f"bitcell_8t {plan.width:.3f} x {plan.height:.3f} um = {plan.width * plan.height:.4f} um2 ({plan.cell.arrangement}), "
+          f"site {plan.site:g} um")
     return 0
 
 

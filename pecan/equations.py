@@ -125,6 +125,12 @@ def read_current(cell, nmos, vdd):
     return current
 
 
+def _rows_plan(cell):
+    # The RBL load is modelled on the rows drawing (RBL on Metal3 across the cell) whatever the
+    # arrangement, because the thin cell's Metal2 bitline has no model here yet.
+    return Plan(replace(cell, arrangement="rows"))
+
+
 def rbl_drain(cell):
     """Area (um2) and perimeter (um) of the read access drain, from the RBL contact Activ of the drawn cell.
 
@@ -132,7 +138,7 @@ def rbl_drain(cell):
     step, and that strip is part of the drain. The perimeter goes all round, gate edge included, as the
     kit's schematic default (pd = 2 (w + z1)) counts it.
     """
-    plan = Plan(cell)
+    plan = _rows_plan(cell)
     step = rules.POLY_ACT_SPACE if cell.ra_w < plan.h_rbl - 1e-9 else 0.0
     contacted = plan.ra_left - step - (plan.x_rbl - CONTACTED / 2)
     area = contacted * plan.h_rbl + step * cell.ra_w
@@ -164,7 +170,7 @@ def rbl_wire(cell):
 
     The write bitlines are held during a read, so their coupling loads RBL fully.
     """
-    plan = Plan(cell)
+    plan = _rows_plan(cell)
     capacitance = rules.M3_AREA_CAP * rules.MN_W * plan.height
     for neighbour in (plan.x_wbl3, plan.x_wblb3):
         separation = abs(plan.x_rbl3 - neighbour) - rules.MN_W

@@ -74,11 +74,11 @@ def _rect(box):
     return "RECT " + " ".join(f"{value:.3f}" for value in box) + " ;"
 
 
-def macro(name, size, pins, metal, cell_class="CORE"):
+def macro(name, size, pins, metal, cell_class="CORE", site_width=SITE_WIDTH):
     width, height = size
     block = cell_class == "BLOCK"
-    if not block and abs(width / SITE_WIDTH - round(width / SITE_WIDTH)) > 1e-6:
-        raise LefError(f"{name}: width {width} is not a whole number of {SITE_WIDTH} um sites")
+    if not block and abs(width / site_width - round(width / site_width)) > 1e-6:
+        raise LefError(f"{name}: width {width} is not a whole number of {site_width:g} um sites")
     lines = [
         GENERATED,
         "VERSION 5.8 ;",
@@ -122,14 +122,14 @@ def macro(name, size, pins, metal, cell_class="CORE"):
     return "\n".join(lines)
 
 
-def site(height):
+def site(height, width=SITE_WIDTH):
     return "\n".join([
         "# Written by pecan.lef at the bitcell's height (python -m pecan build). Do not edit.",
         "VERSION 5.8 ;",
         f"SITE {SITE}",
         "  CLASS CORE ;",
         "  SYMMETRY X Y ;",
-        f"  SIZE {SITE_WIDTH:.3f} BY {height:.3f} ;",
+        f"  SIZE {width:.3f} BY {height:.3f} ;",
         f"END {SITE}",
         "",
         "END LIBRARY",
@@ -137,9 +137,9 @@ def site(height):
     ])
 
 
-def write(cell, folder, cell_class="CORE"):
+def write(cell, folder, cell_class="CORE", site_width=SITE_WIDTH):
     size, pins, metal = abstract(cell)
     path = Path(folder) / f"{cell.name}.lef"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(macro(cell.name, size, pins, metal, cell_class))
+    path.write_text(macro(cell.name, size, pins, metal, cell_class, site_width))
     return path

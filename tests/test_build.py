@@ -23,6 +23,18 @@ def test_build_writes_every_view(tmp_path):
         assert (tmp_path / folder / f"bitcell_tile.{suffix}").stat().st_size > 0
 
 
+def test_thin_build_writes_its_site(tmp_path):
+    sizing = tmp_path / "sizing"
+    shutil.copytree(ROOT / "sizing", sizing)
+    for name in ("bitcell_8t.toml", "bitcell_tap.toml"):
+        shutil.copy(CASES / "sizing_thin" / name, sizing / name)
+    result = _build(sizing, tmp_path / "out")
+    assert result.returncode == 0, result.stderr
+    assert "(thin)" in result.stdout
+    site = (tmp_path / "out" / "lef" / "pecan_site.lef").read_text()
+    assert "SIZE 0.085 BY " in site
+
+
 def test_committed_lef_equals_build(tmp_path):
     assert _build(ROOT / "sizing", tmp_path).returncode == 0
     for committed in sorted((ROOT / "lef").glob("*.lef")):
@@ -52,3 +64,13 @@ def test_undrawable_sizing_fails(tmp_path):
     shutil.copy(ROOT / "sizing" / "bitcell_tap.toml", sizing / "bitcell_tap.toml")
     result = _build(sizing, tmp_path / "out")
     assert result.returncode == 1 and "read stack" in result.stderr
+
+
+def test_undrawable_thin_sizing_names_the_rule(tmp_path):
+    sizing = tmp_path / "sizing"
+    shutil.copytree(ROOT / "sizing", sizing)
+    text = (CASES / "sizing_thin" / "bitcell_8t.toml").read_text().replace("ra_l = 0.13", "ra_l = 0.60")
+    (sizing / "bitcell_8t.toml").write_text(text)
+    result = _build(sizing, tmp_path / "out")
+    assert result.returncode == 1 and "Gat.b" in result.stderr
+    assert not (tmp_path / "out" / "gds" / "bitcell_8t.gds").exists()

@@ -4,6 +4,9 @@ import pytest
 from pecan import lef, params, rules
 from pecan.layout import bitcell, tap
 
+START = {name: 0.30 if name.endswith("_w") else 0.13 for name in
+         ("pd_w", "pd_l", "pu_w", "pu_l", "ax_w", "ax_l", "rd_w", "rd_l", "ra_w", "ra_l")}
+
 
 def _toy(label_pin=True, stray_label=False, boundary=True):
     cell = gdstk.Cell("toy")
@@ -73,8 +76,7 @@ def test_width_off_site_is_refused():
 
 
 def test_bitcell_pins_and_size(tmp_path):
-    cell = params.Bitcell8T(**{name: 0.30 if name.endswith("_w") else 0.13 for name in
-                               ("pd_w", "pd_l", "pu_w", "pu_l", "ax_w", "ax_l", "rd_w", "rd_l", "ra_w", "ra_l")})
+    cell = params.Bitcell8T(**START, arrangement="rows")
     drawing, plan = bitcell.draw(cell)
     text = lef.write(drawing.cell, tmp_path).read_text()
     assert f"SIZE {plan.width:.3f} BY {plan.height:.3f} ;" in text
@@ -86,3 +88,21 @@ def test_bitcell_pins_and_size(tmp_path):
     text = lef.write(tap_drawing.cell, tmp_path, "CORE WELLTAP").read_text()
     assert "CLASS CORE WELLTAP ;" in text and f"SIZE {width:.3f} BY {plan.height:.3f} ;" in text
     assert set(_blocks(text)) == {"VDD", "VSS", None}
+
+
+def test_thin_bitcell_pins_site_and_overhang(tmp_path):
+    cell = params.Bitcell8T(**START, arrangement="thin")
+    drawing, plan = bitcell.draw(cell)
+    text = lef.write(drawing.cell, tmp_path, site_width=plan.site).read_text()
+    assert f"SIZE {plan.width:.3f} BY {plan.height:.3f} ;" in text
+    blocks = _blocks(text)
+    layers = {pin: {layer for layer, _ in boxes} for pin, boxes in blocks.items() if pin}
+    assert layers == {"VDD": {"Metal2"}, "VSS": {"Metal2"}, "WWL": {"Metal3"}, "RWL": {"Metal3"},
+                      "WBL": {"Metal2"}, "WBLB": {"Metal2"}, "RBL": {"Metal2"}}
+    # the bitline and rail pins run past the side that holds their via
+    lefts = [float(box.split()[0]) for pin in ("WBL", "RBL", "VSS", "VDD") for _, box in blocks[pin]]
+    assert min(lefts) < 0
+    site = lef.site(plan.height, plan.site)
+    assert f"SIZE {plan.site:.3f} BY {plan.height:.3f} ;" in site
+    with pytest.raises(lef.LefError, match="whole number"):
+        lef.macro("thin", (plan.width, plan.height), {}, [], site_width=lef.SITE_WIDTH)

@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 from pecan import rules
 from pecan.lef import SITE_WIDTH
+from pecan.layout import thin
 from pecan.layout.drawing import CONTACTED, HALF, PAD, Drawing, LayoutError, down, gap, strip, up
 from pecan.params import Bitcell8T
 
@@ -18,6 +19,7 @@ class Frame:
     height: float
     nwell_bottom: float
     rail: float
+    site: float = SITE_WIDTH
 
 
 class Plan:
@@ -27,7 +29,11 @@ class Plan:
     def __init__(self, cell):
         if not isinstance(cell, Bitcell8T):
             raise TypeError(f"expected Bitcell8T, got {type(cell).__name__}")
+        if cell.arrangement != "rows":
+            raise LayoutError(f"arrangement = {cell.arrangement!r} is not drawn by the rows plan")
         self.cell = cell
+        self.site = SITE_WIDTH
+        self.overhang = (0.0, 0.0)
         self._columns()
         self._rows()
 
@@ -174,7 +180,19 @@ class Plan:
         return round(self.width - x, 4)
 
 
+def plan(cell):
+    if isinstance(cell, Bitcell8T) and cell.arrangement == "thin":
+        return thin.Plan(cell)
+    return Plan(cell)
+
+
 def draw(cell):
+    if isinstance(cell, Bitcell8T) and cell.arrangement == "thin":
+        return thin.draw(cell)
+    return _draw_rows(cell)
+
+
+def _draw_rows(cell):
     plan = Plan(cell)
     p = plan
     c = cell

@@ -1,6 +1,6 @@
 from pecan import rules
-from pecan.layout.bitcell import CONTACTED, HALF, PAD
-from pecan.layout.drawing import Drawing, LayoutError, up
+from pecan.layout import thin
+from pecan.layout.drawing import CONTACTED, HALF, PAD, Drawing, LayoutError, down, up
 from pecan.lef import SITE_WIDTH
 from pecan.params import BitcellTap
 
@@ -13,6 +13,8 @@ def draw(tap, frame):
         raise TypeError(f"expected BitcellTap, got {type(tap).__name__}")
     if tap.cap_w < CONTACTED - 1e-9:
         raise LayoutError(f"cap_w = {tap.cap_w:g} um is under the contacted Activ height of {CONTACTED:g} um")
+    if isinstance(frame, thin.Frame):
+        return _draw_thin(tap, frame)
     d = Drawing(tap.cell)
     h = frame.height
 
@@ -71,6 +73,91 @@ def draw(tap, frame):
         d.contact(first + index * pitch, well_y)
     d.rect(rules.METAL1, first - HALF - rules.M1_ENDCAP, well_y - HALF,
            first + (TIE_CONTACTS - 1) * pitch + HALF + rules.M1_ENDCAP, h)
+
+    d.boundary(width, h)
+    return d, width
+
+
+# THIN ARRANGEMENT
+# The cell's shapes on its side edges reach OVERHANG into the tap. Activ and Metal1 keep their
+# spacing from that strip, and N+ Activ keeps pSD.d from the cell's pSD, so the tap's own
+# devices stand in the middle.
+
+def _draw_thin(tap, frame):
+    d = Drawing(tap.cell)
+    h = frame.height
+    clear_act = CONTACTED / 2 + rules.ACT_SPACE
+    clear_nplus = frame.psd_overhang + rules.PSD_NACT_SPACE
+    device = 2 * (CONTACTED + rules.CONT_GATE_SPACE - rules.CONT_ACT_ENC) + tap.cap_l
+    width = up(max(device + 2 * clear_act, CONTACTED + 2 * clear_nplus, 2 * (clear_act + 0.35)), frame.site)
+    centre = down(width / 2)
+    vss_a, vss_b = frame.vss
+    vdd_a, vdd_b = frame.vdd
+    landing_x, landing_y = CONTACTED / 2, 0.155
+    via_pad = rules.VIA_W / 2 + rules.M1_VIA_ENC
+
+    # RAILS
+    for name, y in (("VSS", vss_a), ("VDD", vdd_a), ("VDD", vdd_b), ("VSS", vss_b)):
+        d.pin("Metal2", name, 0, y - rules.MN_W / 2, width, y + rules.MN_W / 2)
+    d.rect(rules.NWELL, 0, frame.nwell[0], width, frame.nwell[1])
+
+    # SUBSTRATE TIE on the lower VSS track
+    pitch = 0.40
+    d.rect(rules.ACTIV, centre - 0.35, vss_a - CONTACTED / 2, centre + 0.35, vss_a + CONTACTED / 2)
+    enclosure = rules.PSD_TIE_ENC
+    d.rect(rules.PSD, centre - 0.35 - enclosure, vss_a - CONTACTED / 2 - enclosure,
+           centre + 0.35 + enclosure, vss_a + CONTACTED / 2 + enclosure)
+    for x in (centre - pitch / 2, centre + pitch / 2):
+        d.contact(x, vss_a)
+    d.rect(rules.METAL1, centre - pitch / 2 - HALF - rules.M1_ENDCAP, vss_a - via_pad,
+           centre + pitch / 2 + HALF + rules.M1_ENDCAP, vss_a + via_pad)
+    d.via(rules.VIA1, centre, vss_a)
+    if vss_a + CONTACTED / 2 + rules.NWELL_PTIE_SPACE > frame.nwell[0] + 1e-9:
+        raise LayoutError("the substrate tie is within NW.f of the n-well")
+
+    # WELL TIE between the VDD tracks
+    middle = down((vdd_a + vdd_b) / 2)
+    reach = rules.CONT_SPACE / 2 + rules.CONT_W + rules.CONT_ACT_ENC
+    d.rect(rules.ACTIV, centre - CONTACTED / 2, middle - reach, centre + CONTACTED / 2, middle + reach)
+    for y in (middle - (rules.CONT_SPACE + rules.CONT_W) / 2, middle + (rules.CONT_SPACE + rules.CONT_W) / 2):
+        d.contact(centre, y)
+    for y in (vdd_a, vdd_b):
+        d.rect(rules.METAL1, centre - landing_x, y - landing_y, centre + landing_x, y + landing_y)
+        d.via(rules.VIA1, centre, y)
+        d.via(rules.VIA2, centre, y)
+    if middle - reach < frame.nwell[0] + rules.NWELL_TIE_ENC - 1e-9 or middle + reach > frame.nwell[1] - rules.NWELL_TIE_ENC + 1e-9:
+        raise LayoutError("the n-well tie does not keep NW.e inside the well")
+
+    # DECOUPLING NMOS on the upper VSS track, its gate reaching down to the well tie's wire
+    bottom = vss_b - CONTACTED / 2
+    top = bottom + max(CONTACTED, tap.cap_w)
+    gate_left = down(centre - tap.cap_l / 2)
+    gate_right = round(gate_left + tap.cap_l, 4)
+    sides = (gate_left - rules.CONT_GATE_SPACE - HALF, gate_right + rules.CONT_GATE_SPACE + HALF)
+    d.rect(rules.ACTIV, sides[0] - CONTACTED / 2, bottom, sides[1] + CONTACTED / 2, top)
+    for x in sides:
+        d.contact(x, vss_b)
+        d.rect(rules.METAL1, x - landing_x, vss_b - landing_y, x + landing_x, vss_b + landing_y)
+        d.via(rules.VIA1, x, vss_b)
+    side_gap = max(0.0, rules.M1_SPACE - (sides[1] - landing_x - centre - HALF))
+    pad_y = down(min(bottom - PAD - rules.POLY_ACT_SPACE, bottom - HALF - rules.POLYCONT_ACT_SPACE,
+                     vss_b - landing_y - (rules.M1_SPACE if side_gap else 0) - HALF - rules.M1_ENDCAP))
+    gate_top = bottom + tap.cap_w + rules.POLY_ENDCAP
+    if gate_top > h - rules.POLY_SPACE / 2 + 1e-9:
+        raise LayoutError(f"cap_w = {tap.cap_w:g} um: the decoupling gate passes Gat.c at the top edge")
+    if pad_y - PAD < middle + reach + rules.POLY_ACT_SPACE - 1e-9:
+        raise LayoutError("the decoupling gate pad is within Gat.d of the n-well tie")
+    d.rect(rules.GATPOLY, gate_left, pad_y, gate_right, gate_top)
+    d.poly_contact(centre, pad_y)
+    d.rect(rules.METAL1, centre - HALF, vdd_a, centre + HALF, pad_y + HALF + rules.M1_ENDCAP)
+
+    # STRAPS on Metal3 join the tracks of stacked rows
+    half = rules.MN_W / 2
+    d.pin("Metal3", "VDD", centre - half, 0, centre + half, h)
+    strap = round(centre - rules.MN_W - rules.MN_SPACE, 4)
+    d.pin("Metal3", "VSS", strap - half, 0, strap + half, h)
+    for y in (vss_a, vss_b):
+        d.via(rules.VIA2, strap, y)
 
     d.boundary(width, h)
     return d, width

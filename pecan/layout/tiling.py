@@ -3,7 +3,7 @@ import math
 import gdstk
 
 from pecan import rules
-from pecan.layout.bitcell import Plan
+from pecan.layout import bitcell
 from pecan.layout.drawing import Drawing
 
 TILE = "bitcell_tile"
@@ -14,7 +14,7 @@ COLUMN_NETS = ("WBL", "WBLB", "RBL")
 
 
 def pitch(cell):
-    plan = Plan(cell)
+    plan = bitcell.plan(cell)
     return plan.width, plan.height
 
 
@@ -60,7 +60,10 @@ def block(cell, bitcell_cell, tap_cell, tap_width, rows, columns, name="block"):
     return top
 
 
-def net_name(label, row, column):
+def net_name(label, row, column, arrangement="rows"):
+    # a thin cell stands turned in signoff's row: its bitlines run along the row and its word lines across
+    if arrangement == "thin":
+        row, column = column, row
     if label in ROW_NETS:
         return f"{label}{row}"
     if label in COLUMN_NETS:
@@ -84,7 +87,7 @@ def tile(cell, bitcell_drawing, tap_drawing, tap_width, rows=TILE_ROWS, columns=
         x, y = label.origin
         row = min(int((y + 1e-6) // height), rows - 1)
         column = min(max(int((x - tap_width + 1e-6) // width), 0), columns - 1)
-        name = net_name(label.text, row, column)
+        name = net_name(label.text, row, column, cell.arrangement)
         for polygon in flat.polygons:
             if (polygon.layer, polygon.datatype) != pin or not polygon.contain(label.origin):
                 continue
