@@ -16,7 +16,7 @@ TRACK = rules.MN_W + rules.MN_SPACE
 PAD_CLEAR = max(PAD + rules.POLY_ACT_SPACE, HALF + rules.POLYCONT_ACT_SPACE)
 WELL_GAP = rules.NWELL_NACT_SPACE + rules.NWELL_PACT_ENC
 PSD_OVERHANG = round(CONTACTED / 2 + rules.PSD_PACT_ENC, 4)  # pSD around a PMOS contact on the edge
-OVERHANG_X = PSD_OVERHANG
+OVERHANG_X = round(CONTACTED / 2 + rules.NWELL_PACT_ENC, 4)  # n-well around it
 OVERHANG_Y = round(PAD, 4)  # word-line poly pads on the top and bottom edges
 SITE_LIMIT = 0.10
 
@@ -279,8 +279,9 @@ def draw(cell):
     ])
 
     # IMPLANT AND WELL
-    # the n-well runs along the row, so the taps and the neighbours continue it
-    d.rect(rules.NWELL, 0, p.nwell_bottom, w, p.nwell_top)
+    # The n-well encloses the PMOS contacts on the side edges too. With the well drawn to the
+    # pitch their P+ Activ outside it tied VDD to the substrate in the lone cell's extraction.
+    d.rect(rules.NWELL, -OVERHANG_X, p.nwell_bottom, w + OVERHANG_X, p.nwell_top)
     psd_bottom, psd_top = p.frame.psd
     d.rect(rules.PSD, -PSD_OVERHANG, psd_bottom, w + PSD_OVERHANG, psd_top)
 
