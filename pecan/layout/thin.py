@@ -16,7 +16,7 @@ TRACK = rules.MN_W + rules.MN_SPACE
 PAD_CLEAR = max(PAD + rules.POLY_ACT_SPACE, HALF + rules.POLYCONT_ACT_SPACE)
 WELL_GAP = rules.NWELL_NACT_SPACE + rules.NWELL_PACT_ENC
 PSD_OVERHANG = round(CONTACTED / 2 + rules.PSD_PACT_ENC, 4)  # pSD around a PMOS contact on the edge
-OVERHANG_X = round(CONTACTED / 2 + rules.NWELL_PACT_ENC, 4)  # n-well around it
+OVERHANG_X = PSD_OVERHANG
 OVERHANG_Y = round(PAD, 4)  # word-line poly pads on the top and bottom edges
 SITE_LIMIT = 0.10
 
@@ -279,9 +279,10 @@ def draw(cell):
     ])
 
     # IMPLANT AND WELL
-    # The n-well encloses the PMOS contacts on the side edges too. With the well drawn to the
+    # The n-well covers the PMOS contacts on the side edges, because with the well drawn to the
     # pitch their P+ Activ outside it tied VDD to the substrate in the lone cell's extraction.
-    d.rect(rules.NWELL, -OVERHANG_X, p.nwell_bottom, w + OVERHANG_X, p.nwell_top)
+    # The well stripe of the taps and neighbours gives the rest of NW.c.
+    d.rect(rules.NWELL, -CONTACTED / 2, p.nwell_bottom, w + CONTACTED / 2, p.nwell_top)
     psd_bottom, psd_top = p.frame.psd
     d.rect(rules.PSD, -PSD_OVERHANG, psd_bottom, w + PSD_OVERHANG, psd_top)
 
