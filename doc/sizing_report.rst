@@ -118,6 +118,120 @@ Tiling
 
 signoff checks the bitcell alone between two taps in one row. Mirrored neighbours are checked in ``bitcell_tile``, two rows by two columns in every mirror with a tap column at each side, drawn by the array tiler from the same cells. Its netlist repeats the instances of ``bitcell_8t`` and ``bitcell_tap``, and every port is labelled in its top cell, named by row (WWL0, RWL1) or by column (WBL0, RBL1). In ``signoff run signoff/pecan.toml`` at commit 2feb18e on 2026-12-25 it passed drc, lvs and pex. The second sizing, with unequal and narrow devices drawn as dogbones, passed drc and lvs of all three cells as the variant ``-D sizing=second -D views=build/second`` in the same CI run.
 
+Thin arrangement, route (a)
+---------------------------
+
+The thin cell is the arrangement the array is meant to tile. As it stands in signoff's row, its five diffusion strips run along the row and its gate lines across it. From the bottom the strips are the QB-side storage NMOS, two PMOS, the Q-side storage NMOS and the read stack. Every strip has a contact on each side edge and one in the middle, so two contacted poly pitches set the width. The read driver continues the gate line of the Q-side pull-down, and the n-well is a stripe through both PMOS strips that the taps at the row ends tie.
+
+- Bitlines (WBL, WBLB, RBL) and rails (two VSS and two VDD tracks) run along the row on Metal2.
+- Word lines cross the row on Metal3, RWL over the first gate column and WWL over the second, 0.51 um apart.
+- The WWL stack of the QB-side access gate sits on the bottom edge and the RWL stack on the top edge, each drawn whole so that the mirrored cell above or below shares it. The Q-side access gate shares its column with the read access gate, so its WWL stack stands in the split under the read stack.
+
+In route (a) every contact shared with the neighbour along the row is drawn whole and centred on the side edge, with its Activ, Metal1, via and pSD. The LEF size is the pitch and signoff's lef check accepts it. The tap keeps its Activ at least 0.36 um from its sides, and its N+ 0.51 um where the cell's pSD reaches in, so the cell's half shapes land in a clear strip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - size (um)
+     - set by
+   * - width
+     - 1.02
+     - two contacted poly pitches of 0.51 um (Cnt.a, two Cnt.f, Gat.a)
+   * - bottom edge to first NMOS
+     - 0.27
+     - the Q line's end cap and half of Gat.b to the mirrored cell
+   * - NMOS to PMOS, twice
+     - 0.62
+     - NW.d and NW.c
+   * - PMOS to PMOS
+     - 0.535
+     - the Q pad's Metal1 clear of the VDD via landing (M1.b), the pads 0.14 um from Activ (Cnt.e)
+   * - storage NMOS to read stack
+     - 0.775
+     - the WWL stack of the Q-side access gate (Mn.b to the VSS track, M1.b to the Q contact), then Gat.c and Gat.b to the read access gate
+   * - read stack to top edge
+     - 0.29
+     - the RWL landing 0.18 um from the RBL landing (M1.b)
+   * - height
+     - 4.61
+     - five strips of 0.30 um and the gaps above
+   * - overhang on the side edges
+     - 0.33
+     - pSD.c around the PMOS contacts on the edges
+   * - overhang on the top and bottom edges
+     - 0.15
+     - the word-line poly pads
+
+The pitch is 1.02 x 4.61 um (4.702 um2), against 4.15 um2 for the count of the issue. The count leaves out the WWL contact of the Q-side access gate, which costs 0.235 um of height. The site is 0.085 um, the widest step of the 5 nm grid up to 0.1 um that divides the cell width, so the cell is 12 sites and the tap (1.70 x 4.61 um) is 20.
+
+signoff measures the area row on the cell's bounding box, so the half shapes count. We tried three treatments of the side edges, each at its own commit with the sizing of ``tests/cases/sizing_thin`` (the start point above), built by ``make thin`` and run as ``signoff run signoff/pecan.toml -D sizing=thin -D views=build/thin --only drc,lvs,pex,lef,spec``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit
+     - side edges
+     - bounding box (um2)
+     - what signoff printed
+   * - a9f89c3
+     - n-well drawn to the pitch
+     - 8.2488
+     - lvs: "bitcell_8t: in the layout, port VDD also has 6 sg13_lv_nmos body; in the layout, port VSS lacks 6 sg13_lv_nmos body". The P+ Activ of the edge PMOS contacts lay outside the well and tied VDD to the substrate in the lone cell. spec: "bitcell_area: 8.2488 um2 (at most 8) at the bounding box of bitcell_8t", and on that extraction hold_snm gave 0 mV and the write and retention benches no figure.
+   * - 7ed53b4
+     - n-well 0.31 um around the edge PMOS contacts (NW.c inside the cell)
+     - 9.5254
+     - drc, lvs, pex and lef pass. spec: "bitcell_area: 9.5254 um2 (at most 8) at the bounding box of bitcell_8t".
+   * - dd31d0d
+     - n-well over the edge PMOS contacts only, NW.c from the row's well stripe
+     - 8.2488
+     - drc, lvs, pex and lef pass for bitcell_8t, bitcell_tap and bitcell_tile. spec: "bitcell_area: 8.2488 um2 (at most 8) at the bounding box of bitcell_8t".
+
+Route (a) is refused by the binding row ``bitcell_area`` and misses the stretch row, so the committed sizing stays in the rows arrangement. The bounding box is at least (1.02 + 2 x 0.33) x (H + 2 x 0.15) um, which needs a height under 4.46 um to meet 8 um2. The split under the read stack is the only part with room to gain, and only if the Q-side WWL contact can leave it.
+
+The benches gave these figures on the extracted thin cell at dd31d0d. They agree with the rows cell within 1 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - hold SNM (mV)
+     - write margin (mV)
+     - retention voltage (V)
+   * - tt_27
+     - 485.0
+     - 345.72
+     - 0.08
+   * - ss_m40
+     - 527.0
+     - 301.89
+     - 0.14
+   * - ss_125
+     - 480.0
+     - 342.69
+     - 0.09
+   * - ff_m40
+     - 479.0
+     - 343.28
+     - 0.08
+   * - ff_125
+     - 429.5
+     - 384.68
+     - 0.10
+   * - sf_m40
+     - 502.0
+     - 274.27
+     - 0.16
+   * - fs_125
+     - 445.0
+     - 420.07
+     - 0.11
+
+- Over 40 mismatch samples at tt_27, hold SNM is 461.6 mV and write margin 291.0 mV as mean less three sigma, and the retention voltage is 0.136 V as mean plus three sigma.
+- Extracted wiring capacitance of the cell is 4.53 fF, against 3.78 fF for the rows cell.
+- The second thin sizing (``tests/cases/sizing_thin_second``, 1.16 x 4.985 um) passed drc, lvs, pex and lef at dd31d0d.
+- The hand equations still take the RBL load from the rows drawing, because the thin cell's Metal2 bitline has no model there yet.
+
 Periphery
 ---------
 

@@ -10,7 +10,7 @@ Set-up and the main job, as CI runs it on a fresh clone:
 .ci/run
 ```
 
-It builds every view with `make views second` (which makes the Python environment `build/venv` from `requirements.txt` when it is missing), runs the tests with `make test`, and then runs `signoff run signoff/pecan.toml`, followed by drc and lvs of the second sizing.
+It builds every view with `make views second thin` (which makes the Python environment `build/venv` from `requirements.txt` when it is missing), runs the tests with `make test`, and then runs `signoff run signoff/pecan.toml`, followed by drc and lvs of the second sizing and drc, lvs, pex and lef of the thin arrangement in `build/thin`.
 
 Tests:
 
@@ -44,6 +44,8 @@ The project needs these tools on PATH, as the machine image provides them:
 The bitcell and its tap are row cells. The five periphery cells are blocks with their own substrate and n-well ties. `sense_latch` is a StrongARM latch whose outputs drive two inverters into a NOR2 hold stage, so DOUT holds the last decision until the next SAE. `sleep_header` is a PMOS switch of `hdr_fingers` fingers from VDD to VVDD with an optional diode clamp. `write_driver` pulls WBL or WBLB low while WE is high, and its write-bitline pull-ups and RBL precharge each have a SLEEP device in series, so they are off in sleep.
 
 `bitcell_tile` holds two rows by two columns of the bitcell in every mirror, with a tap column at each side. It is drawn by the array tiler and signed off in drc, lvs and pex like the other cells, so mirrored neighbours are checked before the array exists. The second sizing under `tests/cases/sizing_second` (narrow devices drawn as dogbones) is built into `build/second` and passes signoff's drc and lvs as the variant `-D sizing=second -D views=build/second`.
+
+The sizing file chooses the bitcell's arrangement with the key `arrangement`. The committed cell is `rows` (vertical gate lines in standard-cell rows). The `thin` cell, with its diffusion strips along the row and its shared contacts drawn whole on the side edges, is built by `make thin` from `tests/cases/sizing_thin` with the committed periphery, and passes drc, lvs, pex and lef as the variant `-D sizing=thin -D views=build/thin`. Its bounding box of 8.2488 um2 fails the area row, so it is not the committed cell. The Sizing report gives both arrangements.
 
 The LEF views are written from the drawn cells. That their pin boxes match the GDS labels is signoff's lef check (pins on their own nets, all metal covered), and the project has no check of its own for it.
 
