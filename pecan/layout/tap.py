@@ -79,7 +79,7 @@ def draw(tap, frame):
 
 
 # THIN ARRANGEMENT
-# The cell's shapes on its side edges reach OVERHANG into the tap. Activ and Metal1 keep their
+# The cell's shapes on its side edges reach into the tap. Activ and Metal1 keep their
 # spacing from that strip, and N+ Activ keeps pSD.d from the cell's pSD, so the tap's own
 # devices stand in the middle.
 
@@ -89,7 +89,9 @@ def _draw_thin(tap, frame):
     clear_act = CONTACTED / 2 + rules.ACT_SPACE
     clear_nplus = frame.psd_overhang + rules.PSD_NACT_SPACE
     device = 2 * (CONTACTED + rules.CONT_GATE_SPACE - rules.CONT_ACT_ENC) + tap.cap_l
-    width = up(max(device + 2 * clear_act, CONTACTED + 2 * clear_nplus, 2 * (clear_act + 0.35)), frame.site)
+    pitch = 0.40  # substrate tie contacts, leaving room for the via between them
+    tie = pitch / 2 + HALF + rules.CONT_ACT_ENC
+    width = up(max(device + 2 * clear_act, CONTACTED + 2 * clear_nplus, 2 * (clear_act + tie)), frame.site)
     centre = down(width / 2)
     vss_a, vss_b = frame.vss
     vdd_a, vdd_b = frame.vdd
@@ -102,11 +104,10 @@ def _draw_thin(tap, frame):
     d.rect(rules.NWELL, 0, frame.nwell[0], width, frame.nwell[1])
 
     # SUBSTRATE TIE on the lower VSS track
-    pitch = 0.40
-    d.rect(rules.ACTIV, centre - 0.35, vss_a - CONTACTED / 2, centre + 0.35, vss_a + CONTACTED / 2)
+    d.rect(rules.ACTIV, centre - tie, vss_a - CONTACTED / 2, centre + tie, vss_a + CONTACTED / 2)
     enclosure = rules.PSD_TIE_ENC
-    d.rect(rules.PSD, centre - 0.35 - enclosure, vss_a - CONTACTED / 2 - enclosure,
-           centre + 0.35 + enclosure, vss_a + CONTACTED / 2 + enclosure)
+    d.rect(rules.PSD, centre - tie - enclosure, vss_a - CONTACTED / 2 - enclosure,
+           centre + tie + enclosure, vss_a + CONTACTED / 2 + enclosure)
     for x in (centre - pitch / 2, centre + pitch / 2):
         d.contact(x, vss_a)
     d.rect(rules.METAL1, centre - pitch / 2 - HALF - rules.M1_ENDCAP, vss_a - via_pad,
@@ -144,7 +145,7 @@ def _draw_thin(tap, frame):
                      vss_b - landing_y - (rules.M1_SPACE if side_gap else 0) - HALF - rules.M1_ENDCAP))
     gate_top = bottom + tap.cap_w + rules.POLY_ENDCAP
     if gate_top > h - rules.POLY_SPACE / 2 + 1e-9:
-        raise LayoutError(f"cap_w = {tap.cap_w:g} um: the decoupling gate passes Gat.c at the top edge")
+        raise LayoutError(f"cap_w = {tap.cap_w:g} um leaves no room for the decoupling gate's end cap (Gat.c) under the top edge")
     if pad_y - PAD < middle + reach + rules.POLY_ACT_SPACE - 1e-9:
         raise LayoutError("the decoupling gate pad is within Gat.d of the n-well tie")
     d.rect(rules.GATPOLY, gate_left, pad_y, gate_right, gate_top)
