@@ -163,7 +163,7 @@ In route (a) every contact shared with the neighbour along the row is drawn whol
      - 0.15
      - the word-line poly pads
 
-The pitch is 1.02 x 4.61 um (4.702 um2), against 4.15 um2 for the count of the issue. The count leaves out the WWL contact of the Q-side access gate, which costs 0.235 um of height. The site is 0.085 um, the widest step of the 5 nm grid up to 0.1 um that divides the cell width, so the cell is 12 sites and the tap (1.70 x 4.61 um) is 20.
+The pitch is 1.02 x 4.61 um (4.702 um2), against 1.02 x 4.07 um (4.15 um2) for the count of the logic rules. The count leaves out the Metal1 cross-couple, which widens the PMOS gap by 0.285 um, and the WWL contact of the Q-side access gate, which costs 0.235 um. The site is 0.085 um, the widest step of the 5 nm grid up to 0.1 um that divides the cell width, so the cell is 12 sites and the tap (1.70 x 4.61 um) is 20.
 
 signoff measures the area row on the cell's bounding box, so the half shapes count. We tried three treatments of the side edges, each at its own commit with the sizing of ``tests/cases/sizing_thin`` (the start point above), built by ``make thin`` and run as ``signoff run signoff/pecan.toml -D sizing=thin -D views=build/thin --only drc,lvs,pex,lef,spec``.
 
