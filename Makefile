@@ -1,8 +1,9 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SECOND := build/second
+ROWS := build/rows
 
-.PHONY: all views second test signoff devices clean
+.PHONY: all views second rows test signoff devices clean
 
 all: views
 
@@ -23,6 +24,10 @@ second: $(VENV)/.installed
 # device parameters of the hand equations, committed in pecan/devices.toml
 devices: $(VENV)/.installed
 	$(PYTHON) -m pecan.devices
+
+# the first arrangement, kept for comparison and signed off in drc and lvs as a variant
+rows: $(VENV)/.installed
+	$(PYTHON) -m pecan build --sizing tests/cases/sizing_rows --out $(ROWS)
 
 test: $(VENV)/.installed
 	$(PYTHON) -m pytest -q tests

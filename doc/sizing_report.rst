@@ -413,9 +413,38 @@ The README's two commands were each run alone on a fresh clone with an empty HOM
 
 Each run made ``build/venv`` from ``requirements.txt`` and downloaded the pip packages, because an empty HOME has no pip cache. In the second row most of the added time is the offset bench in signoff (five corners of 40 samples) and the ngspice tests of the offset and bitline benches. The plan's CI limit is 60 minutes on 2 cores.
 
+Thin arrangement with shared edges
+----------------------------------
+
+Route (a) of the thin cell drew every contact shared with the neighbour along the row whole and centred on the side edge, with its Activ, Metal1, via and pSD, and a tap that keeps a clear strip of at least 0.36 um where it meets the cell. Its repeat pitch was 1.02 x 4.61 um (4.702 um2): two contacted poly pitches set the width, and the height was the 4.07 um count of the logic rules plus 0.285 um for the Metal1 cross-couple between the PMOS strips and 0.235 um for the WWL contact of the Q-side access gate, which shares its column with the read access gate. The LEF size was the pitch, and signoff's lef check accepted it.
+
+signoff measures the area row on the lone cell's bounding box, where the shapes centred on the edges count. Three treatments of the side edges were run, each as ``signoff run signoff/pecan.toml -D sizing=thin -D views=build/thin --only drc,lvs,pex,lef,spec`` at the commit named, with every device at 0.30/0.13 um. The commits are kept in the history, and their generator was not taken into the product.
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit
+     - side edges
+     - bounding box (um2)
+     - what signoff printed
+   * - a9f89c3
+     - n-well drawn to the pitch
+     - 8.2488
+     - lvs: "bitcell_8t: in the layout, port VDD also has 6 sg13_lv_nmos body; in the layout, port VSS lacks 6 sg13_lv_nmos body", because the P+ Activ of the edge PMOS contacts lay outside the well; spec: "bitcell_area: 8.2488 um2 (at most 8)"
+   * - 7ed53b4
+     - n-well 0.31 um around the edge PMOS contacts
+     - 9.5254
+     - drc, lvs, pex and lef pass; spec: "bitcell_area: 9.5254 um2 (at most 8)"
+   * - dd31d0d
+     - n-well over the edge contacts only, NW.c from the row's well stripe
+     - 8.2488
+     - drc, lvs, pex and lef pass; spec: "bitcell_area: 8.2488 um2 (at most 8)"
+
+Route (a) is therefore refused by the binding area row. Its bounding box is at least (1.02 + 2 x 0.33) x (H + 2 x 0.15) um, so it would need a height under 4.46 um. On the extracted cell at dd31d0d the hold, write and retention figures agreed with the rows cell within 1 mV (worst hold SNM 429.5 mV at ff_125, write margin 274.27 mV and retention voltage 0.16 V at sf_m40).
+
 Next steps
 ----------
 
 - The optimiser, which will trade the start point against the write margin and retention rows once their benches exist.
 - The empty corner under the right half of the storage row of the ``rows`` cell could take the read stack, which would shorten it further.
-- The thin cell with shared edges (route a of issue 10), whose repeat pitch could reach the 5.5 um2 stretch row.
+- The array's repeat pitch with contacts shared between neighbours (4.70 um2 in route a) is smaller than the lone cell that signoff measures, so the array's area per bit can be lower than the bitcell row shows.
