@@ -410,6 +410,10 @@ The README's two commands were each run alone on a fresh clone with an empty HOM
      - 2026-12-25
      - 62 s, 317 tests and 13 expected failures
      - 262 s, with the write and retention benches and the fault pullup_3x
+   * - f435357
+     - 2026-12-25
+     - 61 s, 363 tests and 13 expected failures
+     - 275 s, with the thin cell committed and the rows and second sizings as variants
 
 Each run made ``build/venv`` from ``requirements.txt`` and downloaded the pip packages, because an empty HOME has no pip cache. In the second row most of the added time is the offset bench in signoff (five corners of 40 samples) and the ngspice tests of the offset and bitline benches. The plan's CI limit is 60 minutes on 2 cores.
 
