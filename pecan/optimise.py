@@ -1,0 +1,429 @@
+import heapq
+import math
+import sys
+import tomllib
+from dataclasses import dataclass, field, fields, replace
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import differential_evolution
+from scipy.stats import qmc
+
+from pecan import rules
+from pecan.layout import arrangement as layout
+from pecan.layout.bitcell import CONTACTED
+from pecan.layout.drawing import LayoutError
+from pecan.params import ARRANGEMENTS, Bitcell8T
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "pecan.limits.toml"
+ROWS = ("hold_snm", "write_margin", "drv")  # bitcell rows the search must meet
+MAX_W = 0.60  # um
+MAX_L = 0.26  # um
+SEED = 11
+BUDGET = 2000  # ngspice evaluations for the whole search
+TRIES = 24  # candidates tried for feasibility in one level
+POLISH = 200  # evaluations the margin search may spend in one level
+POPULATION = 2  # differential evolution members per free dimension
+SAME = 1e-6  # um2, areas closer than this are one level
+FAILED = 1e3  # objective of a failed candidate, worse than any margin
+
+
+class OptimiseError(ValueError):
+    pass
+
+
+class BudgetSpent(Exception):
+    pass
+
+
+# SEARCH SPACE
+
+def _steps(low, high):
+    count = round((high - low) / rules.GRID)
+    return tuple(round(low + index * rules.GRID, 4) for index in range(count + 1))
+
+
+WIDTHS = _steps(rules.MIN_W, MAX_W)
+LENGTHS = _steps(rules.MIN_L, MAX_L)
+DIMENSIONS = tuple(f.name for f in fields(Bitcell8T) if f.name != "arrangement")
+
+
+@dataclass(frozen=True)
+class Space:
+    names: tuple
+    grids: tuple  # allowed values of each dimension, ascending
+    area: object  # point (tuple of values) to area, None where it cannot be drawn
+
+    def values(self, indices):
+        return tuple(grid[int(index)] for grid, index in zip(self.grids, indices))
+
+
+def area(cell):
+    """Drawn area in um2 of the cell's bounding box, from its layout plan; None where the plan cannot draw it."""
+    try:
+        plan = layout.plan(cell)
+    except LayoutError:
+        return None
+    return round(plan.width * plan.height, 6)
+
+
+def bitcell_space(arrangement):
+    if arrangement not in ARRANGEMENTS:
+        raise OptimiseError(f"arrangement = {arrangement!r} is none of {', '.join(ARRANGEMENTS)}")
+
+    def measure(point):
+        return area(Bitcell8T(**dict(zip(DIMENSIONS, point)), arrangement=arrangement))
+
+    grids = tuple(WIDTHS if name.endswith("_w") else LENGTHS for name in DIMENSIONS)
+    return Space(DIMENSIONS, grids, measure)
+
+
+def bitcell(point, arrangement):
+    return Bitcell8T(**dict(zip(DIMENSIONS, point)), arrangement=arrangement)
+
+
+def doubled(cell):
+    """The baseline of every width doubled, lengths kept."""
+    return replace(cell, **{name: round(2 * getattr(cell, name), 4) for name in DIMENSIONS if name.endswith("_w")})
+
+
+# AREA LEVELS
+
+@dataclass
+class Level:
+    area: float
+    points: list = field(default_factory=list)  # grid indices of the members found
+    box: list = field(default_factory=list)  # lowest and highest grid index of each dimension over its members
+
+
+def _segments(space, base, dimension):
+    """Runs of equal area along one dimension with the others held at base: (first, last, area) in grid indices."""
+    runs = []
+    for index in range(len(space.grids[dimension])):
+        point = list(base)
+        point[dimension] = index
+        value = space.area(space.values(point))
+        if runs and (value is None) == (runs[-1][2] is None) and (
+                value is None or abs(value - runs[-1][2]) < SAME):
+            runs[-1][1] = index
+        else:
+            runs.append([index, index, value])
+    return [tuple(run) for run in runs]
+
+
+def profiles(space, base):
+    return [_segments(space, base, dimension) for dimension in range(len(space.names))]
+
+
+def smallest(space, start):
+    """Grid indices of the least area reached from start by moving one dimension at a time."""
+    point = list(start)
+    while True:
+        moved = False
+        for dimension in range(len(point)):
+            runs = [run for run in _segments(space, point, dimension) if run[2] is not None]
+            best = min(runs, key=lambda run: run[2])
+            here = space.area(space.values(point))
+            if here is None or best[2] < here - SAME:
+                point[dimension] = best[0]
+                moved = True
+        if not moved:
+            return tuple(point)
+
+
+def levels(space, start, count=8, visits=4000):
+    """The smallest area levels, in increasing order.
+
+    The runs of equal area along each dimension at the least-area point are ranked by their area, and the
+    lattice of those ranks is walked best first. A member stands for its whole run in each dimension, so the
+    level's box can hold points of other areas, and the search checks every point it takes from a box.
+    """
+    base = smallest(space, start)
+    ranked = [sorted((run for run in runs if run[2] is not None), key=lambda run: run[2])
+              for runs in profiles(space, base)]
+
+    def representative(ranks):
+        return tuple(runs[rank][0] for runs, rank in zip(ranked, ranks))
+
+    found = {}
+    first = (0,) * len(ranked)
+    heap = [(space.area(space.values(representative(first))), first)]
+    seen = {first}
+    while heap and visits > 0:
+        value, ranks = heapq.heappop(heap)
+        visits -= 1
+        if value is not None:
+            key = round(value, 4)
+            level = found.setdefault(key, Level(value))
+            point = representative(ranks)
+            level.points.append(point)
+            spans = [(runs[rank][0], runs[rank][1]) for runs, rank in zip(ranked, ranks)]
+            level.box = spans if not level.box else [
+                (min(a[0], b[0]), max(a[1], b[1])) for a, b in zip(level.box, spans)]
+            if len(found) > count and key >= max(found):
+                break
+        for dimension in range(len(ranks)):
+            if ranks[dimension] + 1 < len(ranked[dimension]):
+                step = list(ranks)
+                step[dimension] += 1
+                step = tuple(step)
+                if step not in seen:
+                    seen.add(step)
+                    measured = space.area(space.values(representative(step)))
+                    heapq.heappush(heap, (math.inf if measured is None else measured, step))
+    return [found[key] for key in sorted(found)][:count]
+
+
+def bitcell_start():
+    # every width at the contacted Activ height and every length at the minimum, the least area in both plans
+    return tuple(WIDTHS.index(round(CONTACTED, 4)) if name.endswith("_w") else 0 for name in DIMENSIONS)
+
+
+# CONSTRAINTS
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str
+    sense: str  # min or max
+    limit: float
+    corners: tuple
+
+    def margin(self, value):
+        """Normalised margin, positive where the figure meets the limit."""
+        if value is None or isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            return None
+        scale = abs(self.limit) if self.limit else 1.0
+        if self.sense == "min":
+            return (value - self.limit) / scale
+        return (self.limit - value) / scale
+
+
+def constraints(path=LIMITS, names=ROWS, cell="bitcell_8t"):
+    path = Path(path)
+    try:
+        with path.open("rb") as handle:
+            document = tomllib.load(handle)
+    except OSError as error:
+        raise OptimiseError(f"{path}: cannot read the limits ({error})") from error
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise OptimiseError(f"{path}: garbled limits ({error})") from error
+
+    corners = [entry.get("name") for entry in document.get("corner", []) if isinstance(entry, dict)]
+    if not corners or not all(isinstance(name, str) for name in corners):
+        raise OptimiseError(f"{path}: no complete [[corner]] entries")
+
+    rows = []
+    for name in names:
+        matches = [spec for spec in document.get("spec", []) if isinstance(spec, dict) and spec.get("name") == name]
+        if len(matches) != 1:
+            raise OptimiseError(f"{path}: expected one row {name}, found {len(matches)}")
+        spec = matches[0]
+        if spec.get("cell") != cell or spec.get("stretch") or "samples" in spec:
+            raise OptimiseError(f"{path}: row {name} is not a binding row of {cell}")
+        senses = [sense for sense in ("min", "max") if sense in spec]
+        if len(senses) != 1:
+            raise OptimiseError(f"{path}: row {name} needs exactly one of min and max")
+        limit = spec[senses[0]]
+        if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not math.isfinite(limit):
+            raise OptimiseError(f"{path}: row {name} has no numeric limit")
+        if not isinstance(spec.get("figure"), str):
+            raise OptimiseError(f"{path}: row {name} has no figure")
+        own = spec.get("corners", corners)
+        if not isinstance(own, list) or not own or any(corner not in corners for corner in own):
+            raise OptimiseError(f"{path}: row {name} names corners that are not defined")
+        rows.append(Row(name, spec["figure"], senses[0], float(limit), tuple(own)))
+    return rows
+
+
+# SEARCH
+
+@dataclass
+class Result:
+    status: str  # feasible or infeasible
+    point: tuple  # values of the chosen sizing, None when infeasible
+    area: float
+    margin: float  # smallest normalised margin of the sizing, or the best reached when infeasible
+    margins: dict  # (row, corner) to normalised margin of the sizing
+    evaluations: int
+    levels: int  # levels visited
+
+
+class Search:
+    """Least area over a Space, subject to every row at every corner, with run(point, row, corner) giving one
+    figure. A run that raises or gives no finite number fails its candidate."""
+
+    def __init__(self, space, rows, run, budget=BUDGET, tries=TRIES, polish=POLISH, hardest=None, seed=SEED):
+        self.space = space
+        self.rows = list(rows)
+        self.run = run
+        self.budget = budget
+        self.tries = tries
+        self.polish = polish
+        self.seed = seed
+        self.evaluations = 0
+        self.cache = {}  # (point, row, corner) to figure, None for a failed run
+        self.hardest = {row.name: (hardest or {}).get(row.name, row.corners[0]) for row in self.rows}
+        self.best_reached = -math.inf
+
+    # one candidate
+    def order(self):
+        first = [(row, self.hardest[row.name]) for row in self.rows]
+        rest = [(row, corner) for row in self.rows for corner in row.corners if corner != self.hardest[row.name]]
+        return first + rest
+
+    def figure(self, point, row, corner):
+        key = (point, row.name, corner)
+        if key not in self.cache:
+            if self.evaluations >= self.budget:
+                raise BudgetSpent
+            self.evaluations += 1
+            try:
+                value = self.run(point, row, corner)
+                value = float(value)
+            except Exception:
+                value = None
+            self.cache[key] = value if value is not None and math.isfinite(value) else None
+        return self.cache[key]
+
+    def check(self, point):
+        """Margins of a candidate in run order, stopping at the first failure. Gives (smallest, margins)."""
+        margins = {}
+        for row, corner in self.order():
+            margin = row.margin(self.figure(point, row, corner))
+            margins[(row.name, corner)] = margin
+            if margin is None:
+                self.best_reached = max(self.best_reached, -FAILED)
+                return None, margins
+            if margin < 0:
+                self.best_reached = max(self.best_reached, margin)
+                return margin, margins
+
+        smallest = min(margins.values())
+        self.best_reached = max(self.best_reached, smallest)
+        for row in self.rows:
+            own = {corner: margins[(row.name, corner)] for corner in row.corners}
+            self.hardest[row.name] = min(own, key=own.get)
+        return smallest, margins
+
+    def in_level(self, indices, level):
+        value = self.space.area(self.space.values(indices))
+        return value is not None and abs(value - level.area) < SAME
+
+    # one level
+    def candidates(self, level):
+        yield from level.points
+        free = [dimension for dimension, (low, high) in enumerate(level.box) if high > low]
+        if not free:
+            return
+        sampler = qmc.Halton(d=len(free), seed=self.seed)
+        for sample in sampler.random(8 * self.tries):
+            point = [low for low, _ in level.box]
+            for dimension, unit in zip(free, sample):
+                low, high = level.box[dimension]
+                point[dimension] = low + min(int(unit * (high - low + 1)), high - low)
+            point = tuple(point)
+            if self.in_level(point, level):
+                yield point
+
+    def feasible(self, level):
+        tried = set()
+        for indices in self.candidates(level):
+            if indices in tried:
+                continue
+            tried.add(indices)
+            if len(tried) > self.tries:
+                return None
+            point = self.space.values(indices)
+            smallest, _ = self.check(point)
+            if smallest is not None and smallest >= 0:
+                return indices
+        return None
+
+    def maximise(self, level, start):
+        """Largest smallest margin over the level's box, points of other areas refused without a run."""
+        free = [dimension for dimension, (low, high) in enumerate(level.box) if high > low]
+        best = [start, self.check(self.space.values(start))[0]]
+        if not free:
+            return best[0]
+        stop = min(self.budget, self.evaluations + self.polish)
+
+        def indices_of(x):
+            point = list(start)
+            for dimension, value in zip(free, x):
+                point[dimension] = int(round(value))
+            return tuple(point)
+
+        def objective(x):
+            indices = indices_of(x)
+            if not self.in_level(indices, level):
+                return FAILED
+            if self.evaluations >= stop and not self._cached(indices):
+                raise BudgetSpent
+            smallest, _ = self.check(self.space.values(indices))
+            if smallest is None:
+                return FAILED
+            if smallest > best[1]:
+                best[:] = [indices, smallest]
+            return -smallest
+
+        members = max(5, POPULATION * len(free))
+        rng = np.random.default_rng(self.seed)
+        init = np.array([[rng.integers(level.box[d][0], level.box[d][1] + 1) for d in free] for _ in range(members)],
+                        dtype=float)
+        init[0] = [start[d] for d in free]
+        bounds = [(level.box[d][0], level.box[d][1]) for d in free]
+        try:
+            differential_evolution(objective, bounds, init=init, integrality=[True] * len(free), seed=self.seed,
+                                   maxiter=50, tol=0, polish=False, updating="immediate")
+        except BudgetSpent:
+            pass
+        return best[0]
+
+    def _cached(self, indices):
+        point = self.space.values(indices)
+        return all((point, row.name, corner) in self.cache for row, corner in self.order())
+
+    # whole search
+    def solve(self, levels):
+        visited = 0
+        for level in levels:
+            visited += 1
+            try:
+                found = self.feasible(level)
+                if found is None:
+                    continue
+                chosen = self.maximise(level, found)
+            except BudgetSpent:
+                break
+            point = self.space.values(chosen)
+            smallest, margins = self.check(point)
+            return Result("feasible", point, level.area, smallest, margins, self.evaluations, visited)
+        return Result("infeasible", None, None, self.best_reached, {}, self.evaluations, visited)
+
+
+# REPORT
+
+def study(arrangement, count=6):
+    space = bitcell_space(arrangement)
+    found = levels(space, bitcell_start(), count)
+    lines = [f"{arrangement}: least area at {dict(zip(DIMENSIONS, space.values(found[0].points[0])))}"]
+    for level in found:
+        spans = ", ".join(f"{name} {space.grids[d][low]:g}-{space.grids[d][high]:g}"
+                          for d, (name, (low, high)) in enumerate(zip(DIMENSIONS, level.box)) if high > low)
+        lines.append(f"  {level.area:.4f} um2, {len(level.points)} members, box: {spans or 'one point'}")
+    base = smallest(space, bitcell_start())
+    for name, runs in zip(DIMENSIONS, profiles(space, base)):
+        grid = space.grids[DIMENSIONS.index(name)]
+        text = "; ".join(f"{grid[a]:g}-{grid[b]:g} {'none' if v is None else f'{v:.4f}'}" for a, b, v in runs[:6])
+        more = f"; {len(runs) - 6} more runs" if len(runs) > 6 else ""
+        lines.append(f"  {name}: {text}{more}")
+    cell = bitcell(space.values(base), arrangement)
+    lines.append(f"  doubled widths: {area(doubled(cell))} um2 against {area(cell)} um2")
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    for name in sys.argv[1:] or ARRANGEMENTS:
+        print(study(name))
