@@ -24,7 +24,8 @@ SEED = 11
 BUDGET = 2000  # ngspice evaluations for the whole search
 TRIES = 24  # candidates tried for feasibility in one level
 POLISH = 200  # evaluations the margin search may spend in one level
-POPULATION = 2  # differential evolution members per free dimension
+RESTARTS = 4
+POPULATION = 3  # differential evolution members per free dimension
 SAME = 1e-6  # um2, areas closer than this are one level
 FAILED = 1e3  # objective of a failed candidate, worse than any margin
 
@@ -368,22 +369,41 @@ class Search:
                 best[:] = [indices, smallest]
             return -smallest
 
-        members = max(5, POPULATION * len(free))
-        rng = np.random.default_rng(self.seed)
-        init = np.array([[rng.integers(level.box[d][0], level.box[d][1] + 1) for d in free] for _ in range(members)],
-                        dtype=float)
-        init[0] = [start[d] for d in free]
+        # start from points of the level only, one from each member first, because a level can be a union of
+        # boxes apart from each other and a population started in one of them rarely crosses to another
+        members = max(5, POPULATION * len(free), len(level.points))
+        pool = [point for point in level.points if point != start]
+        pool += [point for point in self.candidates(level) if point not in pool and point != start]
         bounds = [(level.box[d][0], level.box[d][1]) for d in free]
-        try:
-            differential_evolution(objective, bounds, init=init, integrality=[True] * len(free), seed=self.seed,
-                                   maxiter=50, tol=0, polish=False, updating="immediate")
-        except BudgetSpent:
-            pass
+
+        # a converged population is started again from the best point with the next seed, until the budget
+        # of the level is spent or RESTARTS rounds have run
+        for attempt in range(RESTARTS):
+            rng = np.random.default_rng(self.seed + attempt)
+            others = [pool[i] for i in rng.permutation(len(pool))] if attempt else pool
+            chosen = ([best[0]] + others)[:members]
+            while len(chosen) < members:
+                chosen.append(chosen[len(chosen) % len(level.points)])
+            init = np.array([[point[d] for d in free] for point in chosen], dtype=float)
+            try:
+                differential_evolution(objective, bounds, init=init, integrality=[True] * len(free),
+                                       seed=self.seed + attempt, maxiter=50, tol=0, polish=False,
+                                       updating="immediate")
+            except BudgetSpent:
+                break
         return best[0]
 
     def _cached(self, indices):
+        """True where checking the point needs no further run."""
         point = self.space.values(indices)
-        return all((point, row.name, corner) in self.cache for row, corner in self.order())
+        for row, corner in self.order():
+            key = (point, row.name, corner)
+            if key not in self.cache:
+                return False
+            margin = row.margin(self.cache[key])
+            if margin is None or margin < 0:
+                return True
+        return True
 
     # whole search
     def solve(self, levels):
