@@ -439,7 +439,7 @@ def study(arrangement, count=6):
         text = "; ".join(f"{grid[a]:g}-{grid[b]:g} {'none' if v is None else f'{v:.4f}'}" for a, b, v in runs[:6])
         more = f"; {len(runs) - 6} more runs" if len(runs) > 6 else ""
         lines.append(f"  {name}: {text}{more}")
-    cell = bitcell(space.values(base), arrangement)
+    cell = bitcell(space.values(bitcell_start()), arrangement)
     lines.append(f"  doubled widths: {area(doubled(cell))} um2 against {area(cell)} um2")
     return "\n".join(lines)
 
