@@ -446,9 +446,102 @@ signoff measures the area row on the lone cell's bounding box, where the shapes 
 
 Route (a) is therefore refused by the binding area row. Its bounding box is at least (1.02 + 2 x 0.33) x (H + 2 x 0.15) um, so it would need a height under 4.46 um. On the extracted cell at dd31d0d the hold, write and retention figures agreed with the rows cell within 1 mV (worst hold SNM 429.5 mV at ff_125, write margin 274.27 mV and retention voltage 0.16 V at sf_m40).
 
+Area study
+----------
+
+The sizing search takes its objective from ``pecan.optimise.area``, which is the width times the height of the layout plan for either arrangement. Nothing is drawn or simulated. The plan's frame is the bounding box that signoff measures as ``bitcell_8t.area_um2``, and a test compares the two on the built GDS for the committed and the second sizing of each arrangement. A sizing that the plan cannot draw has no area.
+
+The figures below come from ``python -m pecan.optimise`` at commit 3d7e739. Each dimension was stepped over its whole grid (widths 0.15 to 0.60 um, lengths 0.13 to 0.26 um, 5 nm steps) with the other nine held at the least-area point. In both arrangements that point has every width at 0.30 um and every length at 0.13 um, which is the committed start point.
+
+Thin cell
+~~~~~~~~~
+
+The width is the sum of three contact columns, two gate columns and their gate-to-contact spacings, with half of Act.b at each side. The height is the five strips, the two well gaps (NW.c and NW.d), the PMOS gap (Cnt.e) and the read word-line contact at the top edge, as in the table of the thin arrangement above. At the least-area point the cell is 1.53 x 4.48 um (6.8544 um2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - dimension
+     - flat range (um)
+     - first step
+   * - pd_w, ax_w
+     - 0.30 only
+     - 0.305 um gives 1.59 x 4.49 um (7.139 um2), then 10 nm of height per step. Under 0.30 um the cell is 1.65 um wide (7.392 um2).
+   * - pu_w
+     - 0.30 only
+     - 10 nm of height per step above 0.30 um. Under 0.30 um the plan cannot draw the cell (Gat.b between the cross-couple pads).
+   * - rd_w, ra_w
+     - 0.30 to 0.305
+     - 5 nm of height per step from 0.31 um. Under 0.30 um the cell is 1.56 um wide (6.989 um2).
+   * - pd_l, ax_l
+     - 0.13 only
+     - 10 nm of width per step. Above 0.225 um the plan cannot draw the cell (Gat.b at the read word-line contact).
+   * - pu_l
+     - 0.13 to 0.155
+     - The plan cannot draw the cell above 0.155 um (Gat.b between the cross-couple pads).
+   * - rd_l
+     - 0.13 only
+     - 5 nm of width per step.
+   * - ra_l
+     - 0.13 to 0.26
+     - none
+
+A width above 0.30 um costs more than its own growth. It makes the contacted Activ it shares taller than the neighbouring gate, so that gate becomes a dogbone and its spacing to the contact rises from 0.11 to 0.14 um (Gat.d and Cnt.c). For pd_w and ax_w this adds 0.06 um to the width at the first step.
+
+Rows cell
+~~~~~~~~~
+
+The width is twice the distance from the cell side to the VSS column, rounded up to a whole site of 0.05 um, so the width moves in steps of 0.05 um. The height is set by the read stack under the storage row (Gat.c and Gat.b between the gate-line ends), the well gap (NW.c and NW.d) and the PMOS row, as described for the ``rows`` cell above. At the least-area point the cell is 2.55 x 3.045 um (7.76475 um2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - dimension
+     - flat range (um)
+     - first step
+   * - pd_w
+     - 0.30 only
+     - 0.305 um gives 2.70 x 3.05 um (8.235 um2). Under 0.30 um the cell is 2.70 um wide (8.222 um2).
+   * - ax_w, rd_w
+     - 0.30 only
+     - 0.305 um gives 2.65 x 3.05 um (8.083 um2). Under 0.30 um the cell is 2.70 um (ax_w) or 2.65 um (rd_w) wide.
+   * - pu_w
+     - 0.30 only
+     - 5 nm of height per step above 0.30 um. Under 0.30 um the cell is 2.70 um wide.
+   * - ra_w
+     - 0.15 to 0.31
+     - 5 nm of height per step from 0.315 um.
+   * - pd_l, pu_l, ax_l, rd_l
+     - 0.13 only
+     - One site (0.05 um) of width at 0.135 um, then one site for every further 0.025 um (flat over 0.135 to 0.155, 0.16 to 0.18 and so on).
+   * - ra_l
+     - 0.13 to 0.26
+     - none
+
+Area levels
+~~~~~~~~~~~
+
+The search visits the distinct areas from the smallest up. ``pecan.optimise.levels`` ranks the flat runs of each dimension by their area and walks the lattice of those ranks best first. A level is kept as a box of grid ranges, and the search checks the area of every point it takes from that box, because the runs were found with the other dimensions held. The smallest levels found in the same run are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arrangement
+     - smallest levels (um2)
+   * - thin
+     - 6.8544, 6.86205, 6.8697, 6.8768, 6.87735, 6.884475
+   * - rows
+     - 7.76475, 7.7775, 7.79025, 7.803, 7.81575, 7.8285
+
+Outside the flat runs in the tables every 5 nm step changes the area, so the levels lie close together (0.008 um2 apart at the bottom of the thin cell and 0.013 um2 in the rows cell). Inside a level the search maximises the smallest normalised margin, (figure - limit) / limit for a lower limit and (limit - figure) / limit for an upper one, over the rows hold_snm, write_margin and drv at all seven corners. These rows are read from ``signoff/pecan.limits.toml``.
+
+The baseline of all widths doubled (0.60 um, lengths kept) measures 1.53 x 5.975 um (9.14175 um2) in the thin cell against 6.8544 um2 for the committed sizing. In the rows cell it is 2.55 x 3.935 um (10.03425 um2) against 7.76475 um2. The committed sizing is therefore smaller in both, and a test checks it.
+
+The minimum devices of the plan are the least-area point, with every width at the contacted Activ height (0.30 um) and every length at 0.13 um. Which row binds first when a device shrinks or a length grows has not been evaluated, because the feasibility function on ngspice is not written yet, and no search over the ten dimensions has been run.
+
 Next steps
 ----------
 
-- The optimiser, which will trade the start point against the write margin and retention rows once their benches exist.
+- The feasibility function of the sizing search on ngspice, and the search itself, which will trade the start point against the write margin and retention rows.
 - The empty corner under the right half of the storage row of the ``rows`` cell could take the read stack, which would shorten it further.
 - The array's repeat pitch with contacts shared between neighbours (4.70 um2 in route a) is smaller than the lone cell that signoff measures, so the array's area per bit can be lower than the bitcell row shows.
