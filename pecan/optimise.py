@@ -9,7 +9,7 @@ import numpy as np
 from scipy.optimize import differential_evolution
 from scipy.stats import qmc
 
-from pecan import rules
+from pecan import netlist, retention, rules, snm, spice, trip
 from pecan.layout import arrangement as layout
 from pecan.layout.bitcell import CONTACTED
 from pecan.layout.drawing import LayoutError
@@ -236,6 +236,53 @@ def constraints(path=LIMITS, names=ROWS, cell="bitcell_8t"):
             raise OptimiseError(f"{path}: row {name} names corners that are not defined")
         rows.append(Row(name, spec["figure"], senses[0], float(limit), tuple(own)))
     return rows
+
+
+# BENCHES ON NGSPICE
+
+BENCHES = ROOT / "benches"
+
+
+def _hold(folder):
+    return 1000 * snm.snm(snm.read_curve(folder / snm.FORCED_Q), snm.read_curve(folder / snm.FORCED_QB))
+
+
+def _write(folder):
+    return trip.margin(folder / trip.CURVES)
+
+
+def _retention(folder):
+    q_steps = retention.read_steps(folder / retention.FORCED_Q)
+    qb_steps = retention.read_steps(folder / retention.FORCED_QB)
+    return retention.drv(retention.lobes_by_level(q_steps, qb_steps))
+
+
+READERS = {"hold.snm_mv": ("hold.sp", _hold), "write.wl_margin_mv": ("write.sp", _write),
+           "retention.drv_v": ("retention.sp", _retention)}
+
+
+def corner_table(path=LIMITS):
+    try:
+        with Path(path).open("rb") as handle:
+            document = tomllib.load(handle)
+        return {entry["name"]: (entry["process"], entry["temp"], entry["vdd"]) for entry in document["corner"]}
+    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
+        raise OptimiseError(f"{path}: cannot read the corners ({error})") from error
+
+
+def deck(cell, figure, corner, corners):
+    """The product's bench deck for one figure at one corner, on the schematic netlist of the cell."""
+    name, _ = READERS[figure]
+    title, body = (BENCHES / name).read_text().split("\n", 1)
+    process, temp, vdd = corners[corner]
+    return spice.header(f"{title} at {corner}", corner=process, temp=temp, vdd=vdd) + netlist.subcircuit(cell) + body
+
+
+def measure(cell, figure, corner, folder, corners=None):
+    corners = corner_table() if corners is None else corners
+    folder = Path(folder)
+    spice.run(deck(cell, figure, corner, corners), folder)
+    return READERS[figure][1](folder)
 
 
 # SEARCH
