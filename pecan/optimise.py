@@ -1,7 +1,12 @@
+import argparse
 import heapq
 import math
+import os
+import shutil
+import tempfile
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, fields, replace
 from pathlib import Path
 
@@ -285,6 +290,37 @@ def measure(cell, figure, corner, folder, corners=None):
     return READERS[figure][1](folder)
 
 
+# The search runs on the schematic netlist, and signoff on the extracted cell. On the committed thin cell the two
+# agreed exactly in hold SNM and drv and within 0.5 mV in write margin (fs_125), so the guard is ten times that
+# on each margin and one 10 mV step of the retention bench on drv.
+EXTRACTION_GUARD = {"hold.snm_mv": 5.0, "write.wl_margin_mv": 5.0, "retention.drv_v": 0.01}
+# hardest corner of each row on the extracted thin cell, tried first
+HARDEST = {"hold_snm": "ff_125", "write_margin": "sf_m40", "drv": "sf_m40"}
+
+
+def guarded(rows, guard=EXTRACTION_GUARD):
+    """The rows with each limit moved inwards by its guard band."""
+    return [replace(row, limit=row.limit + guard[row.figure] if row.sense == "min" else row.limit - guard[row.figure])
+            for row in rows]
+
+
+class BitcellRun:
+    """run(point, row, corner) of the search: one ngspice run of a bitcell sizing, in a folder of its own."""
+
+    def __init__(self, arrangement, work, corners=None):
+        self.arrangement = arrangement
+        self.work = Path(work)
+        self.corners = corner_table() if corners is None else corners
+
+    def __call__(self, point, row, corner):
+        self.work.mkdir(parents=True, exist_ok=True)
+        folder = Path(tempfile.mkdtemp(prefix=f"{row.name}_{corner}_", dir=self.work))
+        try:
+            return measure(bitcell(point, self.arrangement), row.figure, corner, folder, self.corners)
+        finally:
+            shutil.rmtree(folder, ignore_errors=True)
+
+
 # SEARCH
 
 @dataclass
@@ -302,7 +338,9 @@ class Search:
     """Least area over a Space, subject to every row at every corner, with run(point, row, corner) giving one
     figure. A run that raises or gives no finite number fails its candidate."""
 
-    def __init__(self, space, rows, run, budget=BUDGET, tries=TRIES, polish=POLISH, hardest=None, seed=SEED):
+    def __init__(self, space, rows, run, budget=BUDGET, tries=TRIES, polish=POLISH, hardest=None, seed=SEED,
+                 workers=1):
+        self.workers = workers
         self.space = space
         self.rows = list(rows)
         self.run = run
@@ -321,24 +359,44 @@ class Search:
         rest = [(row, corner) for row in self.rows for corner in row.corners if corner != self.hardest[row.name]]
         return first + rest
 
+    def _attempt(self, point, row, corner):
+        try:
+            value = self.run(point, row, corner)
+        except Exception:
+            return None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            return None
+        return float(value)
+
     def figure(self, point, row, corner):
         key = (point, row.name, corner)
         if key not in self.cache:
             if self.evaluations >= self.budget:
                 raise BudgetSpent
             self.evaluations += 1
-            try:
-                value = self.run(point, row, corner)
-                value = float(value)
-            except Exception:
-                value = None
-            self.cache[key] = value if value is not None and math.isfinite(value) else None
+            self.cache[key] = self._attempt(point, row, corner)
         return self.cache[key]
+
+    def prefetch(self, point, jobs):
+        """Runs the jobs not yet cached side by side, all of them or none within the budget."""
+        missing = [(row, corner) for row, corner in jobs if (point, row.name, corner) not in self.cache]
+        if self.workers < 2 or len(missing) < 2:
+            return
+        if self.evaluations + len(missing) > self.budget:
+            raise BudgetSpent
+        self.evaluations += len(missing)
+        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+            values = list(pool.map(lambda job: self._attempt(point, *job), missing))
+        for (row, corner), value in zip(missing, values):
+            self.cache[(point, row.name, corner)] = value
 
     def check(self, point):
         """Margins of a candidate in run order, stopping at the first failure. Gives (smallest, margins)."""
         margins = {}
-        for row, corner in self.order():
+        order = self.order()
+        for index, (row, corner) in enumerate(order):
+            if index == len(self.rows):
+                self.prefetch(point, order[index:])
             margin = row.margin(self.figure(point, row, corner))
             margins[(row.name, corner)] = margin
             if margin is None:
@@ -491,6 +549,47 @@ def study(arrangement, count=6):
     return "\n".join(lines)
 
 
+def search(arrangement, work, budget=BUDGET, workers=None, count=8):
+    space = bitcell_space(arrangement)
+    rows = guarded(constraints())
+    workers = workers or len(os.sched_getaffinity(0))
+    engine = Search(space, rows, BitcellRun(arrangement, work), budget=budget, hardest=HARDEST, workers=workers)
+    return engine.solve(levels(space, bitcell_start(), count)), rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m pecan.optimise")
+    commands = parser.add_subparsers(dest="command", required=True)
+    study_command = commands.add_parser("study", help="area levels and flat ranges of each arrangement")
+    study_command.add_argument("arrangement", nargs="*")
+    search_command = commands.add_parser("search", help="least-area sizing on ngspice, printed and not written")
+    search_command.add_argument("arrangement", choices=ARRANGEMENTS)
+    search_command.add_argument("--budget", type=int, default=BUDGET, help="ngspice evaluations")
+    search_command.add_argument("--work", type=Path, default=ROOT / "build" / "search")
+    arguments = parser.parse_args(argv)
+
+    if arguments.command == "study":
+        for name in arguments.arrangement or ARRANGEMENTS:
+            print(study(name))
+        return 0
+
+    result, rows = search(arguments.arrangement, arguments.work / arguments.arrangement, arguments.budget)
+    print(f"status = {result.status}")
+    print(f"evaluations = {result.evaluations}")
+    print(f"levels_visited = {result.levels}")
+    print(f"smallest_margin = {result.margin:.4f}")
+    if result.point is None:
+        return 1
+    print(f"area_um2 = {result.area}")
+    for name, value in zip(DIMENSIONS, result.point):
+        print(f"{name} = {value:g}")
+    for row in rows:
+        for corner in row.corners:
+            print(f"margin {row.name} {corner} = {result.margins[(row.name, corner)]:.4f}")
+    binding = min(result.margins, key=result.margins.get)
+    print(f"binding = {binding[0]} {binding[1]}")
+    return 0
+
+
 if __name__ == "__main__":
-    for name in sys.argv[1:] or ARRANGEMENTS:
-        print(study(name))
+    sys.exit(main())
