@@ -262,3 +262,59 @@ def test_doubled_baseline_is_larger(name):
     baseline = optimise.doubled(cell)
     assert baseline.pd_w == 2 * cell.pd_w and baseline.pd_l == cell.pd_l
     assert optimise.area(cell) < optimise.area(baseline)
+
+
+# BENCHES ON NGSPICE
+
+# extracted thin cell in signoff run signoff/pecan.toml at a33f33b: hold SNM, write margin, drv
+EXTRACTED = {
+    "tt_27": (485.0, 345.7, 0.08), "ss_m40": (527.0, 301.9, 0.14), "ss_125": (480.0, 342.7, 0.09),
+    "ff_m40": (479.0, 343.3, 0.08), "ff_125": (429.5, 384.7, 0.10), "sf_m40": (502.0, 274.3, 0.16),
+    "fs_125": (445.0, 419.6, 0.11),
+}
+
+
+@pytest.mark.ngspice
+def test_schematic_within_guard_of_extracted(tmp_path):
+    rows = optimise.constraints()
+    run = optimise.BitcellRun("thin", tmp_path)
+    cell = _cell("thin")
+    point = tuple(getattr(cell, name) for name in optimise.DIMENSIONS)
+    search = Search(optimise.bitcell_space("thin"), rows, run, hardest=optimise.HARDEST, workers=6)
+    smallest, margins = search.check(point)
+    assert search.evaluations == 21
+    assert smallest > 0
+    for column, row in enumerate(rows):
+        for corner in row.corners:
+            figure = search.cache[(point, row.name, corner)]
+            assert abs(figure - EXTRACTED[corner][column]) < optimise.EXTRACTION_GUARD[row.figure]
+
+
+@pytest.mark.ngspice
+def test_failed_ngspice_run_fails_evaluation(tmp_path):
+    corners = {name: ("nokit", 27, 1.2) for name in optimise.corner_table()}
+    rows = optimise.constraints()
+    run = optimise.BitcellRun("thin", tmp_path, corners)
+    cell = _cell("thin")
+    point = tuple(getattr(cell, name) for name in optimise.DIMENSIONS)
+    search = Search(optimise.bitcell_space("thin"), rows, run)
+    smallest, margins = search.check(point)
+    assert smallest is None
+    assert search.evaluations == 1
+    assert list(margins.values()) == [None]
+
+
+def test_garbled_bench_output_fails_evaluation(tmp_path):
+    (tmp_path / "hold_q.txt").write_text("0.0 1.2\n0.005 garbled\n")
+    (tmp_path / "hold_qb.txt").write_text("")
+    search = Search(TOY, [GAIN, LEAK], lambda point, row, corner: optimise._hold(tmp_path))
+    smallest, _ = search.check((0, 0, 0))
+    assert smallest is None
+    assert search.evaluations == 1
+
+
+def test_guard_moves_limits_inwards():
+    rows = {row.name: row for row in optimise.guarded(optimise.constraints())}
+    assert rows["hold_snm"].limit == 255
+    assert rows["write_margin"].limit == 205
+    assert rows["drv"].limit == pytest.approx(0.59)
