@@ -3,8 +3,8 @@ import heapq
 import math
 import os
 import shutil
-import tempfile
 import sys
+import tempfile
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, fields, replace
@@ -29,7 +29,7 @@ SEED = 11
 BUDGET = 2000  # ngspice evaluations for the whole search
 TRIES = 24  # candidates tried for feasibility in one level
 POLISH = 200  # evaluations the margin search may spend in one level
-RESTARTS = 4
+RESTARTS = 4  # rounds of the margin search in one level
 POPULATION = 3  # differential evolution members per free dimension
 SAME = 1e-6  # um2, areas closer than this are one level
 FAILED = 1e3  # objective of a failed candidate, worse than any margin
@@ -78,11 +78,11 @@ def bitcell_space(arrangement):
     if arrangement not in ARRANGEMENTS:
         raise OptimiseError(f"arrangement = {arrangement!r} is none of {', '.join(ARRANGEMENTS)}")
 
-    def measure(point):
-        return area(Bitcell8T(**dict(zip(DIMENSIONS, point)), arrangement=arrangement))
+    def drawn_area(point):
+        return area(bitcell(point, arrangement))
 
     grids = tuple(WIDTHS if name.endswith("_w") else LENGTHS for name in DIMENSIONS)
-    return Space(DIMENSIONS, grids, measure)
+    return Space(DIMENSIONS, grids, drawn_area)
 
 
 def bitcell(point, arrangement):
@@ -557,6 +557,32 @@ def search(arrangement, work, budget=BUDGET, workers=None, count=8):
     return engine.solve(levels(space, bitcell_start(), count)), rows
 
 
+def one_at_a_time(work, workers=None):
+    """Smallest guarded margin and its row and corner for the minimum devices and for each width at 0.15 um and
+    each length at 0.26 um alone. The schematic does not depend on the arrangement, so neither do these."""
+    rows = guarded(constraints())
+    workers = workers or len(os.sched_getaffinity(0))
+    run = BitcellRun("thin", work)
+    base = bitcell(bitcell_space("thin").values(bitcell_start()), "thin")
+    changes = [("minimum devices", {})] + [
+        (f"{name} = {rules.MIN_W if name.endswith('_w') else MAX_L:g}",
+         {name: rules.MIN_W if name.endswith("_w") else MAX_L}) for name in DIMENSIONS]
+    lines = []
+    for label, change in changes:
+        cell = replace(base, **change)
+        point = tuple(getattr(cell, name) for name in DIMENSIONS)
+        engine = Search(bitcell_space("thin"), rows, run, hardest=HARDEST, workers=workers)
+        engine.prefetch(point, engine.order())
+        smallest_margin, margins = engine.check(point)
+        known = {key: value for key, value in margins.items() if value is not None}
+        if not known:
+            lines.append(f"{label}: failed run")
+            continue
+        row, corner = min(known, key=known.get)
+        lines.append(f"{label}: smallest margin {known[(row, corner)]:.4f} at {row} {corner}")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pecan.optimise")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -566,7 +592,13 @@ def main(argv=None):
     search_command.add_argument("arrangement", choices=ARRANGEMENTS)
     search_command.add_argument("--budget", type=int, default=BUDGET, help="ngspice evaluations")
     search_command.add_argument("--work", type=Path, default=ROOT / "build" / "search")
+    bind_command = commands.add_parser("bind", help="binding row of the minimum devices and of one change each")
+    bind_command.add_argument("--work", type=Path, default=ROOT / "build" / "search")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "bind":
+        print(one_at_a_time(arguments.work / "bind"))
+        return 0
 
     if arguments.command == "study":
         for name in arguments.arrangement or ARRANGEMENTS:
