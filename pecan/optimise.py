@@ -554,7 +554,12 @@ def search(arrangement, work, budget=BUDGET, workers=None, count=8):
     rows = guarded(constraints())
     workers = workers or len(os.sched_getaffinity(0))
     engine = Search(space, rows, BitcellRun(arrangement, work), budget=budget, hardest=HARDEST, workers=workers)
-    return engine.solve(levels(space, bitcell_start(), count)), rows
+    result = engine.solve(levels(space, bitcell_start(), count))
+    figures = {}
+    if result.point is not None:
+        figures = {(row.name, corner): engine.cache[(result.point, row.name, corner)]
+                   for row in rows for corner in row.corners}
+    return result, rows, figures
 
 
 def one_at_a_time(work, workers=None):
@@ -592,6 +597,7 @@ def main(argv=None):
     search_command.add_argument("arrangement", choices=ARRANGEMENTS)
     search_command.add_argument("--budget", type=int, default=BUDGET, help="ngspice evaluations")
     search_command.add_argument("--work", type=Path, default=ROOT / "build" / "search")
+    search_command.add_argument("--record", type=Path, help="CSV of the chosen sizing's figures and margins")
     bind_command = commands.add_parser("bind", help="binding row of the minimum devices and of one change each")
     bind_command.add_argument("--work", type=Path, default=ROOT / "build" / "search")
     arguments = parser.parse_args(argv)
@@ -605,7 +611,7 @@ def main(argv=None):
             print(study(name))
         return 0
 
-    result, rows = search(arguments.arrangement, arguments.work / arguments.arrangement, arguments.budget)
+    result, rows, figures = search(arguments.arrangement, arguments.work / arguments.arrangement, arguments.budget)
     print(f"status = {result.status}")
     print(f"evaluations = {result.evaluations}")
     print(f"levels_visited = {result.levels}")
@@ -620,6 +626,12 @@ def main(argv=None):
             print(f"margin {row.name} {corner} = {result.margins[(row.name, corner)]:.4f}")
     binding = min(result.margins, key=result.margins.get)
     print(f"binding = {binding[0]} {binding[1]}")
+    if arguments.record:
+        lines = ["row,corner,figure,guarded_limit,margin"]
+        lines += [f"{row.name},{corner},{figures[(row.name, corner)]:g},{row.limit:g},"
+                  f"{result.margins[(row.name, corner)]:.4f}" for row in rows for corner in row.corners]
+        arguments.record.parent.mkdir(parents=True, exist_ok=True)
+        arguments.record.write_text("\n".join(lines) + "\n")
     return 0
 
 
