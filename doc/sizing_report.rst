@@ -537,11 +537,80 @@ Outside the flat runs in the tables every 5 nm step changes the area, so the lev
 
 The baseline of all widths doubled (0.60 um, lengths kept) measures 1.53 x 5.975 um (9.14175 um2) in the thin cell against 6.8544 um2 for the committed sizing. In the rows cell it is 2.55 x 3.935 um (10.03425 um2) against 7.76475 um2. The committed sizing is therefore smaller in both, and a test checks it.
 
-The minimum devices of the plan are the least-area point, with every width at the contacted Activ height (0.30 um) and every length at 0.13 um. Which row binds first when a device shrinks or a length grows has not been evaluated, because the feasibility function on ngspice is not written yet, and no search over the ten dimensions has been run.
+The minimum devices of the plan are the least-area point, with every width at the contacted Activ height (0.30 um) and every length at 0.13 um.
+
+Search on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The search has been run on the schematic netlist with the product's hold, write and retention decks and their post scripts, one ngspice run per figure and corner. Each limit is moved inwards by a guard band for extraction: 5 mV on hold SNM and write margin, and 0.01 V (one step of the retention bench) on drv. On the committed thin cell the schematic figures agreed with the extracted figures of a33f33b exactly in hold SNM and drv, and within 0.5 mV in write margin, and a test checks this at all seven corners. The hardest corner of each row is run first, so a failing candidate costs one run, and the other corners of a candidate then run in parallel on the cores given.
+
+Both searches stopped at the smallest level, which holds a feasible sizing. The runs were ``python -m pecan.optimise search <arrangement> --budget 1000 --record runs/search_<arrangement>.csv`` at commit ed026b6, on six cores, and the CSV files hold the figures and margins at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arrangement
+     - area (um2)
+     - sizing found
+     - smallest margin
+     - binding row
+     - evaluations
+     - time (s)
+   * - thin
+     - 6.8544
+     - pu_l 0.155 and ra_l 0.17 um, the rest at the minimum devices
+     - 0.461
+     - write_margin at sf_m40 (299.5 mV)
+     - 231
+     - 103
+   * - rows
+     - 7.76475
+     - ra_w 0.15 um, the rest at the minimum devices
+     - 0.338
+     - write_margin at sf_m40 (274.3 mV)
+     - 231
+     - 78
+
+In the thin cell the pull-up length is flat up to 0.155 um, and the longer pull-up raises the write margin at sf_m40 from 274.3 to 299.5 mV at no cost in area. The rows cell has no such room, so the search keeps the minimum devices there. Note that the read stack (rd and ra) is chosen freely inside a level, because the 16-cell column read row is not in the constraint set yet. The sizings found are therefore not committed.
+
+To find the row that binds first, we ran the minimum devices and then each width at 0.15 um or each length at 0.26 um alone, with ``python -m pecan.optimise bind`` at commit 699c44e (the schematic figures do not depend on the arrangement). Smallest margins are against the guarded limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change from the minimum devices
+     - smallest margin
+     - binding row
+   * - none
+     - 0.338
+     - write_margin at sf_m40
+   * - ax_w 0.15
+     - 0.192
+     - write_margin at sf_m40
+   * - pd_l 0.26
+     - 0.268
+     - write_margin at sf_m40
+   * - rd_l 0.26
+     - 0.335
+     - write_margin at sf_m40
+   * - pd_w 0.15
+     - 0.356
+     - write_margin at sf_m40
+   * - pu_w 0.15
+     - 0.511
+     - write_margin at sf_m40
+   * - ax_l 0.26
+     - 0.578
+     - write_margin at sf_m40
+   * - pu_l 0.26
+     - 0.649
+     - hold_snm at ff_125
+
+The rd_w, ra_w and ra_l changes leave the margin at 0.338. Write margin at sf_m40 binds first for every change except a longer pull-up, where hold SNM at ff_125 binds. None of these single changes fails a row. The mismatch rows were not run.
 
 Next steps
 ----------
 
-- The feasibility function of the sizing search on ngspice, and the search itself, which will trade the start point against the write margin and retention rows.
+- The 16-cell column read row in the search, the mismatch rows on its final candidates, and the tool writing ``sizing/bitcell_8t.toml``.
 - The empty corner under the right half of the storage row of the ``rows`` cell could take the read stack, which would shorten it further.
 - The array's repeat pitch with contacts shared between neighbours (4.70 um2 in route a) is smaller than the lone cell that signoff measures, so the array's area per bit can be lower than the bitcell row shows.
