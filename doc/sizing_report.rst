@@ -451,7 +451,7 @@ Area study
 
 The sizing search takes its objective from ``pecan.optimise.area``, which is the width times the height of the layout plan for either arrangement. Nothing is drawn or simulated. The plan's frame is the bounding box that signoff measures as ``bitcell_8t.area_um2``, and a test compares the two on the built GDS for the committed and the second sizing of each arrangement. A sizing that the plan cannot draw has no area.
 
-The figures below come from ``python -m pecan.optimise`` at commit 3d7e739. Each dimension was stepped over its whole grid (widths 0.15 to 0.60 um, lengths 0.13 to 0.26 um, 5 nm steps) with the other nine held at the least-area point. In both arrangements that point has every width at 0.30 um and every length at 0.13 um, which is the committed start point.
+The figures below come from ``python -m pecan.optimise study`` at commit ed026b6. Each dimension was stepped over its whole grid (widths 0.15 to 0.60 um, lengths 0.13 to 0.26 um, 5 nm steps) with the other nine held at the least-area point. In both arrangements that point has every width at 0.30 um and every length at 0.13 um, which is the committed start point.
 
 Thin cell
 ~~~~~~~~~
@@ -542,7 +542,7 @@ The minimum devices of the plan are the least-area point, with every width at th
 Search on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The search has been run on the schematic netlist with the product's hold, write and retention decks and their post scripts, one ngspice run per figure and corner. Each limit is moved inwards by a guard band for extraction: 5 mV on hold SNM and write margin, and 0.01 V (one step of the retention bench) on drv. On the committed thin cell the schematic figures agreed with the extracted figures of a33f33b exactly in hold SNM and drv, and within 0.5 mV in write margin, and a test checks this at all seven corners. The hardest corner of each row is run first, so a failing candidate costs one run, and the other corners of a candidate then run in parallel on the cores given.
+The search has been run on the schematic netlist with the product's hold, write and retention decks and their post scripts, one ngspice run per figure and corner. Each limit is moved inwards by a guard band for extraction: 5 mV on hold SNM and write margin, and 0.01 V (one step of the retention bench) on drv. On the committed thin cell the schematic figures agreed with the extracted figures of a33f33b exactly in hold SNM and drv, and within 0.5 mV in write margin. A test checks that they stay within the guard band at all seven corners. The hardest corner of each row is run first, so a failing candidate costs one run, and the other corners of a candidate then run in parallel on the cores given.
 
 Both searches stopped at the smallest level, which holds a feasible sizing. The runs were ``python -m pecan.optimise search <arrangement> --budget 1000 --record runs/search_<arrangement>.csv`` at commit ed026b6, on six cores, and the CSV files hold the figures and margins at every corner.
 
