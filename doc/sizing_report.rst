@@ -4,7 +4,7 @@ Sizing report
 Start point
 -----------
 
-The committed sizing of ``bitcell_8t`` is a hand start point for the first layout. It is not an optimiser result, and no search over the ten dimensions has been run yet.
+The committed sizing of ``bitcell_8t`` is a hand start point for the first layout, not an optimiser result. The sizing tool's search has been run on the schematic (Search on the schematic, below), but its sizings are not committed, because the 16-cell column read is not yet among its constraints.
 
 .. list-table::
    :header-rows: 1
