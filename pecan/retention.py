@@ -1,7 +1,5 @@
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -73,9 +71,8 @@ def drv(lobes):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not str(folder) or not folder.is_dir():
-        print("pecan.retention: no run folder (give one or set SIGNOFF_DIR)", file=sys.stderr)
+    folder = snm.run_folder(argv, "pecan.retention")
+    if folder is None:
         return 1
     try:
         lobes = lobes_by_level(read_steps(folder / FORCED_Q), read_steps(folder / FORCED_QB))

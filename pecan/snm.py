@@ -108,11 +108,20 @@ def snm(q_forced, qb_forced):
     return min(lobes(q_forced, qb_forced))
 
 
+def run_folder(argv, program):
+    """The run folder of a post script: its argument, or else SIGNOFF_DIR; None, with a message, when
+    neither names a folder."""
+    name = argv[0] if argv else os.environ.get("SIGNOFF_DIR", "")
+    if not name or not Path(name).is_dir():
+        print(f"{program}: no run folder (give one or set SIGNOFF_DIR)", file=sys.stderr)
+        return None
+    return Path(name)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not str(folder) or not folder.is_dir():
-        print("pecan.snm: no run folder (give one or set SIGNOFF_DIR)", file=sys.stderr)
+    folder = run_folder(argv, "pecan.snm")
+    if folder is None:
         return 1
     try:
         value = snm(read_curve(folder / FORCED_Q), read_curve(folder / FORCED_QB))

@@ -1,6 +1,4 @@
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -61,9 +59,8 @@ def margin(path):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not str(folder) or not folder.is_dir():
-        print("pecan.trip: no run folder (give one or set SIGNOFF_DIR)", file=sys.stderr)
+    folder = snm.run_folder(argv, "pecan.trip")
+    if folder is None:
         return 1
     try:
         value = margin(folder / CURVES)

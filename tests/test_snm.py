@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pecan import netlist, params, snm
+from pecan import netlist, params, retention, snm, trip
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -169,3 +169,19 @@ wrdata flip.txt v(Q)-v(QB)
     # Q low is held by the upper left lobe, Q high by the lower right one
     assert flips[0] == pytest.approx(upper, abs=0.01)
     assert flips[1] == pytest.approx(lower, abs=0.01)
+
+
+
+def test_no_folder_named_fails(monkeypatch, tmp_path):
+    # good curves in the working folder must not be read when no run folder is named
+    _write(tmp_path, snm.FORCED_Q, _curve_text(_step(0.5)))
+    _write(tmp_path, snm.FORCED_QB, _curve_text(_step(0.7)))
+    monkeypatch.chdir(tmp_path)
+    for value in (None, ""):
+        if value is None:
+            monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+        else:
+            monkeypatch.setenv("SIGNOFF_DIR", value)
+        for program in (snm, trip, retention):
+            assert program.main([]) == 1, program.__name__
+    assert snm.main([str(tmp_path)]) == 0
