@@ -414,8 +414,12 @@ The README's two commands were each run alone on a fresh clone with an empty HOM
      - 2026-12-25
      - 61 s, 363 tests and 13 expected failures
      - 275 s, with the thin cell committed and the rows and second sizings as variants
+   * - 3dd25a9
+     - 2026-12-25
+     - 90 s, 398 tests and 13 expected failures
+     - 316 s, with the area study and the search tests
 
-Each run made ``build/venv`` from ``requirements.txt`` and downloaded the pip packages, because an empty HOME has no pip cache. In the second row most of the added time is the offset bench in signoff (five corners of 40 samples) and the ngspice tests of the offset and bitline benches. The plan's CI limit is 60 minutes on 2 cores.
+Each run made ``build/venv`` from ``requirements.txt`` and downloaded the pip packages, because an empty HOME has no pip cache. From the second row on, most of the added time is the offset bench in signoff (five corners of 40 samples) and the ngspice tests of the offset and bitline benches. The plan's CI limit is 60 minutes on 2 cores.
 
 Thin arrangement with shared edges
 ----------------------------------
