@@ -20,3 +20,13 @@ def gates(cell):
         kind = "pmos" if any(p.contain(centre) for p in psd) else "nmos"
         found.append((kind, round(y1 - y0, 4), round(x1 - x0, 4)))
     return Counter(found)
+
+
+def boundary_box(cell):
+    """The single boundary shape, which must start at the origin and enclose every shape of the cell."""
+    boundary = layer(cell, rules.BOUNDARY)
+    assert len(boundary) == 1
+    box = tuple(round(value, 4) for corner in boundary[0].bounding_box() for value in corner)
+    assert box[:2] == (0, 0)
+    assert tuple(round(value, 4) for corner in cell.bounding_box() for value in corner) == box
+    return box

@@ -8,7 +8,7 @@ import pytest
 from pecan import lef, netlist, params, rules
 from pecan.layout import sae_delay, wordline_driver
 from pecan.layout.drawing import LayoutError
-from drawn import gates as _gates, layer as _layer
+from drawn import boundary_box, gates as _gates, layer as _layer
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDERS = {"committed": ROOT / "sizing", "second": ROOT / "tests" / "cases" / "sizing_second"}
@@ -65,12 +65,7 @@ def test_every_coordinate_on_grid(cls, sizing):
 @pytest.mark.parametrize("cls, sizing", CASES, ids=IDS)
 def test_bounding_box_is_boundary(cls, sizing):
     cell = DRAWERS[cls].draw(_load(cls, sizing)).cell
-    boundary = _layer(cell, rules.BOUNDARY)
-    assert len(boundary) == 1
-    (x0, y0), (x1, y1) = boundary[0].bounding_box()
-    assert (round(x0, 4), round(y0, 4)) == (0, 0)
-    (a, b), (c, d) = cell.bounding_box()
-    assert (round(a, 4), round(b, 4), round(c, 4), round(d, 4)) == (0, 0, round(x1, 4), round(y1, 4))
+    boundary_box(cell)
 
 
 @pytest.mark.parametrize("cls, sizing", CASES, ids=IDS)

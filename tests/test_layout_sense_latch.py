@@ -10,6 +10,8 @@ from pecan.__main__ import build
 from pecan.layout import sense_latch
 from pecan.layout.drawing import LayoutError
 
+from drawn import boundary_box
+
 ROOT = Path(__file__).resolve().parent.parent
 SIZINGS = [ROOT / "sizing" / "sense_latch.toml", ROOT / "tests" / "cases" / "sizing_second" / "sense_latch.toml"]
 IDS = ["committed", "second"]
@@ -119,12 +121,7 @@ def test_every_coordinate_on_grid(sizing):
 def test_bounding_box_is_boundary(sizing):
     cell = _load(sizing)
     plan = sense_latch.Plan(cell)
-    drawing = sense_latch.draw(cell).cell
-    boundary = _layer(drawing, rules.BOUNDARY)
-    assert len(boundary) == 1
-    assert _box(boundary[0]) == (0, 0, plan.width, plan.height)
-    (x0, y0), (x1, y1) = drawing.bounding_box()
-    assert (round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4)) == (0, 0, plan.width, plan.height)
+    assert boundary_box(sense_latch.draw(cell).cell) == (0, 0, plan.width, plan.height)
 
 
 @pytest.mark.parametrize("sizing", SIZINGS, ids=IDS)

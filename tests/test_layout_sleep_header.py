@@ -10,7 +10,7 @@ import pytest
 from pecan import netlist, params, rules
 from pecan.layout import sleep_header
 from pecan.layout.drawing import LayoutError
-from drawn import gates as _gates, layer as _layer
+from drawn import boundary_box, gates as _gates, layer as _layer
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZINGS = [ROOT / "sizing" / "sleep_header.toml", ROOT / "tests" / "cases" / "sizing_second" / "sleep_header.toml"]
@@ -82,12 +82,7 @@ def test_every_coordinate_on_grid(sizing):
 @pytest.mark.parametrize("sizing", SIZINGS, ids=["committed", "second"])
 def test_bounding_box_is_boundary(sizing):
     cell = sleep_header.draw(params.load(params.SleepHeader, sizing)).cell
-    boundary = _layer(cell, rules.BOUNDARY)
-    assert len(boundary) == 1
-    (x0, y0), (x1, y1) = boundary[0].bounding_box()
-    assert (round(x0, 4), round(y0, 4)) == (0, 0)
-    (a, b), (c, d) = cell.bounding_box()
-    assert (round(a, 4), round(b, 4), round(c, 4), round(d, 4)) == (0, 0, round(x1, 4), round(y1, 4))
+    boundary_box(cell)
 
 
 @pytest.mark.parametrize("sizing", SIZINGS, ids=["committed", "second"])

@@ -8,7 +8,7 @@ from pecan import netlist, params, rules
 from pecan.layout import write_driver
 from pecan.layout.bitcell import CONTACTED
 from pecan.layout.drawing import LayoutError, down
-from drawn import gates as _gates, layer as _layer
+from drawn import boundary_box, gates as _gates, layer as _layer
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZINGS = [ROOT / "sizing" / "write_driver.toml", ROOT / "tests" / "cases" / "sizing_second" / "write_driver.toml"]
@@ -76,12 +76,7 @@ def test_every_coordinate_on_grid(sizing):
 def test_bounding_box_is_the_boundary(sizing):
     plan = write_driver.Plan(_load(sizing))
     cell = write_driver.draw(plan.cell).cell
-    boundary = _layer(cell, rules.BOUNDARY)
-    assert len(boundary) == 1
-    box = tuple(round(value, 4) for corner in boundary[0].bounding_box() for value in corner)
-    assert box == (0, 0, plan.width, plan.height)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    assert (round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4)) == box
+    assert boundary_box(cell) == (0, 0, plan.width, plan.height)
 
 
 @pytest.mark.parametrize("sizing", SIZINGS, ids=["committed", "second"])
