@@ -14,7 +14,7 @@ import numpy as np
 from scipy.optimize import differential_evolution
 from scipy.stats import qmc
 
-from pecan import netlist, retention, rules, snm, spice, trip
+from pecan import devices, netlist, retention, rules, snm, spice, trip
 from pecan.layout import arrangement as layout
 from pecan.layout.bitcell import CONTACTED
 from pecan.layout.drawing import LayoutError
@@ -266,15 +266,6 @@ READERS = {"hold.snm_mv": ("hold.sp", _hold), "write.wl_margin_mv": ("write.sp",
            "retention.drv_v": ("retention.sp", _retention)}
 
 
-def corner_table(path=LIMITS):
-    try:
-        with Path(path).open("rb") as handle:
-            document = tomllib.load(handle)
-        return {entry["name"]: (entry["process"], entry["temp"], entry["vdd"]) for entry in document["corner"]}
-    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
-        raise OptimiseError(f"{path}: cannot read the corners ({error})") from error
-
-
 def deck(cell, figure, corner, corners):
     """The product's bench deck for one figure at one corner, on the schematic netlist of the cell."""
     name, _ = READERS[figure]
@@ -284,7 +275,7 @@ def deck(cell, figure, corner, corners):
 
 
 def measure(cell, figure, corner, folder, corners=None):
-    corners = corner_table() if corners is None else corners
+    corners = devices.corners() if corners is None else corners
     folder = Path(folder)
     spice.run(deck(cell, figure, corner, corners), folder)
     return READERS[figure][1](folder)
@@ -310,7 +301,7 @@ class BitcellRun:
     def __init__(self, arrangement, work, corners=None):
         self.arrangement = arrangement
         self.work = Path(work)
-        self.corners = corner_table() if corners is None else corners
+        self.corners = devices.corners() if corners is None else corners
 
     def __call__(self, point, row, corner):
         self.work.mkdir(parents=True, exist_ok=True)

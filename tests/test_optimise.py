@@ -6,7 +6,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from pecan import optimise, params
+from pecan import devices, optimise, params
 from pecan.layout import arrangement
 from pecan.optimise import Level, OptimiseError, Row, Search, Space
 
@@ -292,7 +292,7 @@ def test_schematic_within_guard_of_extracted(tmp_path):
 
 @pytest.mark.ngspice
 def test_failed_ngspice_run_fails_evaluation(tmp_path):
-    corners = {name: ("nokit", 27, 1.2) for name in optimise.corner_table()}
+    corners = {name: ("nokit", 27, 1.2) for name in devices.corners()}
     rows = optimise.constraints()
     run = optimise.BitcellRun("thin", tmp_path, corners)
     cell = _cell("thin")
