@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 SECOND := build/second
 ROWS := build/rows
 
-.PHONY: all views second rows test signoff devices clean
+.PHONY: all views second rows test signoff devices size clean
 
 all: views
 
@@ -24,6 +24,11 @@ second: $(VENV)/.installed
 # device parameters of the hand equations, committed in pecan/devices.toml
 devices: $(VENV)/.installed
 	$(PYTHON) -m pecan.devices
+
+# the bitcell sizing of least drawn area, written to sizing/bitcell_8t.toml with its record under runs/;
+# a design step, not run by CI
+size: $(VENV)/.installed
+	$(PYTHON) -m pecan size
 
 # the first arrangement, kept for comparison and signed off in drc and lvs as a variant
 rows: $(VENV)/.installed

@@ -81,13 +81,13 @@ MACRO bitcell_8t
       RECT 0.395 1.655 0.655 1.815 ;
       RECT 0.445 1.735 0.605 2.105 ;
       RECT 0.445 2.025 0.765 2.185 ;
-      RECT 0.480 4.155 0.885 4.380 ;
-      RECT 0.560 2.025 0.820 2.185 ;
+      RECT 0.480 4.160 0.895 4.380 ;
+      RECT 0.535 2.025 0.795 2.185 ;
       RECT 0.635 0.365 0.895 0.525 ;
       RECT 0.635 2.945 0.895 3.105 ;
       RECT 0.685 0.445 0.845 1.445 ;
       RECT 0.685 2.025 0.845 3.025 ;
-      RECT 0.710 1.285 0.970 1.445 ;
+      RECT 0.735 1.285 0.995 1.445 ;
       RECT 0.765 1.285 1.085 1.445 ;
       RECT 0.875 1.655 1.135 1.815 ;
       RECT 0.925 1.365 1.085 1.735 ;

@@ -1,5 +1,6 @@
 import argparse
 import sys
+import time
 from pathlib import Path
 
 from pecan import lef, netlist, params
@@ -57,7 +58,15 @@ def main(argv=None):
     command = commands.add_parser("build", help="write SPICE, GDS and LEF of every cell")
     command.add_argument("--sizing", type=Path, default=ROOT / "sizing")
     command.add_argument("--out", type=Path, default=ROOT / "build")
+    size_command = commands.add_parser("size", help="search the least-area bitcell sizing and write it")
+    size_command.add_argument("--work", type=Path, default=ROOT / "build" / "size", help="run folders")
+    size_command.add_argument("--workers", type=int, help="ngspice runs side by side (default: the cores given)")
+    size_command.add_argument("--sizing", type=Path, default=ROOT / "sizing")
+    size_command.add_argument("--runs", type=Path, default=ROOT / "runs")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "size":
+        return size(arguments)
 
     try:
         written, plan = build(arguments.sizing, arguments.out)
@@ -68,6 +77,25 @@ def main(argv=None):
         print(path)
     print(f"bitcell_8t ({arguments.sizing.name}, {plan.cell.arrangement}) {plan.width:.3f} x {plan.height:.3f} um"
           f" = {plan.width * plan.height:.4f} um2")
+    return 0
+
+
+def size(arguments):
+    from pecan import optimise
+
+    begun = time.monotonic()
+    try:
+        outcome = optimise.size(arguments.work, arguments.workers)
+    except optimise.OptimiseError as error:
+        print(f"pecan size: {error}", file=sys.stderr)
+        return 1
+    for path in optimise.write(outcome, arguments.sizing, arguments.runs):
+        print(path)
+    print((arguments.runs / "size.txt").read_text(), end="")
+    print(f"time: {time.monotonic() - begun:.0f} s")
+    if outcome.status != "feasible":
+        print(f"pecan size: {outcome.status}; no sizing written", file=sys.stderr)
+        return 1
     return 0
 
 

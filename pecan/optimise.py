@@ -14,7 +14,7 @@ import numpy as np
 from scipy.optimize import differential_evolution
 from scipy.stats import qmc
 
-from pecan import devices, netlist, retention, rules, snm, spice, trip
+from pecan import devices, equations, netlist, params, retention, rules, snm, spice, trip
 from pecan.layout import arrangement as layout
 from pecan.layout.bitcell import CONTACTED
 from pecan.layout.drawing import LayoutError
@@ -22,7 +22,9 @@ from pecan.params import ARRANGEMENTS, Bitcell8T
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pecan.limits.toml"
-ROWS = ("hold_snm", "write_margin", "drv")  # bitcell rows the search must meet
+CONFIG = ROOT / "signoff" / "pecan.toml"
+SIZING = ROOT / "sizing"
+ROWS = ("hold_snm", "write_margin", "drv")  # bitcell rows of the specification the search must meet
 MAX_W = 0.60  # um
 MAX_L = 0.26  # um
 SEED = 11
@@ -31,6 +33,7 @@ TRIES = 24  # candidates tried for feasibility in one level
 POLISH = 200  # evaluations the margin search may spend in one level
 RESTARTS = 4  # rounds of the margin search in one level
 POPULATION = 3  # differential evolution members per free dimension
+ENDS = 2  # passes over the ends of each free dimension's range after the margin search
 SAME = 1e-6  # um2, areas closer than this are one level
 FAILED = 1e3  # objective of a failed candidate, worse than any margin
 
@@ -129,6 +132,8 @@ def smallest(space, start):
         moved = False
         for dimension in range(len(point)):
             runs = [run for run in _segments(space, point, dimension) if run[2] is not None]
+            if not runs:
+                continue  # no value of this dimension draws with the others where they are
             best = min(runs, key=lambda run: run[2])
             here = space.area(space.values(point))
             if here is None or best[2] < here - SAME:
@@ -138,14 +143,27 @@ def smallest(space, start):
             return tuple(point)
 
 
-def levels(space, start, count=8, visits=4000):
+def least(space, starts):
+    """The least-area point reached from any of the starts (grid indices) by moving one dimension at a time.
+
+    One start alone can stall: from the hand equations' widths of 0.15 um no single width reaches 0.30 um
+    with less area, because the contacted Activ sets the cell's size only when every width there does."""
+    reached = [smallest(space, start) for start in starts]
+    drawn = [(space.area(space.values(point)), index) for index, point in enumerate(reached)
+             if space.area(space.values(point)) is not None]
+    if not drawn:
+        raise OptimiseError("no start reaches a sizing that the plan can draw")
+    return reached[min(drawn)[1]]
+
+
+def levels(space, start, count=8, visits=4000, others=()):
     """The smallest area levels, in increasing order.
 
     The runs of equal area along each dimension at the least-area point are ranked by their area, and the
     lattice of those ranks is walked best first. A member stands for its whole run in each dimension, so the
     level's box can hold points of other areas, and the search checks every point it takes from a box.
     """
-    base = smallest(space, start)
+    base = least(space, (start, *others))
     ranked = [sorted((run for run in runs if run[2] is not None), key=lambda run: run[2])
               for runs in profiles(space, base)]
 
@@ -186,6 +204,22 @@ def bitcell_start():
     return tuple(WIDTHS.index(round(CONTACTED, 4)) if name.endswith("_w") else 0 for name in DIMENSIONS)
 
 
+def indices(space, point):
+    """Grid indices of a point of values; a value off the grid fails."""
+    try:
+        return tuple(grid.index(round(value, 4)) for grid, value in zip(space.grids, point))
+    except ValueError:
+        raise OptimiseError(f"{point} is not on the search grid") from None
+
+
+def hand_start(arrangement, table=None, corners=None):
+    """Grid indices of the hand equations' start sizing (pecan.equations.start_bitcell)."""
+    table = devices.load() if table is None else table
+    corners = devices.corners() if corners is None else corners
+    cell = equations.start_bitcell(table, corners, arrangement=arrangement)
+    return indices(bitcell_space(arrangement), tuple(getattr(cell, name) for name in DIMENSIONS))
+
+
 # CONSTRAINTS
 
 @dataclass(frozen=True)
@@ -206,41 +240,107 @@ class Row:
         return (self.limit - value) / scale
 
 
-def constraints(path=LIMITS, names=ROWS, cell="bitcell_8t"):
+def _document(path):
     path = Path(path)
     try:
         with path.open("rb") as handle:
-            document = tomllib.load(handle)
+            return tomllib.load(handle)
     except OSError as error:
         raise OptimiseError(f"{path}: cannot read the limits ({error})") from error
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise OptimiseError(f"{path}: garbled limits ({error})") from error
 
+
+def _corners(document, path):
     corners = [entry.get("name") for entry in document.get("corner", []) if isinstance(entry, dict)]
     if not corners or not all(isinstance(name, str) for name in corners):
         raise OptimiseError(f"{path}: no complete [[corner]] entries")
+    return corners
 
+
+def _number(value, what, path):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise OptimiseError(f"{path}: {what} has no numeric limit")
+    return float(value)
+
+
+def _one_spec(document, name, path):
+    matches = [spec for spec in document.get("spec", []) if isinstance(spec, dict) and spec.get("name") == name]
+    if len(matches) != 1:
+        raise OptimiseError(f"{path}: expected one row {name}, found {len(matches)}")
+    return matches[0]
+
+
+def _sense(spec, name, path):
+    senses = [sense for sense in ("min", "max") if sense in spec]
+    if len(senses) != 1:
+        raise OptimiseError(f"{path}: row {name} needs exactly one of min and max")
+    if not isinstance(spec.get("figure"), str):
+        raise OptimiseError(f"{path}: row {name} has no figure")
+    return senses[0], _number(spec[senses[0]], f"row {name}", path)
+
+
+def constraints(path=LIMITS, names=ROWS, cell="bitcell_8t"):
+    document = _document(path)
+    corners = _corners(document, path)
     rows = []
     for name in names:
-        matches = [spec for spec in document.get("spec", []) if isinstance(spec, dict) and spec.get("name") == name]
-        if len(matches) != 1:
-            raise OptimiseError(f"{path}: expected one row {name}, found {len(matches)}")
-        spec = matches[0]
+        spec = _one_spec(document, name, path)
         if spec.get("cell") != cell or spec.get("stretch") or "samples" in spec:
             raise OptimiseError(f"{path}: row {name} is not a binding row of {cell}")
-        senses = [sense for sense in ("min", "max") if sense in spec]
-        if len(senses) != 1:
-            raise OptimiseError(f"{path}: row {name} needs exactly one of min and max")
-        limit = spec[senses[0]]
-        if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not math.isfinite(limit):
-            raise OptimiseError(f"{path}: row {name} has no numeric limit")
-        if not isinstance(spec.get("figure"), str):
-            raise OptimiseError(f"{path}: row {name} has no figure")
+        sense, limit = _sense(spec, name, path)
         own = spec.get("corners", corners)
         if not isinstance(own, list) or not own or any(corner not in corners for corner in own):
             raise OptimiseError(f"{path}: row {name} names corners that are not defined")
-        rows.append(Row(name, spec["figure"], senses[0], float(limit), tuple(own)))
+        rows.append(Row(name, spec["figure"], sense, limit, tuple(own)))
     return rows
+
+
+# COLUMN READ
+# The read stack of one cell discharges a read bitline loaded by sixteen cells, and the swing it reaches in a
+# share of the access row must exceed the goal swing_to_offset times the sense latch's offset.
+
+READ_SHARE = 0.25  # of the access row for the bitline; the rest is the word line, SAE chain, latch and output
+# largest |mean +- 3 sigma| of the offset bench, 40 samples at five corners on the extracted latch, in
+# signoff run signoff/pecan.toml at commit 19751d7 (-10.2 to 20.3 mV)
+OFFSET_3SIGMA_MV = 20.3
+SWING_GOAL = "swing_to_offset"
+# The schematic holds no drain junction or wire, so each cell adds its read access drain and RBL wire from the
+# drawn plan (pecan.equations), scaled so that the 16-row bitline matches extraction on the committed cell:
+# c_rbl_ff of the bitline bench was 17.2 fF on the extracted cells (signoff sim at d80b7e0) and 4.35 fF on the
+# schematic at tt_27, and the plan gave 0.629 fF a cell, so 12.85 fF / (16 x 0.629 fF).
+EXTRACTED_RBL_FF = 17.2
+SCHEMATIC_RBL_FF = 4.35
+PLANNED_CELL_FF = 0.6297
+WIRING_SCALE = (EXTRACTED_RBL_FF - SCHEMATIC_RBL_FF) / (equations.ROWS * PLANNED_CELL_FF)
+VREF_RATIO = 0.5  # start value of the reference, which here only biases the latch inputs
+
+
+def column_row(path=LIMITS):
+    """The 16-cell column read as a row of the search, with the time the bitline is given, in s."""
+    document = _document(path)
+    corners = _corners(document, path)
+    goals = [goal for goal in document.get("goal", []) if isinstance(goal, dict) and goal.get("figure") == SWING_GOAL]
+    if len(goals) != 1 or "min" not in goals[0]:
+        raise OptimiseError(f"{path}: expected one goal {SWING_GOAL} with a min")
+    ratio = _number(goals[0]["min"], f"goal {SWING_GOAL}", path)
+    access = _one_spec(document, "read_access", path)
+    sense, limit = _sense(access, "read_access", path)
+    if sense != "max" or limit <= 0:
+        raise OptimiseError(f"{path}: row read_access needs a positive max")
+    return Row("column_read", "column.swing_mv", "min", ratio * OFFSET_3SIGMA_MV, tuple(corners)), \
+        READ_SHARE * limit * 1e-9
+
+
+def cell_load(cell, nmos):
+    """Drain junction and wire of one cell on RBL, in F, from the drawn plan and scaled to extraction."""
+    return WIRING_SCALE * (equations.rbl_junction(cell, nmos) + equations.rbl_wire(cell))
+
+
+def search_rows(path=LIMITS):
+    """Every row the search meets, with its guard band: the specification's bitcell rows and the column read."""
+    column, _ = column_row(path)
+    return guarded(constraints(path) + [column])
 
 
 # BENCHES ON NGSPICE
@@ -248,66 +348,84 @@ def constraints(path=LIMITS, names=ROWS, cell="bitcell_8t"):
 BENCHES = ROOT / "benches"
 
 
-def _hold(folder):
+def _hold(folder, log):
     return 1000 * snm.snm(snm.read_curve(folder / snm.FORCED_Q), snm.read_curve(folder / snm.FORCED_QB))
 
 
-def _write(folder):
+def _write(folder, log):
     return trip.margin(folder / trip.CURVES)
 
 
-def _retention(folder):
+def _retention(folder, log):
     q_steps = retention.read_steps(folder / retention.FORCED_Q)
     qb_steps = retention.read_steps(folder / retention.FORCED_QB)
     return retention.drv(retention.lobes_by_level(q_steps, qb_steps))
 
 
+def _column(folder, log):
+    return spice.figure(log, "swing_mv")
+
+
 READERS = {"hold.snm_mv": ("hold.sp", _hold), "write.wl_margin_mv": ("write.sp", _write),
-           "retention.drv_v": ("retention.sp", _retention)}
+           "retention.drv_v": ("retention.sp", _retention), "column.swing_mv": ("column.sp", _column)}
 
 
-def deck(cell, figure, corner, corners):
-    """The product's bench deck for one figure at one corner, on the schematic netlist of the cell."""
+def periphery(name):
+    return params.load(params.CELLS[name], SIZING / f"{name}.toml")
+
+
+def deck(cell, figure, corner, corners, seed=None):
+    """The product's bench deck for one figure at one corner, on the schematic netlist of the cell; a seed
+    selects the kit's mismatch models."""
     name, _ = READERS[figure]
     title, body = (BENCHES / name).read_text().split("\n", 1)
     process, temp, vdd = corners[corner]
-    return spice.header(f"{title} at {corner}", corner=process, temp=temp, vdd=vdd) + netlist.subcircuit(cell) + body
+    text = spice.header(f"{title} at {corner}", corner=process, temp=temp, vdd=vdd, seed=seed)
+    if figure == "column.swing_mv":
+        _, read_time = column_row()
+        load = cell_load(cell, devices.load()[corner]["nmos"])
+        text += f".param c_cell = {load:.6e} t_read = {read_time:.6e} vref_ratio = {VREF_RATIO}\n"
+        text += netlist.subcircuit(periphery("sense_latch")) + netlist.subcircuit(periphery("write_driver"))
+    return text + netlist.subcircuit(cell) + body
 
 
-def measure(cell, figure, corner, folder, corners=None):
+def measure(cell, figure, corner, folder, corners=None, seed=None):
     corners = devices.corners() if corners is None else corners
     folder = Path(folder)
-    spice.run(deck(cell, figure, corner, corners), folder)
-    return READERS[figure][1](folder)
+    log = spice.run(deck(cell, figure, corner, corners, seed), folder)
+    return READERS[figure][1](folder, log)
 
 
 # The search runs on the schematic netlist, and signoff on the extracted cell. On the committed thin cell the two
 # agreed exactly in hold SNM and drv and within 0.5 mV in write margin (fs_125), so the guard is ten times that
-# on each margin and one 10 mV step of the retention bench on drv.
-EXTRACTION_GUARD = {"hold.snm_mv": 5.0, "write.wl_margin_mv": 5.0, "retention.drv_v": 0.01}
-# hardest corner of each row on the extracted thin cell, tried first
-HARDEST = {"hold_snm": "ff_125", "write_margin": "sf_m40", "drv": "sf_m40"}
+# on each margin and one 10 mV step of the retention bench on drv. The column read carries its extraction in
+# the cell load above and takes the same 5 mV as the other margins.
+EXTRACTION_GUARD = {"hold.snm_mv": 5.0, "write.wl_margin_mv": 5.0, "retention.drv_v": 0.01, "column.swing_mv": 5.0}
+# hardest corner of each row, tried first: on the extracted thin cell for the first three, and on the schematic
+# column of the minimum devices for the column read
+HARDEST = {"hold_snm": "ff_125", "write_margin": "sf_m40", "drv": "sf_m40", "column_read": "ss_125"}
 
 
 def guarded(rows, guard=EXTRACTION_GUARD):
-    """The rows with each limit moved inwards by its guard band."""
+    """The rows (Row or Spread) with each limit moved inwards by its guard band."""
     return [replace(row, limit=row.limit + guard[row.figure] if row.sense == "min" else row.limit - guard[row.figure])
             for row in rows]
 
 
 class BitcellRun:
-    """run(point, row, corner) of the search: one ngspice run of a bitcell sizing, in a folder of its own."""
+    """run(point, row, corner) of the search: one ngspice run of a bitcell sizing, in a folder of its own. With a
+    seed the run takes the kit's mismatch models."""
 
     def __init__(self, arrangement, work, corners=None):
         self.arrangement = arrangement
         self.work = Path(work)
         self.corners = devices.corners() if corners is None else corners
 
-    def __call__(self, point, row, corner):
+    def __call__(self, point, row, corner, seed=None):
         self.work.mkdir(parents=True, exist_ok=True)
         folder = Path(tempfile.mkdtemp(prefix=f"{row.name}_{corner}_", dir=self.work))
         try:
-            return measure(bitcell(point, self.arrangement), row.figure, corner, folder, self.corners)
+            return measure(bitcell(point, self.arrangement), row.figure, corner, folder, self.corners, seed)
         finally:
             shutil.rmtree(folder, ignore_errors=True)
 
@@ -323,6 +441,38 @@ class Result:
     margins: dict  # (row, corner) to normalised margin of the sizing
     evaluations: int
     levels: int  # levels visited
+
+
+LEXIMIN_WEIGHTS = (1.0, 1e-3, 1e-6, 1e-9)  # of the rows' smallest margins, smallest first, in the objective
+TIE = 1e-3  # normalised margins closer than this count equal: 0.2 mV of write margin, 0.26 mV of hold SNM
+
+
+def leximin(margins):
+    """Each row's smallest margin, in increasing order, for comparing sizings: () where a figure failed or the
+    candidate stopped at a failing row, so any complete feasible sizing compares larger."""
+    rows = {}
+    for (row, _), margin in margins.items():
+        if margin is None:
+            return ()
+        rows[row] = min(margin, rows.get(row, math.inf))
+    if not rows or min(rows.values()) < 0:
+        return ()
+    return tuple(sorted(rows.values()))
+
+
+def better(key, other, tie=TIE):
+    """True where the leximin key is larger than the other, margins within tie of each other counting equal,
+    so that the noise of a bench (a fraction of a mV) does not outweigh a real gain in a later row."""
+    if not key:
+        return False
+    if not other:
+        return True
+    for mine, theirs in zip(key, other):
+        if mine > theirs + tie:
+            return True
+        if mine < theirs - tie:
+            return False
+    return False
 
 
 class Search:
@@ -439,9 +589,11 @@ class Search:
         return None
 
     def maximise(self, level, start):
-        """Largest smallest margin over the level's box, points of other areas refused without a run."""
+        """Largest smallest margin over the level's box, points of other areas refused without a run. Between
+        equal smallest margins the next smallest row decides, and so on (leximin), so that a dimension that
+        moves no binding row is still set where its own row gains, as the read stack for the column read."""
         free = [dimension for dimension, (low, high) in enumerate(level.box) if high > low]
-        best = [start, self.check(self.space.values(start))[0]]
+        best = [start, leximin(self.check(self.space.values(start))[1])]
         if not free:
             return best[0]
         stop = min(self.budget, self.evaluations + self.polish)
@@ -458,12 +610,14 @@ class Search:
                 return FAILED
             if self.evaluations >= stop and not self._cached(indices):
                 raise BudgetSpent
-            smallest, _ = self.check(self.space.values(indices))
+            smallest, margins = self.check(self.space.values(indices))
             if smallest is None:
                 return FAILED
-            if smallest > best[1]:
-                best[:] = [indices, smallest]
-            return -smallest
+            key = leximin(margins)
+            if better(key, best[1]):
+                best[:] = [indices, key]
+            # the smallest margin leads, and the next rows break its ties
+            return -sum(weight * value for weight, value in zip(LEXIMIN_WEIGHTS, key))
 
         # start from points of the level only, one from each member first, because a level can be a union of
         # boxes apart from each other and a population started in one of them rarely crosses to another
@@ -486,6 +640,31 @@ class Search:
                                        seed=self.seed + attempt, maxiter=50, tol=0, polish=False,
                                        updating="immediate")
             except BudgetSpent:
+                break
+        return self.ends(level, best, free)
+
+    def ends(self, level, best, free):
+        """Each free dimension tried at both ends of the level's range, the others at the best point, for
+        ENDS passes. Over a flat range a margin moves one way as a device grows, so a dimension that no
+        binding row depends on gains its own row most at an end, where a small population seldom lands."""
+        for _ in range(ENDS):
+            improved = False
+            for dimension in free:
+                for index in level.box[dimension]:
+                    point = list(best[0])
+                    point[dimension] = index
+                    point = tuple(point)
+                    if point == best[0] or not self.in_level(point, level):
+                        continue
+                    try:
+                        _, margins = self.check(self.space.values(point))
+                    except BudgetSpent:
+                        return best[0]
+                    key = leximin(margins)
+                    if better(key, best[1]):
+                        best[:] = [point, key]
+                        improved = True
+            if not improved:
                 break
         return best[0]
 
@@ -519,6 +698,312 @@ class Search:
         return Result("infeasible", None, None, self.best_reached, {}, self.evaluations, visited)
 
 
+# MISMATCH
+
+MISMATCH_CORNER = "tt_27"  # the mismatch rows are at the typical corner
+RIVALS = 2  # feasible sizings of the chosen level run in mismatch beside the search's choice
+
+
+@dataclass(frozen=True)
+class Spread:
+    """A row over local mismatch: the mean less (min) or plus (max) three sample sigmas of its samples."""
+    name: str
+    figure: str
+    sense: str
+    limit: float
+    samples: int
+
+    def statistic(self, values):
+        """None where a sample failed or a sample is missing."""
+        if len(values) != self.samples or any(
+                value is None or isinstance(value, bool) or not isinstance(value, (int, float))
+                or not math.isfinite(value) for value in values):
+            return None
+        data = np.array(values, dtype=float)
+        sigma = data.std(ddof=1)
+        return float(data.mean() - 3 * sigma if self.sense == "min" else data.mean() + 3 * sigma)
+
+    def row(self):
+        return Row(self.name, self.figure, self.sense, self.limit, (MISMATCH_CORNER,))
+
+    def margin(self, statistic):
+        return self.row().margin(statistic)
+
+
+def mismatch_rows(paths=(LIMITS, CONFIG), cell="bitcell_8t"):
+    """The mismatch rows of the cell, from the specification and the project's own rows."""
+    found = []
+    for path in paths:
+        for spec in _document(path).get("spec", []):
+            if not isinstance(spec, dict) or spec.get("cell") != cell or "samples" not in spec:
+                continue
+            name = spec.get("name")
+            sense, limit = _sense(spec, name, path)
+            samples = spec["samples"]
+            if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
+                raise OptimiseError(f"{path}: row {name} needs a whole number of at least 2 samples")
+            if spec.get("statistic") != "3sigma" or spec["figure"] not in READERS:
+                raise OptimiseError(f"{path}: row {name} is not a three-sigma row of a bench the search runs")
+            found.append(Spread(name, spec["figure"], sense, limit, samples))
+    if not found:
+        raise OptimiseError(f"no mismatch rows of {cell} in {', '.join(str(path) for path in paths)}")
+    return found
+
+
+def spreads(run, points, rows, workers=1):
+    """Samples of every mismatch row for every point, seeds 1 to the row's count, runs side by side: a dict of
+    (point, row name) to a list with None for a failed run."""
+    jobs = [(point, row, seed) for point in points for row in rows for seed in range(1, row.samples + 1)]
+
+    def one(job):
+        point, row, seed = job
+        try:
+            value = run(point, row.row(), MISMATCH_CORNER, seed)
+        except Exception:
+            return None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            return None
+        return float(value)
+
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        values = list(pool.map(one, jobs))
+    samples = {}
+    for (point, row, _), value in zip(jobs, values):
+        samples.setdefault((point, row.name), []).append(value)
+    return samples, len(jobs)
+
+
+def rivals(engine, level_area, chosen, count=RIVALS):
+    """The fully checked feasible sizings of the chosen level other than the choice, largest smallest margin
+    first."""
+    scored = []
+    points = {key[0] for key in engine.cache}
+    for point in sorted(points):
+        value = engine.space.area(point)
+        if point == chosen or value is None or abs(value - level_area) >= SAME:
+            continue
+        margins = []
+        for row in engine.rows:
+            for corner in row.corners:
+                key = (point, row.name, corner)
+                margins.append(row.margin(engine.cache[key]) if key in engine.cache else None)
+        if all(margin is not None for margin in margins) and min(margins) >= 0:
+            scored.append((-min(margins), point))
+    return [point for _, point in sorted(scored)[:count]]
+
+
+def choose(candidates):
+    """Index of the candidate with the largest smallest margin among those whose every margin is at least 0,
+    the next smallest row deciding between equals (leximin).
+
+    candidates: list of dicts of (row, corner) to normalised margin, None for a failed figure. None where no
+    candidate meets every row; the first of equal candidates wins."""
+    best = None
+    for index, margins in enumerate(candidates):
+        key = leximin(margins)
+        if key and (best is None or better(key, best[1])):
+            best = (index, key)
+    return None if best is None else best[0]
+
+
+def least_area(results):
+    """The arrangement whose feasible result has the least area, ties to the larger smallest margin; None
+    where no result is feasible."""
+    feasible = [(result.area, -result.margin, name) for name, result in results.items()
+                if result.status == "feasible"]
+    return min(feasible)[2] if feasible else None
+
+
+def baseline_met(tool_area, baseline_area):
+    """The tool's sizing must be smaller than the doubled baseline; an equal area is unmet (R11)."""
+    if tool_area is None or baseline_area is None:
+        return False
+    return tool_area < baseline_area - SAME
+
+
+# OUTPUT
+
+COMMAND = "python -m pecan size"
+
+
+def sizing_text(cell):
+    lines = [f"# Written by `{COMMAND}` (make size): the least drawn area that meets hold_snm, write_margin,",
+             "# drv and the 16-cell column read at every corner. The search record is in runs/size.txt.",
+             "[bitcell_8t]", f'arrangement = "{cell.arrangement}"']
+    lines += [f"{name} = {getattr(cell, name):.3f}" for name in DIMENSIONS]
+    return "\n".join(lines) + "\n"
+
+
+# SIZE
+
+@dataclass
+class Sizing:
+    """Everything make size decides and records."""
+    status: str  # feasible, or infeasible with the reason
+    results: dict  # arrangement to Result of its search
+    evaluations: dict  # arrangement to its search's ngspice runs, and mismatch and baseline
+    rows: list  # guarded rows of the search
+    spread_rows: list = field(default_factory=list)  # guarded mismatch rows
+    arrangement: str = None
+    candidates: list = field(default_factory=list)  # points run in mismatch, the search's choice first
+    samples: dict = field(default_factory=dict)  # (point, row name) to mismatch samples
+    margins: list = field(default_factory=list)  # of each candidate: (row, corner) to margin
+    figures: dict = field(default_factory=dict)  # (label, row name, corner) to figure
+    final: object = None  # Bitcell8T
+    baseline: object = None  # Bitcell8T of the final's widths doubled
+    baseline_margins: dict = field(default_factory=dict)
+
+
+def _corner_figures(engine, point, rows):
+    """Every row at every corner of one point, run side by side; a failed run stays None."""
+    engine.prefetch(point, [(row, corner) for row in rows for corner in row.corners])
+    return {(row.name, corner): engine.figure(point, row, corner) for row in rows for corner in row.corners}
+
+
+def size(work, workers=None, budget=BUDGET, count=8):
+    work = Path(work)
+    workers = workers or len(os.sched_getaffinity(0))
+    rows = search_rows()
+    spread_rows = guarded(mismatch_rows())
+    reserve = (1 + RIVALS) * sum(row.samples for row in spread_rows) + sum(len(row.corners) for row in rows)
+    if reserve >= budget:
+        raise OptimiseError(f"a budget of {budget} runs leaves nothing for the search after {reserve}")
+
+    outcome = Sizing("infeasible", {}, {}, rows, spread_rows)
+    left = budget - reserve
+    engines = {}
+    for name in ARRANGEMENTS:
+        space = bitcell_space(name)
+        engine = Search(space, rows, BitcellRun(name, work / name), budget=left, hardest=HARDEST, workers=workers)
+        outcome.results[name] = engine.solve(levels(space, hand_start(name), count, others=(bitcell_start(),)))
+        outcome.evaluations[name] = engine.evaluations
+        engines[name] = engine
+        left -= engine.evaluations
+
+    chosen = least_area(outcome.results)
+    if chosen is None:
+        outcome.status = "infeasible: no arrangement holds a feasible sizing within the budget"
+        return outcome
+    outcome.arrangement = chosen
+    engine, result = engines[chosen], outcome.results[chosen]
+    for name, other in outcome.results.items():
+        if other.point is not None:
+            outcome.figures.update({(name, row.name, corner): engines[name].cache[(other.point, row.name, corner)]
+                                    for row in rows for corner in row.corners})
+
+    outcome.candidates = [result.point] + rivals(engine, result.area, result.point)
+    outcome.samples, outcome.evaluations["mismatch"] = spreads(
+        BitcellRun(chosen, work / "mismatch"), outcome.candidates, spread_rows, workers)
+    for point in outcome.candidates:
+        margins = {(row.name, corner): row.margin(engine.cache[(point, row.name, corner)])
+                   for row in rows for corner in row.corners}
+        margins.update({(row.name, MISMATCH_CORNER): row.margin(row.statistic(outcome.samples[(point, row.name)]))
+                        for row in spread_rows})
+        outcome.margins.append(margins)
+    pick = choose(outcome.margins)
+    if pick is None:
+        outcome.status = "infeasible: no candidate of the least level meets the mismatch rows"
+        return outcome
+
+    outcome.final = bitcell(outcome.candidates[pick], chosen)
+    outcome.figures.update({("final", row.name, corner): engine.cache[(outcome.candidates[pick], row.name, corner)]
+                            for row in rows for corner in row.corners})
+    outcome.baseline = doubled(outcome.final)
+    base_point = tuple(getattr(outcome.baseline, name) for name in DIMENSIONS)
+    base = Search(bitcell_space(chosen), rows, BitcellRun(chosen, work / "baseline"), workers=workers)
+    figures = _corner_figures(base, base_point, rows)
+    outcome.evaluations["baseline"] = base.evaluations
+    outcome.figures.update({("baseline", *key): value for key, value in figures.items()})
+    outcome.baseline_margins = {(row.name, corner): row.margin(figures[(row.name, corner)])
+                                for row in rows for corner in row.corners}
+    outcome.status = "feasible"
+    return outcome
+
+
+def _sizing_label(point):
+    return " ".join(f"{name}={value:g}" for name, value in zip(DIMENSIONS, point))
+
+
+def _binding(margins):
+    known = {key: value for key, value in margins.items() if value is not None}
+    if not known:
+        return "no figure"
+    key = min(known, key=known.get)
+    return f"{known[key]:.4f} at {key[0]} {key[1]}"
+
+
+def records(outcome):
+    """The text of runs/size.txt, runs/size_corners.csv and runs/size_mismatch.csv."""
+    total = sum(outcome.evaluations.values())
+    lines = [f"written by {COMMAND} (make size): seed {SEED}, at most {BUDGET} ngspice runs",
+             "start: the hand equations' sizing (pecan.equations.start_bitcell) and every width at the contacted"
+             " Activ height; the search walks the area levels up from the least area reached from either",
+             f"status: {outcome.status}"]
+    for name, result in outcome.results.items():
+        if result.point is None:
+            lines.append(f"{name}: infeasible after {result.evaluations} runs and {result.levels} levels,"
+                         f" best smallest margin {result.margin:.4f}")
+            continue
+        lines.append(f"{name}: {result.area:g} um2 on the first of {result.levels} levels visited that holds a"
+                     f" feasible sizing, {result.evaluations} runs, {_sizing_label(result.point)},"
+                     f" smallest margin {_binding(result.margins)}")
+    corner_lines = ["sizing,row,corner,figure,guarded_limit,margin"]
+    mismatch_lines = ["candidate,sizing,row,samples,mean,sigma,statistic,guarded_limit,margin"]
+    if outcome.final is not None:
+        final_point = tuple(getattr(outcome.final, name) for name in DIMENSIONS)
+        pick = outcome.candidates.index(final_point)
+        lines.append(f"chosen arrangement: {outcome.arrangement}")
+        lines.append(f"mismatch: {len(outcome.candidates)} sizings of the least level at {MISMATCH_CORNER},"
+                     f" {outcome.evaluations['mismatch']} runs, seeds 1 to the row's sample count")
+        for index, (point, margins) in enumerate(zip(outcome.candidates, outcome.margins)):
+            role = "final" if index == pick else "search choice" if index == 0 else "rival"
+            lines.append(f"  candidate {index} ({role}): {_sizing_label(point)}, smallest margin {_binding(margins)}")
+            for row in outcome.spread_rows:
+                values = outcome.samples[(point, row.name)]
+                statistic = row.statistic(values)
+                known = [value for value in values if value is not None]
+                mean = f"{np.mean(known):.6g}" if known else ""
+                sigma = f"{np.std(known, ddof=1):.6g}" if len(known) > 1 else ""
+                mismatch_lines.append(
+                    f"{index},{_sizing_label(point)},{row.name},{row.samples},{mean},{sigma},"
+                    f"{'' if statistic is None else f'{statistic:.6g}'},{row.limit:g},"
+                    f"{'' if row.margin(statistic) is None else f'{row.margin(statistic):.4f}'}")
+        lines.append(f"final: {outcome.arrangement} {_sizing_label(final_point)},"
+                     f" {area(outcome.final):g} um2, smallest margin {_binding(outcome.margins[pick])}")
+        base_area = area(outcome.baseline)
+        verdict = "met" if baseline_met(area(outcome.final), base_area) else "unmet"
+        lines.append(f"baseline of every width doubled: {base_area} um2 against {area(outcome.final):g} um2 ({verdict}),"
+                     f" smallest margin {_binding(outcome.baseline_margins)}")
+        labels = [(name, f"{name} search") for name in outcome.results if outcome.results[name].point is not None]
+        labels += [("final", f"final {outcome.arrangement}"), ("baseline", f"baseline {outcome.arrangement}")]
+        for label, text in labels:
+            for row in outcome.rows:
+                for corner in row.corners:
+                    value = outcome.figures.get((label, row.name, corner))
+                    margin = row.margin(value)
+                    corner_lines.append(f"{text},{row.name},{corner},{'' if value is None else f'{value:g}'},"
+                                        f"{row.limit:g},{'' if margin is None else f'{margin:.4f}'}")
+    lines.append("runs: " + ", ".join(f"{key} {value}" for key, value in outcome.evaluations.items())
+                 + f", {total} in all")
+    return ("\n".join(lines) + "\n", "\n".join(corner_lines) + "\n", "\n".join(mismatch_lines) + "\n")
+
+
+def write(outcome, sizing=SIZING, runs=ROOT / "runs"):
+    """The records always, and the sizing file only for a feasible outcome; the paths written."""
+    runs = Path(runs)
+    runs.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, text in zip(("size.txt", "size_corners.csv", "size_mismatch.csv"), records(outcome)):
+        (runs / name).write_text(text)
+        written.append(runs / name)
+    if outcome.status == "feasible":
+        path = Path(sizing) / "bitcell_8t.toml"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(sizing_text(outcome.final))
+        written.append(path)
+    return written
+
+
 # REPORT
 
 def study(arrangement, count=6):
@@ -542,10 +1027,10 @@ def study(arrangement, count=6):
 
 def search(arrangement, work, budget=BUDGET, workers=None, count=8):
     space = bitcell_space(arrangement)
-    rows = guarded(constraints())
+    rows = search_rows()
     workers = workers or len(os.sched_getaffinity(0))
     engine = Search(space, rows, BitcellRun(arrangement, work), budget=budget, hardest=HARDEST, workers=workers)
-    result = engine.solve(levels(space, bitcell_start(), count))
+    result = engine.solve(levels(space, hand_start(arrangement), count, others=(bitcell_start(),)))
     figures = {}
     if result.point is not None:
         figures = {(row.name, corner): engine.cache[(result.point, row.name, corner)]
@@ -555,8 +1040,9 @@ def search(arrangement, work, budget=BUDGET, workers=None, count=8):
 
 def one_at_a_time(work, workers=None):
     """Smallest guarded margin and its row and corner for the minimum devices and for each width at 0.15 um and
-    each length at 0.26 um alone. The schematic does not depend on the arrangement, so neither do these."""
-    rows = guarded(constraints())
+    each length at 0.26 um alone, on the thin cell. Only the column read's load depends on the arrangement; where
+    the thin plan cannot draw a change, that row has no figure and the line says so."""
+    rows = search_rows()
     workers = workers or len(os.sched_getaffinity(0))
     run = BitcellRun("thin", work)
     base = bitcell(bitcell_space("thin").values(bitcell_start()), "thin")
@@ -575,7 +1061,9 @@ def one_at_a_time(work, workers=None):
             lines.append(f"{label}: failed run")
             continue
         row, corner = min(known, key=known.get)
-        lines.append(f"{label}: smallest margin {known[(row, corner)]:.4f} at {row} {corner}")
+        failed = sorted({name for (name, _), value in margins.items() if value is None})
+        note = f" (no figure: {', '.join(failed)})" if failed else ""
+        lines.append(f"{label}: smallest margin {known[(row, corner)]:.4f} at {row} {corner}{note}")
     return "\n".join(lines)
 
 

@@ -132,7 +132,9 @@ def test_missing_field():
 # LOADING
 
 def test_committed_sizings_load():
-    assert params.load_bitcell(SIZING / "bitcell_8t.toml") == Bitcell8T(**START)
+    # the sizing tool's choice (runs/size.txt)
+    assert params.load_bitcell(SIZING / "bitcell_8t.toml") == Bitcell8T(**{**START, "pu_l": 0.155, "rd_w": 0.305,
+                                                                             "ra_w": 0.305})
     assert params.load_tap(SIZING / "bitcell_tap.toml") == BitcellTap(cap_w=0.30, cap_l=0.30)
     assert params.load(Bitcell8T, str(SIZING / "bitcell_8t.toml")).ax_w == 0.30
 
