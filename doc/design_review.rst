@@ -56,7 +56,7 @@ This table carries every row of the plan's design review (R1 to R11) the three c
      - An optimiser over fourteen variables with array benches would take weeks.
      - high
      - The global search covers the ten bitcell dimensions with DC cell benches and a 16-cell column read. The periphery is sized afterwards by one-dimensional searches.
-     - Not built yet.
+     - The bitcell search is built (``make size``): hold, write, retention and a 16-cell column read at seven corners on the schematic, the mismatch rows on the final candidates, 1,144 of 2,000 ngspice runs in 400 s on six cores, as the Sizing report gives under The sizing tool. The periphery searches are not built (plan:periphery_sizing).
    * - R10
      - A precharged RBL in sleep leaks as in standby, so the sleep-leakage stretch row is out of reach.
      - medium
@@ -66,12 +66,12 @@ This table carries every row of the plan's design review (R1 to R11) the three c
      - Widths between 0.15 and 0.30 um cost no area, so a doubled baseline can equal the tool's area.
      - medium
      - Area ties are broken by the smallest normalised margin. The generator draws narrow devices as dogbones. An equal area against the baseline counts as unmet.
-     - The dogbone drawing is tested on a second sizing with narrow devices: drawn gate widths and lengths in a test, and signoff's drc and lvs of all three cells, bitcell_tile included, as the variant ``-D sizing=second``. The baseline comparison is not built yet.
+     - The dogbone drawing is tested on a second sizing with narrow devices: drawn gate widths and lengths in a test, and signoff's drc and lvs of all three cells, bitcell_tile included, as the variant ``-D sizing=second``. The tool's area ties are broken by the smallest normalised margin and then the next rows (leximin). Its doubled baseline measures 9.157 um2 against 6.854 um2, with larger margins (Sizing report, The sizing tool).
    * - C1
      - Sleep retention is judged against the DRV of one nominal cell, while the weakest of 256 mismatched cells loses its bit first.
      - high
      - The sleep margin subtracts, at each corner, the DRV plus a recorded mismatch allowance for the weakest of 256 cells, simulated with the write bitlines at their sleep levels. The header is sized against that figure.
-     - The allowance is measured: our own row drv_mismatch gives 0.136 V at tt_27 as mean plus three sigma of 40 samples, with the write bitlines at 0 V. The sleep margin of the array is not built yet, so the case stays on ``signoff/pending``.
+     - The allowance is measured: our own row drv_mismatch gives 0.130 V at tt_27 as mean plus three sigma of 40 samples, with the write bitlines at 0 V. The sleep margin of the array is not built yet, so the case stays on ``signoff/pending``.
    * - C2
      - A pattern that never overwrites an opposite bit can pass with a write driver too weak to flip a stored 1.
      - high
@@ -96,7 +96,7 @@ This table carries every row of the plan's design review (R1 to R11) the three c
      - Differential evolution over a flat area spends its budget on the first population, in two arrangements.
      - medium
      - Area from the layout plan without ngspice, area levels visited from the smallest up.
-     - Not built yet. The optimiser is pending.
+     - Built: ngspice runs go to feasibility on the smallest level first, and a small differential evolution and a pass over the range ends work inside it. Both arrangements stopped on their smallest level, after 476 runs (thin) and 280 (rows).
 
 Checks that signoff makes
 -------------------------

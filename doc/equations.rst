@@ -129,20 +129,28 @@ Each equation is compared with ngspice at tt_27 on the schematic netlists, in te
 
 The RBL capacitance of the schematic bitline bench is not the junction alone: the read access device's overlap and fringe are about 0.17 of the 0.27 fF a cell. The junction alone is 0.41 of the bench, outside the band, so the equation carries the overlap term and the junction-alone comparison stays in the tests as an expected failure. The extracted bitline adds the wire, 17.2 fF in all at tt_27 against 4.35 fF on the schematic.
 
+On the tool's sizing
+--------------------
+
+The table above was printed on the first sizing, with every device at 0.30/0.13 um. The sizing tool then lengthened the pull-up to 0.155 um and widened the read stack to 0.305 um. On that sizing, the same test at commit 11ca2a2 gave ratios within 0.07 of those above, except for two:
+
+- The sleep level of the 16-finger header without clamp is 0.078 V by the equation against 0.036 V in ngspice, 2.18 of it and outside the band. The equation scales the subthreshold currents of the 0.13 um device table by W/L, and the tool's 0.155 um pull-up leaks far less than that. This comparison stays in the tests as an expected failure and is a listed miss. The equation should not be trusted for lengths other than 0.13 um.
+- The wide header, which the test sizes by the equation for a sleep level of 0.6 V, has 66 fingers instead of 72, and there the equation is 1.21 of ngspice.
+
 Planted faults
 --------------
 
 Each equation is also run with a planted factor of 2 and a planted swap of sense (for example PR inverted, the series stack taken as parallel, the header width in the numerator of the drop) in a test copy, and the same comparison must reject it. Every swap of sense is caught but one. Twelve planted cases pass the factor-of-2 band and stay in the tests as expected failures:
 
 - A factor of 2 is caught only in the direction away from ngspice, because each equation lies within 2 of it. Doubling passes for CR and PR of the unequal sizing, the discharge time, the header drop and the header width. Halving passes for the read current, the RBL device part, the row write current, both sleep levels without clamp and the clamp level.
-- The sleep level of the 72-finger header mirrored about VDD/2 (VDD - VVDD returned as the level) lands at 1.24 of ngspice, because that level is near half the supply.
+- The sleep level of the wide header mirrored about VDD/2 (VDD - VVDD returned as the level) lands at 1.24 of ngspice on the first sizing and 1.19 on the tool's, because that level is near half the supply.
 
 Start sizing
 ------------
 
 ``equations.start()`` gives the start point below, printed by ``pytest tests/test_equations.py::test_start_sizing -s`` at commit 374b669 (also ``build/equations_start.txt``). Its targets are CR of at least 1, PR of at most 1, a 100 mV swing on 16 rows within 1 ns at every corner (a quarter of the 4 ns read access, our own choice), an active header drop of at most 5% of VDD at one row write, and a leakage-balanced sleep level of at least 0.6 V at ff_125 and fs_125.
 
-- Bitcell: every width 0.15 um and every length 0.13 um, for CR = 1 and PR = 1. Note that in the present drawn arrangement widths under 0.30 um cost area (see the Sizing report), so the committed sizing keeps 0.30 um.
+- Bitcell: every width 0.15 um and every length 0.13 um, for CR = 1 and PR = 1. In both drawn arrangements widths under 0.30 um cost area, so the sizing tool starts its walk over the area levels from this point and from every width at 0.30 um (Sizing report, The sizing tool).
 - Header of 2.0 um fingers for that cell: 7 to 8 fingers for the active drop, and 34 at ff_125 and 113 at fs_125 for the sleep level without clamp.
 - Header for the committed 0.30 um cell: 13 to 16 fingers for the drop, and 67 at ff_125 and 226 at fs_125 without clamp. With its clamp the committed 16-finger header settles at 0.908 V at ff_125 and 0.871 V at fs_125 by the equation.
 

@@ -1,10 +1,10 @@
 Sizing report
 =============
 
-Start point
------------
+Bitcell sizing
+--------------
 
-The committed sizing of ``bitcell_8t`` is a hand start point for the first layout, not an optimiser result. The sizing tool's search has been run on the schematic (Search on the schematic, below), but its sizings are not committed, because the 16-cell column read is not yet among its constraints.
+The committed sizing of ``bitcell_8t`` is written by the sizing tool, ``python -m pecan size`` (``make size``), as its first line says. The tool and its run are described under The sizing tool, below.
 
 .. list-table::
    :header-rows: 1
@@ -17,18 +17,18 @@ The committed sizing of ``bitcell_8t`` is a hand start point for the first layou
      - 0.13
    * - pull-up
      - 0.30
-     - 0.13
+     - 0.155
    * - write access
      - 0.30
      - 0.13
    * - read driver
-     - 0.30
+     - 0.305
      - 0.13
    * - read access
-     - 0.30
+     - 0.305
      - 0.13
 
-Every contacted Activ is 0.30 um tall, so a device narrower than that saves no area in this layout. A narrow device is drawn as a dogbone, and its gate then keeps 0.14 um instead of 0.11 um from the contacts beside it, because the Activ step must clear the gate by 0.07 um (Gat.d) and the contact must sit 0.07 um inside the wide part (Cnt.c). With the pull-up at 0.15 um and the write access at 0.20 um the generator draws the cell 2.80 um wide (8.53 um2), and either one alone gives 2.70 um (8.22 um2). The start point therefore keeps every width at 0.30 um. This is a cell ratio of 1 and a pull-up ratio of 1, which the decoupled read port allows, because reads never disturb the storage nodes.
+Every contacted Activ is 0.30 um tall, so a device narrower than that saves no area in this layout. A narrow device is drawn as a dogbone, and its gate then keeps 0.14 um instead of 0.11 um from the contacts beside it, because the Activ step must clear the gate by 0.07 um (Gat.d) and the contact must sit 0.07 um inside the wide part (Cnt.c). In the ``rows`` cell, with the pull-up at 0.15 um and the write access at 0.20 um, the generator draws the cell 2.80 um wide (8.53 um2), and either one alone gives 2.70 um (8.22 um2). The first layouts therefore kept every device at 0.30/0.13 um, and the tool's sizing keeps the same area (6.8544 um2 in the thin cell). Inside that area it lengthens the pull-up to 0.155 um, which raises the write margin at sf_m40, and widens the read stack to 0.305 um. The cell ratio stays 1, which the decoupled read port allows, because reads never disturb the storage nodes.
 
 The tap cell carries an NMOS decoupling capacitor of 0.30 by 0.30 um between its rails.
 
@@ -418,6 +418,14 @@ The README's two commands were each run alone on a fresh clone with an empty HOM
      - 2026-12-25
      - 90 s, 398 tests and 13 expected failures
      - 316 s, with the area study and the search tests
+   * - 9cae294
+     - 2026-12-25
+     - 116 s, 399 tests and 13 expected failures
+     - 346 s
+   * - 11ca2a2
+     - 2026-12-25
+     - 112 s, 441 tests and 14 expected failures
+     - 315 s, with the sizing tool's tests and the column bench's test on ngspice
 
 Each run made ``build/venv`` from ``requirements.txt`` and downloaded the pip packages, because an empty HOME has no pip cache. From the second row on, most of the added time is the offset bench in signoff (five corners of 40 samples) and the ngspice tests of the offset and bitline benches. The plan's CI limit is 60 minutes on 2 cores.
 
@@ -455,7 +463,7 @@ Area study
 
 The sizing search takes its objective from ``pecan.optimise.area``, which is the width times the height of the layout plan for either arrangement. Nothing is drawn or simulated. The plan's frame is the bounding box that signoff measures as ``bitcell_8t.area_um2``, and a test compares the two on the built GDS for the committed and the second sizing of each arrangement. A sizing that the plan cannot draw has no area.
 
-The figures below come from ``python -m pecan.optimise study`` at commit ed026b6. Each dimension was stepped over its whole grid (widths 0.15 to 0.60 um, lengths 0.13 to 0.26 um, 5 nm steps) with the other nine held at the least-area point. In both arrangements that point has every width at 0.30 um and every length at 0.13 um, which is the committed start point.
+The figures below come from ``python -m pecan.optimise study`` at commit ed026b6. Each dimension was stepped over its whole grid (widths 0.15 to 0.60 um, lengths 0.13 to 0.26 um, 5 nm steps) with the other nine held at the least-area point. In both arrangements that point has every width at 0.30 um and every length at 0.13 um, the sizing of the first layouts.
 
 Thin cell
 ~~~~~~~~~
@@ -539,45 +547,176 @@ The search visits the distinct areas from the smallest up. ``pecan.optimise.leve
 
 Outside the flat runs in the tables every 5 nm step changes the area, so the levels lie close together (0.008 um2 apart at the bottom of the thin cell and 0.013 um2 in the rows cell). Inside a level the search maximises the smallest normalised margin, (figure - limit) / limit for a lower limit and (limit - figure) / limit for an upper one, over the rows hold_snm, write_margin and drv at all seven corners. These rows are read from ``signoff/pecan.limits.toml``.
 
-The baseline of all widths doubled (0.60 um, lengths kept) measures 1.53 x 5.975 um (9.14175 um2) in the thin cell against 6.8544 um2 for the committed sizing. In the rows cell it is 2.55 x 3.935 um (10.03425 um2) against 7.76475 um2. The committed sizing is therefore smaller in both, and a test checks it.
+The minimum devices with every width doubled (0.60 um, lengths kept) measure 1.53 x 5.975 um (9.14175 um2) in the thin cell against 6.8544 um2, and 2.55 x 3.935 um (10.03425 um2) against 7.76475 um2 in the rows cell. A test checks both. The baseline of the tool's own sizing is under The sizing tool, below.
 
 The minimum devices of the plan are the least-area point, with every width at the contacted Activ height (0.30 um) and every length at 0.13 um.
 
-Search on the schematic
-~~~~~~~~~~~~~~~~~~~~~~~
+The sizing tool
+---------------
 
-The search has been run on the schematic netlist with the product's hold, write and retention decks and their post scripts, one ngspice run per figure and corner. Each limit is moved inwards by a guard band for extraction: 5 mV on hold SNM and write margin, and 0.01 V (one step of the retention bench) on drv. On the committed thin cell the schematic figures agreed with the extracted figures of a33f33b exactly in hold SNM and drv, and within 0.5 mV in write margin. A test checks that they stay within the guard band at all seven corners. The hardest corner of each row is run first, so a failing candidate costs one run, and the other corners of a candidate then run in parallel on the cores given.
+``python -m pecan size`` (``make size``) writes ``sizing/bitcell_8t.toml`` and its record under ``runs/``: ``size.txt`` (the summary), ``size_corners.csv`` (every row at every corner for both searches, the final sizing and the baseline) and ``size_mismatch.csv`` (the mismatch rows of the final candidates). CI does not run it, because it is a design step. Its tests run in CI: the search on a toy problem, refusals, failed and garbled runs, the choice between arrangements and candidates, the baseline, and the whole step on made-up figures in place of ngspice.
 
-Both searches stopped at the smallest level, which holds a feasible sizing. The runs were ``python -m pecan.optimise search <arrangement> --budget 1000 --record runs/search_<arrangement>.csv`` at commit ed026b6, on six cores, and the CSV files hold the figures and margins at every corner.
+Constraints
+~~~~~~~~~~~
+
+The search must meet four rows at all seven corners, on the schematic netlist, each with its limit moved inwards by a guard band for extraction:
+
+- hold_snm, write_margin and drv, read from ``signoff/pecan.limits.toml`` and measured by the product's hold, write and retention decks and their post scripts. The guard is 5 mV on hold SNM and write margin and 0.01 V (one step of the retention bench) on drv. In the signoff run below, the schematic and the extracted cell agreed exactly in hold SNM and drv at all seven corners and within 0.4 mV in write margin.
+- column_read, our own row for the 16-cell column read. The bench ``benches/column.sp`` holds two columns of sixteen cells, each with the write driver's precharge and a sense latch's input. In one column the read cell stores the 0 that discharges RBL and the other fifteen keep their read drivers off. In the other the read cell stores a 1 and the other fifteen keep their read drivers on, so they leak through their access devices. The figure is half the difference of the two bitlines at 1 ns after the read word line reaches 50%. That is a quarter of the 4 ns read_access row, the same share as the hand equations' read budget, and it leaves the rest to the word line, the SAE chain, the latch and its output. Half the difference is what a reference midway between the two bitlines would see on each side. VREF is not chosen yet (plan:vref_ratio), and the array's read bench will measure the figure against the chosen reference.
+- The column read's limit is the goal swing_to_offset (2, from the limits file) times 20.3 mV. That is the largest magnitude of mean plus or minus three sigma from the sense latch's offset bench, in ``signoff run signoff/pecan.toml`` at commit 19751d7. With the guard of 5 mV, the limit is 45.6 mV.
+- The schematic netlist holds no drain junction or wire, so each cell adds a capacitor of its read access drain and RBL wire from the drawn plan (``pecan.equations.rbl_junction`` and ``rbl_wire``). It is scaled by 1.275, so that the schematic's 4.35 fF (bitline bench at tt_27) plus sixteen of these equals the 17.2 fF of sixteen extracted cells (``signoff sim signoff/pecan.toml bitline`` at commit d80b7e0). A test checks the sum on the committed cell.
+- A test compares the column bench with a second simulation. The bench is run at 0.2 ns instead of 1 ns, the read stack's current is taken with RBL held at VDD, and the bitline's capacitance from the admittance of the same column. On the committed cell at tt_27, in the ``make test`` of commit 11ca2a2, the bench gave 201.5 mV, and half of I t / C gave 235.6 mV (61.7 uA, 26.2 fF). The test allows 25%. The bench falls short of the hand figure because the current drops as RBL falls and the word line takes 100 ps to rise.
+
+The mismatch rows are the specification's hold_snm_mismatch and write_margin_mismatch (stretch rows) and our own drv_mismatch. They are run at tt_27 with seeds 1 to 40 and the kit's mismatch models, on the search's choice and on its two nearest rivals only.
+
+Search
+~~~~~~
+
+- Start: the hand equations' sizing (``pecan.equations.start_bitcell``, every width 0.15 um and every length 0.13 um). From there, moving one dimension at a time reaches only 7.392 um2 in the thin cell and 8.2215 um2 in the rows cell. A width under 0.30 um costs area as long as any other width stays under it, so no single move shrinks the cell. The tool therefore also starts from every width at the contacted Activ height and walks the area levels up from the smaller of the two results. A test shows the stall and the way round it.
+- Levels: as in Area levels above, the smallest first. ngspice runs are spent only on feasibility until a level holds a feasible sizing. The hardest corner of each row runs first, so a failing candidate costs one run, and the other corners of a candidate then run side by side.
+- Inside the level, differential evolution (scipy, seed 11, three members per free dimension, at most 200 runs a level and four restarts) maximises the smallest normalised margin. Between equal smallest margins the next smallest row decides, and so on (leximin). Margins within 0.001 of each other count as equal, about 0.2 mV of write margin, so that bench noise does not outweigh a real gain in a later row. Without the leximin rule, the first search left the read access at 0.17 um long, which loses read current for no area, because the column read is never the smallest margin.
+- After the evolution, each free dimension is tried at both ends of the level's range with the others at the best point, for up to two passes. Over a flat range a margin moves one way as a device grows, so a dimension that no binding row depends on gains its own row most at an end. A small population seldom lands there.
+- The budget is 2,000 ngspice runs for the whole step. The mismatch runs (3 sizings x 120) and the baseline (28) are set aside first, and the two arrangements share the rest in turn.
+- The choice between arrangements is the least area, with ties going to the larger smallest margin. Among the search's choice and its rivals, the final sizing is the leximin best of those that meet every mismatch row as well.
+
+Results
+~~~~~~~
+
+Run: ``make size`` on a fresh clone of commit 11ca2a2, held to six cores with ``taskset``. It reproduced the committed ``sizing/bitcell_8t.toml`` and the three records under ``runs/`` exactly (``git status`` clean). The tool reported 400 s (6 min 55 s with making ``build/venv``), while a CI run held the other two cores. It spent 1,144 of its 2,000 ngspice runs: 280 on the rows cell, 476 on the thin cell, 360 in mismatch and 28 on the baseline. These counts hold for two or more workers, which run a candidate's remaining corners side by side. With one worker a failing candidate would stop at its first failing run, so the counts would be lower. That case was not run.
 
 .. list-table::
    :header-rows: 1
 
    * - arrangement
      - area (um2)
-     - sizing found
+     - sizing found (the rest at 0.30/0.13 um)
      - smallest margin
      - binding row
-     - evaluations
-     - time (s)
+     - ngspice runs
    * - thin
      - 6.8544
-     - pu_l 0.155 and ra_l 0.17 um, the rest at the minimum devices
+     - pu_l 0.155, rd_w 0.305, ra_w 0.305 um
      - 0.461
      - write_margin at sf_m40 (299.5 mV)
-     - 231
-     - 103
+     - 476
    * - rows
      - 7.76475
-     - ra_w 0.15 um, the rest at the minimum devices
+     - ra_w 0.31 um
      - 0.338
      - write_margin at sf_m40 (274.3 mV)
-     - 231
-     - 78
+     - 280
 
-In the thin cell the pull-up length is flat up to 0.155 um, and the longer pull-up raises the write margin at sf_m40 from 274.3 to 299.5 mV at no cost in area. The rows cell has no such room, so the search keeps the minimum devices there. Note that the read stack (rd and ra) is chosen freely inside a level, because the 16-cell column read row is not in the constraint set yet. The sizings found are therefore not committed.
+The thin cell is the smaller, so it is chosen. Both searches stopped at the smallest level, which holds a feasible sizing. In the thin cell the pull-up length is flat in area up to 0.155 um, and the longer pull-up raises the write margin at sf_m40 from 274.3 to 299.5 mV. The read stack takes the widest devices of its flat range and the minimum lengths, the strongest read at no area. The rows cell has no room for a longer pull-up.
 
-To find the row that binds first, we ran the minimum devices and then each width at 0.15 um or each length at 0.26 um alone, with ``python -m pecan.optimise bind`` at commit 699c44e (the schematic figures do not depend on the arrangement). Smallest margins are against the guarded limits.
+The two rivals of the thin cell's choice differ only in the read stack: ra_l 0.17 um, and ra_w alone at 0.305 um. All three gave the same figures in mismatch at tt_27, on the schematic with seeds 1 to 40:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - mean
+     - sigma
+     - statistic
+     - limit
+     - signoff, extracted
+   * - hold_snm_mismatch
+     - 479.2 mV
+     - 6.7 mV
+     - 459.0 mV (mean less 3 sigma)
+     - at least 250 mV (stretch)
+     - 458.4 mV
+   * - write_margin_mismatch
+     - 364.7 mV
+     - 16.4 mV
+     - 315.4 mV (mean less 3 sigma)
+     - at least 200 mV (stretch)
+     - 318.9 mV
+   * - drv_mismatch
+     - 0.094 V
+     - 0.011 V
+     - 0.127 V (mean plus 3 sigma)
+     - at most 0.6 V (own row)
+     - 0.130 V
+
+The last column is signoff's figure on the extracted cell with its own seeds, in the signoff run of commit 11ca2a2 below. It is the second simulation of each mismatch figure, and the two differ by 0.6 mV, 3.5 mV and 0.003 V.
+
+Doubled baseline
+~~~~~~~~~~~~~~~~
+
+The baseline doubles every width of the tool's sizing and keeps the lengths, and it is measured by the same benches. Its area is 9.15705 um2 (1.53 x 5.985 um) against 6.8544 um2, so the tool's sizing is smaller, as R11 asks. The baseline's margins are larger, because wider devices sit further from the limits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - worst corner, tool
+     - worst corner, baseline
+   * - hold_snm
+     - 429.5 mV at ff_125
+     - 428.0 mV at ff_125
+   * - write_margin
+     - 299.5 mV at sf_m40
+     - 305.6 mV at sf_m40
+   * - drv
+     - 0.15 V at sf_m40
+     - 0.13 V at sf_m40
+   * - column_read
+     - 590.1 mV at ss_125
+     - 614.0 mV at fs_125
+
+Signoff of the tool's sizing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Results of ``signoff run signoff/pecan.toml`` at commit 11ca2a2 on 2026-12-25, in the CI run of a fresh clone, on the extracted thin cell of the tool's sizing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - hold SNM (mV)
+     - write margin (mV)
+     - retention voltage (V)
+   * - tt_27
+     - 486.0
+     - 371.66
+     - 0.08
+   * - ss_m40
+     - 528.0
+     - 314.67
+     - 0.13
+   * - ss_125
+     - 480.0
+     - 367.34
+     - 0.09
+   * - ff_m40
+     - 481.0
+     - 373.88
+     - 0.07
+   * - ff_125
+     - 429.5
+     - 428.51
+     - 0.09
+   * - sf_m40
+     - 506.0
+     - 299.49
+     - 0.15
+   * - fs_125
+     - 443.0
+     - 449.50
+     - 0.11
+
+- Every bitcell row of the specification is met at every corner, and the area is 6.8544 um2.
+- drc, lvs, pex and lef pass for every cell, the committed LEF views equal the built ones, and the second sizing and the rows arrangement pass drc and lvs.
+- The mismatch rows are in the table of Results above.
+- The fault ``pullup_3x`` (pull-ups of 0.90 um) was caught by write_margin, at 128.5 mV at sf_m40, with five of the seven corners under 200 mV.
+- The schematic figures of the tool (``runs/size_corners.csv``) agree with these exactly in hold SNM and drv, and within 0.4 mV in write margin (tt_27). A test keeps the schematic within the guard bands of these figures.
+
+Against the first layouts (every device 0.30/0.13 um, run a33f33b), the worst write margin rose from 274.3 to 299.5 mV at sf_m40 and the worst retention voltage fell from 0.16 to 0.15 V. Hold SNM moved by -2 to +4 mV and is unchanged at its worst corner, ff_125 (429.5 mV).
+
+Binding rows
+~~~~~~~~~~~~
+
+To find the row that binds first, we ran the minimum devices and then each width at 0.15 um or each length at 0.26 um alone, with ``python -m pecan.optimise bind`` on the working tree of commit 11ca2a2, on the thin cell. The schematic figures of the hold, write and retention benches do not depend on the arrangement. Smallest margins are against the guarded limits, with the column read among the rows.
 
 .. list-table::
    :header-rows: 1
@@ -610,11 +749,13 @@ To find the row that binds first, we ran the minimum devices and then each width
      - 0.649
      - hold_snm at ff_125
 
-The rd_w, ra_w and ra_l changes leave the margin at 0.338. Write margin at sf_m40 binds first for every change except a longer pull-up, where hold SNM at ff_125 binds. None of these single changes fails a row. The mismatch rows were not run.
+The rd_w, ra_w and ra_l changes leave the margin at 0.338. The column read is never the smallest margin: its smallest was 11.9 (590 mV against 45.6 mV) for the tool's sizing. Write margin at sf_m40 binds first for every change except a longer pull-up, where hold SNM at ff_125 binds. None of these single changes fails a row. The minimum devices are therefore not the optimum of the thin cell. A longer pull-up, up to the 0.155 um that keeps the area, gains write margin until hold SNM would bind.
+
+Area trades against the binding write margin as follows. A longer pull-up gains it for free up to 0.155 um in the thin cell, and beyond that the plan cannot draw the cell. The write margin falls with a narrower write access (0.192 at 0.15 um in the table). A wider one costs 0.285 um2 at its first step (7.139 um2). A wider write access alone was not run. The doubled baseline shows the far end of the trade: 2.30 um2 more gives 6.1 mV more write margin at sf_m40.
 
 Next steps
 ----------
 
-- The 16-cell column read row in the search, the mismatch rows on its final candidates, and the tool writing ``sizing/bitcell_8t.toml``.
+- The sense latch, the header, ``vref_ratio`` and the SAE chain sized by one-dimensional searches after the bitcell (R9), and the column read measured against the chosen VREF in the array's read bench.
 - The empty corner under the right half of the storage row of the ``rows`` cell could take the read stack, which would shorten it further.
 - The array's repeat pitch with contacts shared between neighbours (4.70 um2 in route a) is smaller than the lone cell that signoff measures, so the array's area per bit can be lower than the bitcell row shows.

@@ -10,7 +10,7 @@ Set-up and the main job, as CI runs it on a fresh clone:
 .ci/run
 ```
 
-It builds every view with `make views second` (which makes the Python environment `build/venv` from `requirements.txt` when it is missing), runs the tests with `make test`, and then runs `signoff run signoff/pecan.toml`, followed by drc and lvs of the second sizing.
+It builds every view with `make views second rows` (which makes the Python environment `build/venv` from `requirements.txt` when it is missing), runs the tests with `make test`, and then runs `signoff run signoff/pecan.toml`, followed by drc and lvs of the second sizing and of the rows arrangement.
 
 Tests:
 
@@ -18,7 +18,7 @@ Tests:
 make test
 ```
 
-This works alone on a fresh clone, because it makes `build/venv` first. `make` builds the views into `build/`, and `make signoff` runs sign-off on them. `make devices` extracts the device parameters of the hand equations from ngspice into `pecan/devices.toml`; the equations, their comparison with ngspice and the start sizing they give are in the Hand equations note under `doc/`.
+This works alone on a fresh clone, because it makes `build/venv` first. `make` builds the views into `build/`, and `make signoff` runs sign-off on them. `make size` runs the sizing tool, which searches the bitcell sizing of least drawn area that meets the bitcell rows at every corner and writes it to `sizing/bitcell_8t.toml`, with its record under `runs/`. It is a design step of a few minutes on six cores, and CI does not run it. `make devices` extracts the device parameters of the hand equations from ngspice into `pecan/devices.toml`; the equations, their comparison with ngspice and the start sizing they give are in the Hand equations note under `doc/`.
 
 ## Tools
 
@@ -51,20 +51,27 @@ The n-well of the bitcell is tied to VDD in the tap cell. In the extracted bitce
 
 ## Status
 
-Figures from `signoff run signoff/pecan.toml` at commit a33f33b on 2026-12-25. The sizings are hand start points, not optimiser results.
+Figures from `signoff run signoff/pecan.toml` at commit 11ca2a2 on 2026-12-25, in the CI run of a fresh clone. The bitcell sizing is the sizing tool's (`make size`): every device at 0.30/0.13 um except a 0.155 um pull-up length and a 0.305 um read stack. The periphery sizings are start points.
 
 | figure | value | limit |
 |---|---|---|
 | bitcell_8t area, thin cell | 6.854 um2 (1.53 x 4.48 um) | at most 8.0 um2, and 5.5 um2 (stretch, missed) |
 | hold SNM, worst corner | 429.5 mV at ff_125 | at least 250 mV |
-| hold SNM, tt_27, mean less 3 sigma of 40 samples | 458.0 mV | at least 250 mV (stretch) |
-| write margin, worst corner | 274.3 mV at sf_m40 | at least 200 mV |
-| write margin, tt_27, mean less 3 sigma of 40 samples | 290.8 mV | at least 200 mV (stretch) |
-| retention voltage, worst corner | 0.16 V at sf_m40 | at most 0.6 V |
-| retention voltage, tt_27, mean plus 3 sigma of 40 samples | 0.135 V | at most 0.6 V (own row) |
+| hold SNM, tt_27, mean less 3 sigma of 40 samples | 458.4 mV | at least 250 mV (stretch) |
+| write margin, worst corner | 299.5 mV at sf_m40 | at least 200 mV |
+| write margin, tt_27, mean less 3 sigma of 40 samples | 318.9 mV | at least 200 mV (stretch) |
+| retention voltage, worst corner | 0.15 V at sf_m40 | at most 0.6 V |
+| retention voltage, tt_27, mean plus 3 sigma of 40 samples | 0.130 V | at most 0.6 V (own row) |
 | sense_latch offset, worst mean | 10.1 mV at ss_m40 | |
 | sense_latch offset, worst sigma of 40 samples | 4.5 mV at ff_125 | at most 10 mV (stretch) |
 | sense_latch offset, mean plus and minus 3 sigma | -10.2 to 20.3 mV | within 30 mV (stretch) |
+
+From the sizing tool's run (`runs/size.txt`, on the schematic with extraction guards), not measured by signoff:
+
+| figure | value | limit |
+|---|---|---|
+| 16-cell column read, half the bitline difference 1 ns after the read word line | 590.1 mV at ss_125 | at least 40.6 mV, twice the latch's 3-sigma offset |
+| doubled baseline (every width doubled) | 9.157 um2 | the tool's 6.854 um2 must be smaller |
 
 | cell | width x height (um) | area (um2) |
 |---|---|---|
@@ -76,4 +83,4 @@ Figures from `signoff run signoff/pecan.toml` at commit a33f33b on 2026-12-25. T
 | wordline_driver | 3.13 x 3.16 | 9.89 |
 | sae_delay | 3.12 x 2.005 | 6.26 |
 
-Every cell passes drc, lvs and pex, and every cell but the tile passes lef. The second sizing passes drc and lvs. What is not built or met yet stands on `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`. The layouts, the start sizings and the offset study are described in the Sizing report, and the project's review table is the Design review, both under `doc/`.
+Every cell passes drc, lvs and pex, and every cell but the tile passes lef. The second sizing and the rows arrangement pass drc and lvs. What is not built or met yet stands on `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`. The layouts, the sizing tool and its run, the periphery start sizings and the offset study are described in the Sizing report, and the project's review table is the Design review, both under `doc/`.
