@@ -231,6 +231,16 @@ def test_area_is_built_bounding_box(tmp_path, name):
     assert optimise.area(cell) == pytest.approx((x1 - x0) * (y1 - y0), abs=1e-6)
 
 
+# bitcell_8t.area_um2 as signoff printed it, to five digits: the committed, second and rows sizings in the CI run of
+# 11ca2a2, and rows_second in signoff run --only drc,lvs -D sizing=rows_second on the views of 5655e46
+SIGNOFF_AREAS = {"thin": 6.8544, "thin_second": 8.1589, "rows": 7.7648, "rows_second": 9.6472}
+
+
+@pytest.mark.parametrize("name", SIGNOFF_AREAS)
+def test_area_is_signoff_figure(name):
+    assert optimise.area(_cell(name)) == pytest.approx(SIGNOFF_AREAS[name], abs=1e-4)
+
+
 def test_committed_areas():
     assert round(optimise.area(_cell("thin")), 3) == 6.854
     assert round(optimise.area(_cell("rows")), 3) == 7.765
