@@ -697,3 +697,27 @@ def test_margins_within_tie_count_equal():
     assert optimise.choose([weaker, noisy]) == 1
     assert optimise.choose([noisy, weaker]) == 0
     assert not optimise.better((), (0.1,)) and optimise.better((0.1,), ())
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_rivals_best_first_in_both_orders(order):
+    # on level 1 of the toy: (0, 0, 1) and (0, 1, 0) are feasible with unequal margins, (1, 1, 1) fails leak,
+    # and (4, 0, 0) lies on level 2
+    figures = {(0, 0, 0): (8.4, 5.0), (0, 0, 1): (7.7, 1.0), (0, 1, 0): (9.1, 1.0), (1, 1, 1): (9.0, 10.5),
+               (4, 0, 0): (14.0, 1.0)}
+    points = list(figures) if order == 0 else list(figures)[::-1]
+
+    def run(point, row, corner):
+        gain, leak = figures[point]
+        return gain + (1 if corner == "slow" else 0) if row.name == "gain" else leak
+
+    search = Search(TOY, [GAIN, LEAK], run)
+    for point in points:
+        search.check(point)
+    assert optimise.rivals(search, 1, (0, 0, 0)) == [(0, 1, 0), (0, 0, 1)]
+    assert optimise.rivals(search, 1, (0, 0, 0), count=1) == [(0, 1, 0)]
+
+
+def test_off_grid_start_fails():
+    with pytest.raises(OptimiseError):
+        optimise.indices(optimise.bitcell_space("thin"), (0.301, 0.13) * 5)
