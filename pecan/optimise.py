@@ -306,7 +306,7 @@ READ_SHARE = 0.25  # of the access row for the bitline; the rest is the word lin
 OFFSET_3SIGMA_MV = 20.3
 SWING_GOAL = "swing_to_offset"
 # The schematic holds no drain junction or wire, so each cell adds its read access drain and RBL wire from the
-# drawn plan (pecan.equations), scaled so that the 16-row bitline matches extraction on the committed cell:
+# drawn plan (pecan.equations), scaled to the extraction of the first layouts' cell (every device 0.30/0.13 um):
 # c_rbl_ff of the bitline bench was 17.2 fF on the extracted cells (signoff sim at d80b7e0) and 4.35 fF on the
 # schematic at tt_27, and the plan gave 0.629 fF a cell, so 12.85 fF / (16 x 0.629 fF).
 EXTRACTED_RBL_FF = 17.2
@@ -972,8 +972,10 @@ def records(outcome):
                      f" {area(outcome.final):g} um2, smallest margin {_binding(outcome.margins[pick])}")
         base_area = area(outcome.baseline)
         verdict = "met" if baseline_met(area(outcome.final), base_area) else "unmet"
+        failed = sum(value is None for value in outcome.baseline_margins.values())
         lines.append(f"baseline of every width doubled: {base_area} um2 against {area(outcome.final):g} um2 ({verdict}),"
-                     f" smallest margin {_binding(outcome.baseline_margins)}")
+                     f" smallest margin {_binding(outcome.baseline_margins)}"
+                     + (f", failed runs {failed}" if failed else ""))
         labels = [(name, f"{name} search") for name in outcome.results if outcome.results[name].point is not None]
         labels += [("final", f"final {outcome.arrangement}"), ("baseline", f"baseline {outcome.arrangement}")]
         for label, text in labels:

@@ -721,3 +721,10 @@ def test_rivals_best_first_in_both_orders(order):
 def test_off_grid_start_fails():
     with pytest.raises(OptimiseError):
         optimise.indices(optimise.bitcell_space("thin"), (0.301, 0.13) * 5)
+
+
+def test_failed_baseline_runs_are_counted(fake_run, tmp_path):
+    outcome = optimise.size(tmp_path / "work", workers=2, count=2)
+    outcome.baseline_margins[("drv", "sf_m40")] = None
+    summary = optimise.records(outcome)[0]
+    assert "failed runs 1" in summary
