@@ -572,9 +572,9 @@ The mismatch rows are the specification's hold_snm_mismatch and write_margin_mis
 Search
 ~~~~~~
 
-- Start: the hand equations' sizing (``pecan.equations.start_bitcell``, every width 0.15 um and every length 0.13 um). From there, moving one dimension at a time reaches only 7.392 um2 in the thin cell and 8.2215 um2 in the rows cell. A width under 0.30 um costs area as long as any other width stays under it, so no single move shrinks the cell. The tool therefore also starts from every width at the contacted Activ height and walks the area levels up from the smaller of the two results. A test shows the stall and the way round it.
+- Start: the hand equations' sizing (``pecan.equations.start_bitcell``, every width 0.15 um and every length 0.13 um). From there, moving one dimension at a time reaches only 7.392 um2 in the thin cell and 8.2215 um2 in the rows cell. Raising one width to 0.30 um saves little or nothing while the others stay narrow, because each narrow device is a dogbone that can set the cell's size on its own. The tool therefore also starts from every width at the contacted Activ height and walks the area levels up from the smaller of the two results. A test shows the stall and the way round it.
 - Levels: as in Area levels above, the smallest first. ngspice runs are spent only on feasibility until a level holds a feasible sizing. The hardest corner of each row runs first, so a failing candidate costs one run, and the other corners of a candidate then run side by side.
-- Inside the level, differential evolution (scipy, seed 11, three members per free dimension, at most 200 runs a level and four restarts) maximises the smallest normalised margin. Between equal smallest margins the next smallest row decides, and so on (leximin). Margins within 0.001 of each other count as equal, about 0.2 mV of write margin, so that bench noise does not outweigh a real gain in a later row. Without the leximin rule, the first search left the read access at 0.17 um long, which loses read current for no area, because the column read is never the smallest margin.
+- Inside the level, differential evolution (scipy, seed 11, three members per free dimension, at most 200 runs a level and four restarts) maximises the smallest normalised margin. Between equal smallest margins the next smallest row decides, and so on (leximin). Margins within 0.001 of each other count as equal, about 0.2 mV of write margin, so that bench noise does not outweigh a real gain in a later row. In a trial run of the tool without the leximin rule, before commit 11ca2a2, the search left the read access 0.17 um long, which loses read current for no area, because the column read is never the smallest margin.
 - After the evolution, each free dimension is tried at both ends of the level's range with the others at the best point, for up to two passes. Over a flat range a margin moves one way as a device grows, so a dimension that no binding row depends on gains its own row most at an end. A small population seldom lands there.
 - The budget is 2,000 ngspice runs for the whole step. The mismatch runs (3 sizings x 120) and the baseline (28) are set aside first, and the two arrangements share the rest in turn.
 - The choice between arrangements is the least area, with ties going to the larger smallest margin. Among the search's choice and its rivals, the final sizing is the leximin best of those that meet every mismatch row as well.
