@@ -222,6 +222,13 @@ def hand_start(arrangement, table=None, corners=None):
 
 # CONSTRAINTS
 
+def sound(value):
+    """The figure as a float, or None where a run gave none, a flag, text or a value that is not finite."""
+    if value is None or isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        return None
+    return float(value)
+
+
 @dataclass(frozen=True)
 class Row:
     name: str
@@ -232,7 +239,7 @@ class Row:
 
     def margin(self, value):
         """Normalised margin, positive where the figure meets the limit."""
-        if value is None or isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        if sound(value) is None:
             return None
         scale = abs(self.limit) if self.limit else 1.0
         if self.sense == "min":
@@ -502,12 +509,9 @@ class Search:
 
     def _attempt(self, point, row, corner):
         try:
-            value = self.run(point, row, corner)
+            return sound(self.run(point, row, corner))
         except Exception:
             return None
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            return None
-        return float(value)
 
     def figure(self, point, row, corner):
         key = (point, row.name, corner)
@@ -715,9 +719,7 @@ class Spread:
 
     def statistic(self, values):
         """None where a sample failed or a sample is missing."""
-        if len(values) != self.samples or any(
-                value is None or isinstance(value, bool) or not isinstance(value, (int, float))
-                or not math.isfinite(value) for value in values):
+        if len(values) != self.samples or any(sound(value) is None for value in values):
             return None
         data = np.array(values, dtype=float)
         sigma = data.std(ddof=1)
@@ -758,12 +760,9 @@ def spreads(run, points, rows, workers=1):
     def one(job):
         point, row, seed = job
         try:
-            value = run(point, row.row(), MISMATCH_CORNER, seed)
+            return sound(run(point, row.row(), MISMATCH_CORNER, seed))
         except Exception:
             return None
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            return None
-        return float(value)
 
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         values = list(pool.map(one, jobs))
