@@ -461,9 +461,9 @@ Route (a) is therefore refused by the binding area row. Its bounding box is at l
 Area study
 ----------
 
-The sizing search takes its objective from ``pecan.optimise.area``, which is the width times the height of the layout plan for either arrangement. Nothing is drawn or simulated. The plan's frame is the bounding box that signoff measures as ``bitcell_8t.area_um2``, and a test compares the two on the built GDS for the committed and the second sizing of each arrangement. A sizing that the plan cannot draw has no area.
+The sizing search takes its objective from ``pecan.size.space.area``, which is the width times the height of the layout plan for either arrangement. Nothing is drawn or simulated. The plan's frame is the bounding box that signoff measures as ``bitcell_8t.area_um2``, and a test compares the two on the built GDS for the committed and the second sizing of each arrangement. A sizing that the plan cannot draw has no area.
 
-The figures below come from ``python -m pecan.optimise study`` at commit ed026b6. Each dimension was stepped over its whole grid (widths 0.15 to 0.60 um, lengths 0.13 to 0.26 um, 5 nm steps) with the other nine held at the least-area point. In both arrangements that point has every width at 0.30 um and every length at 0.13 um, the sizing of the first layouts.
+The figures below come from ``python -m pecan.optimise study`` at commit ed026b6 (the same command is now ``python -m pecan.size study``). Each dimension was stepped over its whole grid (widths 0.15 to 0.60 um, lengths 0.13 to 0.26 um, 5 nm steps) with the other nine held at the least-area point. In both arrangements that point has every width at 0.30 um and every length at 0.13 um, the sizing of the first layouts.
 
 Thin cell
 ~~~~~~~~~
@@ -533,7 +533,7 @@ The width is twice the distance from the cell side to the VSS column, rounded up
 Area levels
 ~~~~~~~~~~~
 
-The search visits the distinct areas from the smallest up. ``pecan.optimise.levels`` ranks the flat runs of each dimension by their area and walks the lattice of those ranks best first. A level is kept as a box of grid ranges, and the search checks the area of every point it takes from that box, because the runs were found with the other dimensions held. The smallest levels found in the same run are listed below.
+The search visits the distinct areas from the smallest up. ``pecan.size.space.levels`` ranks the flat runs of each dimension by their area and walks the lattice of those ranks best first. A level is kept as a box of grid ranges, and the search checks the area of every point it takes from that box, because the runs were found with the other dimensions held. The smallest levels found in the same run are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -555,6 +555,30 @@ The sizing tool
 ---------------
 
 ``python -m pecan size`` (``make size``) writes ``sizing/bitcell_8t.toml`` and its record under ``runs/``: ``size.txt`` (the summary), ``size_corners.csv`` (every row at every corner for both searches, the final sizing and the baseline) and ``size_mismatch.csv`` (the mismatch rows of the final candidates). CI does not run it, because it is a design step. Its tests run in CI: the search on a toy problem, refusals, failed and garbled runs, the choice between arrangements and candidates, the baseline, and the whole step on made-up figures in place of ngspice.
+
+The tool is the package ``pecan/size``, one module to each part of the step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - module
+     - holds
+   * - ``space``
+     - the search grid of the ten bitcell dimensions, the drawn area from the layout plan, the area levels and the start points
+   * - ``rows``
+     - the bitcell rows and the column read as rows of the search, their guard bands and hardest corners
+   * - ``benches``
+     - the decks and their readers on ngspice, and the column's cell load
+   * - ``search``
+     - the level-by-level search and the leximin comparison of margins
+   * - ``mismatch``
+     - the mismatch rows, their samples and the rivals of the search's choice
+   * - ``sizing``
+     - the step that ``make size`` runs, with the choice of arrangement, the baseline, the sizing file and the records
+   * - ``study``
+     - ``python -m pecan.size study``, ``search`` and ``bind``
+
+The limits file and its corners are read by ``pecan.limits`` alone, for the sizing tool and for ``pecan.devices``.
 
 Constraints
 ~~~~~~~~~~~
@@ -716,7 +740,7 @@ Against the first layouts (every device 0.30/0.13 um, run a33f33b), the worst wr
 Binding rows
 ~~~~~~~~~~~~
 
-To find the row that binds first, we ran the minimum devices and then each width at 0.15 um or each length at 0.26 um alone, with ``python -m pecan.optimise bind`` on the working tree of commit 11ca2a2, on the thin cell. The schematic figures of the hold, write and retention benches do not depend on the arrangement. Smallest margins are against the guarded limits, with the column read among the rows.
+To find the row that binds first, we ran the minimum devices and then each width at 0.15 um or each length at 0.26 um alone, with ``python -m pecan.optimise bind`` (now ``python -m pecan.size bind``) on the working tree of commit 11ca2a2, on the thin cell. The schematic figures of the hold, write and retention benches do not depend on the arrangement. Smallest margins are against the guarded limits, with the column read among the rows.
 
 .. list-table::
    :header-rows: 1

@@ -81,15 +81,16 @@ def main(argv=None):
 
 
 def size(arguments):
-    from pecan import optimise
+    from pecan.limits import LimitsError
+    from pecan.size import SizeError, sizing
 
     begun = time.monotonic()
     try:
-        outcome = optimise.size(arguments.work, arguments.workers)
-    except optimise.OptimiseError as error:
+        outcome = sizing.size(arguments.work, arguments.workers)
+    except (LimitsError, SizeError) as error:
         print(f"pecan size: {error}", file=sys.stderr)
         return 1
-    for path in optimise.write(outcome, arguments.sizing, arguments.runs):
+    for path in sizing.write(outcome, arguments.sizing, arguments.runs):
         print(path)
     print((arguments.runs / "size.txt").read_text(), end="")
     print(f"time: {time.monotonic() - begun:.0f} s")

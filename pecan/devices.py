@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 
 from pecan import spice
+from pecan.limits import LIMITS, corners
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "pecan.limits.toml"
 OUTPUT = Path(__file__).resolve().parent / "devices.toml"
 GENERATED = "# Written by python -m pecan.devices from ngspice runs of sg13_lv_nmos and sg13_lv_pmos. Do not edit."
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -40,23 +40,6 @@ class Device:
 
 
 # CORNERS
-
-def corners(path=LIMITS):
-    try:
-        with Path(path).open("rb") as handle:
-            document = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DeviceError(f"{path}: cannot read the corners ({error})") from error
-    found = {}
-    for entry in document.get("corner", []):
-        try:
-            found[entry["name"]] = (entry["process"], float(entry["temp"]), float(entry["vdd"]))
-        except (KeyError, TypeError, ValueError) as error:
-            raise DeviceError(f"{path}: corner entry {entry!r} is incomplete") from error
-    if not found:
-        raise DeviceError(f"{path}: no [[corner]] entries")
-    return found
-
 
 def corner(name, path=LIMITS):
     table = corners(path)

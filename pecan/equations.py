@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass, replace
 
-from pecan import devices, rules
+from pecan import devices, limits, rules
 from pecan.layout import arrangement
 from pecan.params import Bitcell8T, SleepHeader
 
@@ -337,7 +337,7 @@ def start(template, table=None, corners=None):
     """Start sizing of the bitcell and of a header with the template's finger width, from the committed
     device table and the corners of the specification unless others are given."""
     table = devices.load() if table is None else table
-    corners = devices.corners() if corners is None else corners
+    corners = limits.corners() if corners is None else corners
     cell = start_bitcell(table, corners)
     drop_fingers, sleep_fingers, header = start_header(cell, table, corners, template)
     return Start(cell, drop_fingers, sleep_fingers, header)

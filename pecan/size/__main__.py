@@ -1,0 +1,5 @@
+import sys
+
+from pecan.size.study import main
+
+sys.exit(main())
