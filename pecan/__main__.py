@@ -4,19 +4,23 @@ import time
 from pathlib import Path
 
 from pecan import lef, netlist, params
-from pecan.layout import arrangement, sae_delay, sense_latch, sleep_header, tap, tiling, wordline_driver, write_driver
+from pecan.layout import (arrangement, sae_delay, sense_latch, sleep_header, strip, tap, tiling, wordline_driver,
+                          write_driver)
 from pecan.layout.drawing import LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
-# periphery blocks, each drawn with its own ties: cell name to drawer
-DRAWERS = {
+# periphery, each cell with its own ties: cell name to drawer. The column periphery is drawn at the bitcell's
+# pitch and takes the strip where it meets the row; the other blocks stand free.
+PITCHED = {
     "sense_latch": sense_latch.draw,
+    "write_driver": write_driver.draw,
+}
+DRAWERS = {
     "sleep_header": sleep_header.draw,
     "wordline_driver": wordline_driver.draw,
     "sae_delay": sae_delay.draw,
-    "write_driver": write_driver.draw,
 }
 
 
@@ -41,14 +45,21 @@ def build(sizing, out):
     tile = tiling.tile(cell, drawing, tap_drawing, tap_width)
     written += [netlist.write_tile(out / "spice", cell.arrangement), tile.write(out / "gds" / f"{tiling.TILE}.gds")]
 
+    # the rows arrangement is a bitcell variant: the periphery is drawn at the thin cell's pitch only
+    if cell.arrangement != "thin":
+        return written, plan
     for name, cls in params.CELLS.items():
         if cls in (params.Bitcell8T, params.BitcellTap):
             continue
         instance = params.load(cls, sizing / f"{name}.toml")
         written.append(netlist.write(instance, out / "spice"))
-        if name in DRAWERS:
+        if name in PITCHED:
+            picture = PITCHED[name](instance, strip.strip(plan.frame))
+        elif name in DRAWERS:
             picture = DRAWERS[name](instance)
-            written += [picture.write(out / "gds" / f"{name}.gds"), lef.write(picture.cell, out / "lef", "BLOCK")]
+        else:
+            continue
+        written += [picture.write(out / "gds" / f"{name}.gds"), lef.write(picture.cell, out / "lef", "BLOCK")]
     return written, plan
 
 

@@ -57,8 +57,22 @@ def _check_choice(name, value, choices):
         raise ValueError(f"{name} = {value!r} is none of {', '.join(choices)}")
 
 
+def _check_fingers(instance, name, count):
+    # a device drawn in fingers keeps its total width in the sizing file, and each finger lies on the grid
+    width_name = name.removesuffix("_fingers") + "_w"
+    width = getattr(instance, width_name)
+    finger = width / count
+    if not rules.on_grid(finger):
+        raise ValueError(f"{name} = {count} does not divide {width_name} = {width:g} um into fingers on the "
+                         f"{rules.GRID * 1000:g} nm grid")
+    if finger < rules.MIN_W - TOLERANCE:
+        raise ValueError(f"{name} = {count} makes fingers of {finger:g} um, under the minimum width of "
+                         f"{rules.MIN_W:g} um")
+
+
 def _check(instance):
-    # fields typed int are counts, bool are flags and str are choices; every other field is a length in um
+    # fields typed int are counts, bool are flags and str are choices; every other field is a length in um.
+    # A device named in the class's folded tuple has a total width X_w split into X_fingers fingers.
     for field in fields(instance):
         value = getattr(instance, field.name)
         if field.type is int:
@@ -69,6 +83,13 @@ def _check(instance):
             _check_choice(field.name, value, instance.choices[field.name])
         else:
             _check_length(instance, field.name, value)
+    for device in getattr(instance, "folded", ()):
+        _check_fingers(instance, f"{device}_fingers", getattr(instance, f"{device}_fingers"))
+
+
+def finger(instance, name):
+    """Width in um of one finger of the device whose total width is name_w."""
+    return round(getattr(instance, f"{name}_w") / getattr(instance, f"{name}_fingers"), 4)
 
 
 # CELL SIZINGS

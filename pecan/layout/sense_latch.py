@@ -398,7 +398,7 @@ def _hold(d, p, side, nets):
     _strap(d, x(p.v_rail), strap_vdd[0], p.rail_vdd)
 
 
-def draw(cell):
+def draw(cell, strip=None):
     p = Plan(cell)
     c = cell
     d = Drawing(cell.cell)

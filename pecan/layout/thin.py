@@ -38,6 +38,8 @@ class ThinFrame:
     nwell: tuple  # bottom and top of the n-well stripe
     vdd: tuple  # centres of the VDD rails on Metal2
     vss: float  # centre of the VSS rail on Metal2, beside the VSS rail on Metal1 at the bottom
+    bitlines: tuple = ()  # (name, centre) of WBLB, WBL and RBL on Metal2
+    word_lines: tuple = ()  # (name, centre) of WWL and RWL on Metal3, from the cell's left side
 
 
 class Plan:
@@ -276,7 +278,8 @@ class Plan:
     @property
     def frame(self):
         return ThinFrame(self.width, self.height, (self.nwell_bottom, self.nwell_top), (self.y2, self.y3),
-                         self.y_vss)
+                         self.y_vss, (("WBLB", self.y1), ("WBL", self.y4), ("RBL", self.y5)),
+                         (("WWL", self.x_wwl3), ("RWL", self.x_rwl3)))
 
     def island(self, left, right):
         """Metal2 island from the via at left to the via at right, grown to MN_AREA."""

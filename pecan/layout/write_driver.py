@@ -231,7 +231,7 @@ def _tie(drawing, plan, bottom):
     return x0, x1, min(places) - BAR, max(places) + BAR
 
 
-def draw(cell):
+def draw(cell, strip=None):
     p = Plan(cell)
     c = cell
     d = Drawing(cell.cell)
