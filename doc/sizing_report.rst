@@ -606,7 +606,7 @@ Search
 Results
 ~~~~~~~
 
-Run: ``make size`` on a fresh clone of commit 11ca2a2, held to six cores with ``taskset``. It reproduced the committed ``sizing/bitcell_8t.toml`` and the three records under ``runs/`` exactly (``git status`` clean). The tool reported 400 s (6 min 55 s with making ``build/venv``), while a CI run held the other two cores. It spent 1,144 of its 2,000 ngspice runs: 280 on the rows cell, 476 on the thin cell, 360 in mismatch and 28 on the baseline. These counts hold for two or more workers, which run a candidate's remaining corners side by side. With one worker a failing candidate would stop at its first failing run, so the counts would be lower. That case was not run.
+Run: ``make size`` on a fresh clone of commit 11ca2a2, held to six cores with ``taskset``. It reproduced the committed ``sizing/bitcell_8t.toml`` and the three records under ``runs/`` exactly (``git status`` clean). The tool reported 400 s (6 min 55 s with making ``build/venv``), while a CI run held the other two cores. It spent 1,144 of its 2,000 ngspice runs: 280 on the rows cell, 476 on the thin cell, 360 in mismatch and 28 on the baseline. After the tool became the package ``pecan/size`` (commit c323910), ``make size`` on a fresh clone of that commit, held to six cores with ``taskset``, again reproduced the sizing and the three records exactly (``git status`` clean). The tool reported 589 s (10 min 5 s with making ``build/venv``). Three other jobs started on those six cores during the run, so the time is longer than the first one and is not a measure of the tool alone. These counts hold for two or more workers, which run a candidate's remaining corners side by side. With one worker a failing candidate would stop at its first failing run, so the counts would be lower. That case was not run.
 
 .. list-table::
    :header-rows: 1
