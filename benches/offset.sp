@@ -12,8 +12,9 @@ offset of sense_latch by binary search of the RBL level at which it flips
 Xdut RBL VREF SAE DOUT VDD 0 sense_latch
 Vdd VDD 0 {vdd}
 
-* the hold stage keeps a 0 before every decision
-.nodeset v(DOUT)=0
+* the bit the hold stage keeps from the read before, 0 and then 1 in one run
+.param held = 0
+.nodeset v(DOUT)={held}
 
 * REFERENCE
 Rtop VDD VREF {divider_share / vref_ratio}
@@ -36,43 +37,56 @@ let reference = op1.v(VREF)
 let supply = op1.v(VDD)
 destroy op1
 
-* the window ends give the latch's sense, and a window that does not bracket the flip gives no figure
-alter Vlevel dc = $&reference - 0.3
-tran 10p 3n
-meas tran dout find v(DOUT) at=3n
-setplot const
-let bottom = tran1.dout gt supply / 2
-destroy tran1
-alter Vlevel dc = $&reference + 0.3
-tran 10p 3n
-meas tran dout find v(DOUT) at=3n
-setplot const
-let top = tran1.dout gt supply / 2
-destroy tran1
-
-if bottom eq top
-  echo "offset: the latch gives the same output at both ends of the window, so no figure is printed"
-else
-  * eleven halvings of the 600 mV window leave 0.3 mV
-  let low = reference - 0.3
-  let high = reference + 0.3
-  let step = 0
-  while step < 11
-    let middle = (low + high) / 2
-    alter Vlevel dc = $&middle
-    tran 10p 3n
-    meas tran dout find v(DOUT) at=3n
-    setplot const
-    if (tran1.dout gt supply / 2) eq top
-      let high = middle
-    else
-      let low = middle
-    end
-    destroy tran1
-    let step = step + 1
+* Each held bit is searched in turn, the same mismatch sample kept through alterparam and reset. The window
+* ends give the latch's sense, and a window that does not bracket the flip gives no figure for that bit.
+let bit = 0
+while bit < 2
+  if bit eq 1
+    alterparam held = $&supply
+    reset
   end
-  let offset = ((low + high) / 2 - reference) * 1000
-  echo "offset_mv = $&offset"
+  alter Vlevel dc = $&reference - 0.3
+  tran 10p 3n
+  meas tran dout find v(DOUT) at=3n
+  setplot const
+  let bottom = tran1.dout gt supply / 2
+  destroy tran1
+  alter Vlevel dc = $&reference + 0.3
+  tran 10p 3n
+  meas tran dout find v(DOUT) at=3n
+  setplot const
+  let top = tran1.dout gt supply / 2
+  destroy tran1
+
+  if bottom eq top
+    echo "offset: the latch gives the same output at both ends of the window, held bit $&bit"
+  else
+    * eleven halvings of the 600 mV window leave 0.3 mV
+    let low = reference - 0.3
+    let high = reference + 0.3
+    let step = 0
+    while step < 11
+      let middle = (low + high) / 2
+      alter Vlevel dc = $&middle
+      tran 10p 3n
+      meas tran dout find v(DOUT) at=3n
+      setplot const
+      if (tran1.dout gt supply / 2) eq top
+        let high = middle
+      else
+        let low = middle
+      end
+      destroy tran1
+      let step = step + 1
+    end
+    let offset = ((low + high) / 2 - reference) * 1000
+    if bit eq 0
+      echo "offset_held0_mv = $&offset"
+    else
+      echo "offset_held1_mv = $&offset"
+    end
+  end
+  let bit = bit + 1
 end
 .endc
 .end

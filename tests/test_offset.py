@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pecan import netlist, params, spice
+from pecan import netlist, offset, params, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "offset.sp"
@@ -22,12 +22,8 @@ def _body():
     return BENCH.read_text().split("\n", 1)[1]
 
 
-def _deck(subcircuit, seed=None, held=None):
-    body = _body()
-    if held is not None:
-        assert ".nodeset v(DOUT)=0" in body
-        body = body.replace(".nodeset v(DOUT)=0", f".nodeset v(DOUT)={held}")
-    return spice.header("offset", seed=seed) + subcircuit + body
+def _deck(subcircuit, seed=None):
+    return spice.header("offset", seed=seed) + subcircuit + _body()
 
 
 def _swapped(subcircuit):
@@ -38,8 +34,13 @@ def _swapped(subcircuit):
     return text
 
 
-def _offset(folder, subcircuit, seed=None, held=None):
-    return spice.figure(spice.run(_deck(subcircuit, seed, held), folder), "offset_mv")
+def _levels(folder, subcircuit, seed=None):
+    """Flip levels less VREF with a held 0 and a held 1, in mV."""
+    return offset.levels(spice.run(_deck(subcircuit, seed), folder))
+
+
+def _offset(folder, subcircuit, seed=None):
+    return offset.worse(*_levels(folder, subcircuit, seed))
 
 
 def _ramp(folder, subcircuit, seed, start, stop, cycles):
@@ -81,7 +82,8 @@ wrdata ramp.txt v(DOUT)
 @pytest.mark.ngspice
 def test_binary_search_equals_slow_ramp(tmp_path):
     subcircuit = netlist.subcircuit(_latch())
-    searched = _offset(tmp_path / "search", subcircuit, SEED)
+    # the ramp starts from a held 0, as the first search does
+    searched, _ = _levels(tmp_path / "search", subcircuit, SEED)
     reference = SUPPLY * 0.5
     ramped, decisions = _ramp(tmp_path / "ramp", subcircuit, SEED, reference - 0.02, reference + 0.04, 120)
     assert abs(searched) > 4, "pick a sample with a clear offset"
@@ -102,7 +104,7 @@ def test_sigma_near_pelgrom(tmp_path):
     latch = _latch()
     subcircuit = netlist.subcircuit(latch)
     logs = spice.run_all([_deck(subcircuit, seed) for seed in range(1, 21)], tmp_path)
-    offsets = np.array([spice.figure(log, "offset_mv") for log in logs])
+    offsets = np.array([offset.worse(*offset.levels(log)) for log in logs])
     # the pair's threshold difference alone, in mV, with the kit's coefficient in V um
     estimate = math.sqrt(2) * _kit_delvto() * 1000 / math.sqrt(latch.sa_in_w * latch.sa_in_l)
     assert 0.5 < offsets.std(ddof=1) / estimate < 2.0, (offsets, estimate)
@@ -113,10 +115,10 @@ def test_sigma_near_pelgrom(tmp_path):
 @pytest.mark.ngspice
 def test_swapped_inputs_flip_the_offset(tmp_path):
     subcircuit = netlist.subcircuit(_latch())
-    nominal = _offset(tmp_path / "nominal", subcircuit)
-    sample = _offset(tmp_path / "sample", subcircuit, SEED)
-    # the swapped latch inverts, so it holds a 1 where the intact one holds a 0 before each decision
-    swapped = _offset(tmp_path / "swapped", _swapped(subcircuit), SEED, held=SUPPLY)
+    nominal, _ = _levels(tmp_path / "nominal", subcircuit)
+    sample, _ = _levels(tmp_path / "sample", subcircuit, SEED)
+    # the swapped latch inverts, so its held 1 stands where the intact one holds a 0 before each decision
+    _, swapped = _levels(tmp_path / "swapped", _swapped(subcircuit), SEED)
     # mismatch changes sign with the swap, and the loads of the bench stay where they are
     assert math.copysign(1, sample - nominal) != math.copysign(1, swapped - nominal)
     assert sample + swapped == pytest.approx(2 * nominal, abs=1.5)
@@ -128,8 +130,60 @@ def test_latch_deaf_to_rbl_gives_no_figure(tmp_path):
     subcircuit = re.sub(r"^(XMIN1 DP) RBL ", r"\1 VDD ", netlist.subcircuit(_latch()), flags=re.MULTILINE)
     log = spice.run(_deck(subcircuit), tmp_path)
     assert "same output at both ends" in log
-    with pytest.raises(spice.SpiceError, match="expected one figure offset_mv"):
-        spice.figure(log, "offset_mv")
+    with pytest.raises(offset.OffsetError, match="offset_held0_mv"):
+        offset.levels(log)
+
+
+@pytest.mark.ngspice
+def test_both_held_bits_searched(tmp_path):
+    # deliberate test bug: a leak from DOUT into the RBL side's internal node, so the held bit moves the flip level
+    subcircuit = netlist.subcircuit(_latch())
+    coupled = subcircuit.replace("\n.ends", "\nRplant DOUT DP 500k\n.ends")
+    assert coupled != subcircuit
+    held0, held1 = _levels(tmp_path / "intact", subcircuit)
+    assert held1 == pytest.approx(held0, abs=1.0)
+    held0, held1 = _levels(tmp_path / "coupled", coupled)
+    assert abs(held1 - held0) > 3.0
+    assert offset.worse(held0, held1) == max(held0, held1, key=abs)
+
+
+# POST SCRIPT
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worse_level_in_both_orders(order):
+    pair = (3.5, -7.25) if order == 0 else (-7.25, 3.5)
+    assert offset.worse(*pair) == -7.25
+    assert offset.worse(*(pair[::-1])) == -7.25
+    assert offset.worse(2.0, -2.0) == 2.0
+
+
+LOGS = {
+    "missing_held1": "offset_held0_mv = 1.5\n",
+    "missing_both": "offset: the latch gives the same output at both ends of the window, held bit 0\n",
+    "garbled": "offset_held0_mv = 1.5\noffset_held1_mv = nan mV\n",
+    "twice": "offset_held0_mv = 1.5\noffset_held0_mv = 1.6\noffset_held1_mv = 1.0\n",
+}
+
+
+@pytest.mark.parametrize("text", LOGS.values(), ids=LOGS.keys())
+def test_missing_or_garbled_level_fails(tmp_path, text, capsys):
+    (tmp_path / "run.log").write_text(text)
+    assert offset.main([str(tmp_path)]) == 1
+    assert "offset_mv" not in capsys.readouterr().out
+
+
+def test_post_script_prints_worse_level_and_shift(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("Circuit: offset\noffset_held0_mv = -4.25\noffset_held1_mv = 6.5\n")
+    assert offset.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert spice.figure(out, "offset_mv") == 6.5
+    assert spice.figure(out, "held_shift_mv") == 10.75
+
+
+def test_post_script_without_log_or_folder_fails(tmp_path, monkeypatch):
+    assert offset.main([str(tmp_path)]) == 1
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert offset.main([]) == 1
 
 
 # RUNNER
