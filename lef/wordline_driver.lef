@@ -6,22 +6,22 @@ MACRO wordline_driver
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN wordline_driver 0 0 ;
-  SIZE 3.130 BY 3.160 ;
+  SIZE 3.060 BY 4.290 ;
   SYMMETRY X Y ;
   PIN EN
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal1 ;
-        RECT 1.670 1.350 2.240 1.510 ;
+      LAYER Metal2 ;
+        RECT 0.000 1.535 3.060 1.735 ;
     END
   END EN
   PIN SEL
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal1 ;
-        RECT 0.580 1.350 1.150 1.510 ;
+      LAYER Metal2 ;
+        RECT 0.105 1.125 2.955 1.325 ;
     END
   END SEL
   PIN VDD
@@ -29,7 +29,7 @@ MACRO wordline_driver
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.000 3.130 3.160 ;
+        RECT 0.000 3.820 3.060 4.290 ;
     END
   END VDD
   PIN VSS
@@ -37,7 +37,7 @@ MACRO wordline_driver
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 0.000 3.130 0.160 ;
+        RECT 0.000 0.000 3.060 0.415 ;
     END
   END VSS
   PIN WL
@@ -45,29 +45,29 @@ MACRO wordline_driver
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.405 2.380 3.130 2.580 ;
+        RECT 0.105 2.950 2.955 3.150 ;
     END
   END WL
   OBS
     LAYER Metal1 ;
-      RECT 0.260 0.340 0.520 0.500 ;
-      RECT 0.260 1.720 0.520 1.880 ;
-      RECT 0.310 0.000 0.470 0.500 ;
-      RECT 0.310 1.720 0.470 3.160 ;
-      RECT 0.770 0.340 1.030 0.500 ;
-      RECT 0.770 1.720 1.030 1.880 ;
-      RECT 0.820 0.340 0.980 1.170 ;
-      RECT 0.820 1.010 2.410 1.170 ;
-      RECT 0.820 1.720 0.980 3.160 ;
-      RECT 1.280 1.720 1.540 1.880 ;
-      RECT 1.330 1.010 1.490 1.880 ;
-      RECT 1.820 0.340 2.080 0.500 ;
-      RECT 1.820 1.720 2.080 1.880 ;
-      RECT 1.870 0.000 2.030 0.500 ;
-      RECT 1.870 1.720 2.030 3.160 ;
-      RECT 2.540 0.340 2.800 0.500 ;
-      RECT 2.540 2.335 2.800 2.625 ;
-      RECT 2.590 0.340 2.750 2.560 ;
+      RECT 0.355 0.885 0.615 1.045 ;
+      RECT 0.355 2.290 0.615 2.450 ;
+      RECT 0.405 0.885 0.565 2.080 ;
+      RECT 0.405 1.920 2.010 2.080 ;
+      RECT 0.405 2.290 0.565 4.290 ;
+      RECT 0.745 1.555 1.075 1.715 ;
+      RECT 0.865 2.290 1.125 2.450 ;
+      RECT 0.890 1.080 1.100 1.370 ;
+      RECT 0.915 1.225 1.075 1.715 ;
+      RECT 0.915 1.920 1.075 2.450 ;
+      RECT 1.255 1.530 1.690 1.740 ;
+      RECT 1.425 0.885 1.685 1.045 ;
+      RECT 1.425 2.290 1.685 2.450 ;
+      RECT 1.475 0.000 1.635 1.045 ;
+      RECT 1.475 2.290 1.635 4.290 ;
+      RECT 2.140 0.885 2.400 1.045 ;
+      RECT 2.140 2.905 2.400 3.195 ;
+      RECT 2.190 0.885 2.350 3.130 ;
   END
 END wordline_driver
 

@@ -4,23 +4,26 @@ import time
 from pathlib import Path
 
 from pecan import lef, netlist, params
-from pecan.layout import (arrangement, sae_delay, sense_latch, sleep_header, strip, tap, tiling, wordline_driver,
-                          write_driver)
+from pecan.layout import (arrangement, sae_delay, sae_driver, sense_latch, sleep_header, strip, tap, tiling,
+                          wordline_driver, write_driver)
 from pecan.layout.drawing import LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 # periphery, each cell with its own ties: cell name to drawer. The column periphery is drawn at the bitcell's
-# pitch and takes the strip where it meets the row; the other blocks stand free.
+# pitch and takes the strip where it meets the row, the word-line driver takes the bitcell's frame for its
+# width, and the other blocks stand free.
 PITCHED = {
     "sense_latch": sense_latch.draw,
     "write_driver": write_driver.draw,
+    "wordline_driver": wordline_driver.draw,
 }
+FRAMED = {"wordline_driver"}
 DRAWERS = {
     "sleep_header": sleep_header.draw,
-    "wordline_driver": wordline_driver.draw,
     "sae_delay": sae_delay.draw,
+    "sae_driver": sae_driver.draw,
 }
 
 
@@ -54,7 +57,7 @@ def build(sizing, out):
         instance = params.load(cls, sizing / f"{name}.toml")
         written.append(netlist.write(instance, out / "spice"))
         if name in PITCHED:
-            picture = PITCHED[name](instance, strip.strip(plan.frame))
+            picture = PITCHED[name](instance, plan.frame if name in FRAMED else strip.strip(plan.frame))
         elif name in DRAWERS:
             picture = DRAWERS[name](instance)
         else:

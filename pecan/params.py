@@ -183,6 +183,9 @@ class WriteDriver:
         _check(self)
 
 
+MAX_TIERS = 4  # word-line driver tiers stacked beside the array
+
+
 @dataclass(frozen=True)
 class WordlineDriver:
     cell: ClassVar[str] = "wordline_driver"
@@ -192,9 +195,12 @@ class WordlineDriver:
     inv_n_w: float  # word-line inverter
     inv_p_w: float
     wl_l: float
+    tiers: int  # the driver is this many bitcell widths wide
 
     def __post_init__(self):
         _check(self)
+        if self.tiers > MAX_TIERS:
+            raise ValueError(f"tiers = {self.tiers} is over the maximum of {MAX_TIERS}")
 
 
 @dataclass(frozen=True)
@@ -210,8 +216,28 @@ class SaeDelay:
         _check(self)
 
 
+@dataclass(frozen=True)
+class SaeDriver:
+    cell: ClassVar[str] = "sae_driver"
+    folded: ClassVar[tuple] = ("in_n", "in_p", "out_n", "out_p")
+
+    in_n_w: float  # first inverter, total widths
+    in_n_fingers: int
+    in_p_w: float
+    in_p_fingers: int
+    out_n_w: float  # last inverter, on the SAE net
+    out_n_fingers: int
+    out_p_w: float
+    out_p_fingers: int
+    n_l: float
+    p_l: float
+
+    def __post_init__(self):
+        _check(self)
+
+
 CELLS = {cls.cell: cls for cls in (Bitcell8T, BitcellTap, SenseLatch, SleepHeader, WriteDriver, WordlineDriver,
-                                   SaeDelay)}
+                                   SaeDelay, SaeDriver)}
 
 
 # LOADING

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 from pecan import rules
 from pecan.layout.bitcell import CONTACTED, HALF, PAD, _strip, gap
-from pecan.layout.drawing import Drawing, LayoutError, up
+from pecan.layout.drawing import Drawing, LayoutError, down, up
 
 PSD_NTIE_SPACE = 0.03  # pSD.d1, pSD to N+Activ in NWell
 
@@ -135,19 +135,26 @@ class Block:
         self.p_tie = up(max(TIE_HEIGHT, max(c["pmos"])))
         self.nwell_bottom = round(self.p_bottom - rules.NWELL_PACT_ENC, 4)
 
-        # contacts below VDD that are not on it keep their distance from the rail
-        landing_top = max(
+        self.height = up(max(
+            self.p_top + rules.NWELL_PACT_ENC,
+            self.p_bottom + self.p_tie + rules.NWELL_TIE_ENC,
+            self.landing_top() + rules.M1_SPACE + RAIL,
+        ))
+        self.width = up(self.x[-1] + CONTACTED / 2 + rules.NWELL_PACT_ENC)
+        self.vss_top, self.vdd_bottom = RAIL, round(self.height - RAIL, 4)
+        self._latchup()
+
+    def landing_top(self):
+        """Top of the highest PMOS contact landing that is not on VDD, which keeps its distance from the rail."""
+        return max(
             (self.contacts("pmos", index)[-1] + (VIA_END if index in self.vias else HALF)
              for index, column in enumerate(self.columns) if column.pmos not in (None, "VDD")),
             default=0,
         )
-        self.height = up(max(
-            self.p_top + rules.NWELL_PACT_ENC,
-            self.p_bottom + self.p_tie + rules.NWELL_TIE_ENC,
-            landing_top + rules.M1_SPACE + RAIL,
-        ))
-        self.width = up(self.x[-1] + CONTACTED / 2 + rules.NWELL_PACT_ENC)
-        self._latchup()
+
+    def psd_top(self):
+        return max([self.p_top + rules.PSD_PACT_ENC]
+                   + [self.p_bottom + gate.p_w + rules.PSD_PGATE_ENC for gate in self.gates])
 
     def _latchup(self):
         # the farthest corner of each row from the tie of its well
@@ -200,29 +207,30 @@ class Block:
 
         # WELL AND IMPLANT
         d.rect(rules.NWELL, 0, self.nwell_bottom, w, h)
-        psd_top = max([self.p_top + rules.PSD_PACT_ENC]
-                      + [self.p_bottom + gate.p_w + rules.PSD_PGATE_ENC for gate in self.gates])
         d.rect(rules.PSD, self.x[0] - CONTACTED / 2 - rules.PSD_PACT_ENC, self.p_bottom - rules.PSD_PGATE_ENC,
-               self.x[-1] + CONTACTED / 2 + rules.PSD_PACT_ENC, psd_top)
+               self.x[-1] + CONTACTED / 2 + rules.PSD_PACT_ENC, self.psd_top())
 
-        # TIES
+        self.ties(d)
+
+        # RAILS
+        d.pin("Metal1", "VSS", 0, 0, w, self.vss_top)
+        d.pin("Metal1", "VDD", 0, self.vdd_bottom, w, h)
+        d.boundary(w, h)
+        return d
+
+    def ties(self, d):
+        """Substrate and n-well ties in a column at the left, strapped to the rails."""
         tie_left, tie_right = TIE_X - CONTACTED / 2, TIE_X + CONTACTED / 2
         d.rect(rules.ACTIV, tie_left, self.n_bottom, tie_right, self.n_bottom + self.n_tie)
         d.rect(rules.PSD, 0, self.n_bottom - rules.PSD_TIE_ENC, tie_right + rules.PSD_TIE_ENC,
                self.n_bottom + self.n_tie + rules.PSD_TIE_ENC)
         d.rect(rules.ACTIV, tie_left, self.p_bottom, tie_right, self.p_bottom + self.p_tie)
-        for bottom, height, rail in ((self.n_bottom, self.n_tie, 0), (self.p_bottom, self.p_tie, h)):
+        for bottom, height, rail in ((self.n_bottom, self.n_tie, 0), (self.p_bottom, self.p_tie, self.height)):
             count = int((height - CONTACTED) / CONTACT_PITCH + 1e-6) + 1
             ys = [bottom + CONTACTED / 2 + step * CONTACT_PITCH for step in range(count)]
             for y in ys:
                 d.contact(TIE_X, y)
             self.strap(d, TIE_X, ys, rail)
-
-        # RAILS
-        d.pin("Metal1", "VSS", 0, 0, w, RAIL)
-        d.pin("Metal1", "VDD", 0, h - RAIL, w, h)
-        d.boundary(w, h)
-        return d
 
     # METAL1
     def landing(self, d, x, y, half=HALF):
@@ -272,3 +280,92 @@ class Block:
             d.pin("Metal1", net, x + ENDCAP - PIN_LENGTH, y - HALF, x + ENDCAP, y + HALF)
         else:
             d.pin("Metal1", net, x - ENDCAP, y - HALF, x - ENDCAP + PIN_LENGTH, y + HALF)
+
+
+class RailTieBlock(Block):
+    """A Block of a given width whose ties are strips under the rails, for a cell that abuts copies of
+    itself at both sides and mirrored neighbours at top and bottom. The rails, the n-well and pins that
+    the caller runs to the sides reach the edges; every other shape keeps half its spacing from them."""
+
+    EDGE = max(rules.PSD_SPACE / 2 + rules.PSD_PACT_ENC, rules.NWELL_PACT_ENC)  # device Activ from a side
+
+    def __init__(self, name, columns, gates, width, devices=None, vias=()):
+        super().__init__(name, columns, gates, vias)
+        self.width = width
+        self.devices = devices or [f"the {gate.net} gate" for gate in gates]  # named when the width is overrun
+
+    def first_column(self):
+        return up(self.EDGE + CONTACTED / 2)
+
+    def right(self, index):
+        """Extent needed from the left side to column index and what lies right of it."""
+        return round(self.x[index] + CONTACTED / 2 + self.EDGE, 4)
+
+    def finish(self, track_pitch=TRACK_PITCH):
+        c = self.heights
+        for index, devices in enumerate(self.devices):
+            needed = self.right(index + 1)
+            if needed > self.width + 1e-9:
+                raise LayoutError(f"{self.name}: {devices} reach {needed:.3f} um from the left side, past the "
+                                  f"cell width of {self.width:g} um")
+
+        # substrate tie under the VSS rail, which covers its contacts
+        self.s_bottom = up(rules.PSD_SPACE / 2 + rules.PSD_TIE_ENC)
+        s_top = self.s_bottom + CONTACTED
+        self.vss_top = round(self.s_bottom + CONTACTED / 2 + HALF, 4)
+        self.n_bottom = up(max(
+            s_top + rules.ACT_SPACE,
+            s_top + rules.PSD_TIE_ENC + max(rules.PSD_NACT_SPACE, rules.PSD_NGATE_SPACE),
+            s_top + rules.POLY_ACT_SPACE + rules.POLY_ENDCAP,
+            self.vss_top + rules.M1_WIDE_SPACE + HALF - CONTACTED / 2,
+        ))
+        self.n_top = round(self.n_bottom + max(c["nmos"]), 4)
+
+        self.y_low = up(self.n_top + TRACK_ACT)
+        self.y_up = round(self.y_low + track_pitch, 4)
+        self.p_bottom = up(max(
+            self.y_up + TRACK_ACT,
+            self.n_top + rules.NWELL_NACT_SPACE + rules.NWELL_PACT_ENC,
+            self.n_top + rules.PSD_NGATE_SPACE + rules.PSD_PGATE_ENC,
+        ))
+        self.p_top = round(self.p_bottom + max(c["pmos"]), 4)
+        self.nwell_bottom = round(self.p_bottom - rules.NWELL_PACT_ENC, 4)
+
+        # n-well tie under the VDD rail, which covers its contacts
+        gate_top = self.p_bottom + max(gate.p_w for gate in self.gates) + rules.POLY_ENDCAP
+        self.t_bottom = up(max(
+            self.p_top + rules.ACT_SPACE,
+            self.psd_top() + PSD_NTIE_SPACE,
+            gate_top + rules.POLY_ACT_SPACE,
+            self.landing_top() + rules.M1_WIDE_SPACE + HALF - CONTACTED / 2,
+        ))
+        self.vdd_bottom = round(self.t_bottom + CONTACTED / 2 - HALF, 4)
+        self.height = up(self.t_bottom + CONTACTED + rules.NWELL_TIE_ENC)
+
+        reach = {"nmos": ("LU.b", self.n_top - s_top), "pmos": ("LU.a", self.t_bottom - self.p_bottom)}
+        for row, (rule, distance) in reach.items():
+            if distance > rules.LATCHUP_TIE_UM + 1e-9:
+                raise LayoutError(f"{self.name}: {row} Activ reaches {distance:.3f} um from its tie, "
+                                  f"over the {rules.LATCHUP_TIE_UM:g} um of {rule}")
+
+    def ties(self, d):
+        """Tie strips along the rails, with contacts spread evenly under each rail."""
+        w = self.width
+        s_inset = self.s_bottom  # pSD.b at the sides as at the bottom edge
+        s_top = self.s_bottom + CONTACTED
+        d.rect(rules.ACTIV, s_inset, self.s_bottom, w - s_inset, s_top)
+        d.rect(rules.PSD, s_inset - rules.PSD_TIE_ENC, self.s_bottom - rules.PSD_TIE_ENC,
+               w - s_inset + rules.PSD_TIE_ENC, s_top + rules.PSD_TIE_ENC)
+        t_inset = rules.NWELL_TIE_ENC
+        d.rect(rules.ACTIV, t_inset, self.t_bottom, w - t_inset, self.t_bottom + CONTACTED)
+        for left, bottom in ((s_inset, self.s_bottom), (t_inset, self.t_bottom)):
+            for x in spread(left, w - left):
+                d.contact(x, bottom + CONTACTED / 2)
+
+
+def spread(start, end):
+    """Contact centres spread evenly along an Activ strip between two of its edges."""
+    span = end - start - 2 * rules.CONT_ACT_ENC - rules.CONT_W
+    count = int(span / CONTACT_PITCH + 1e-6) + 1
+    first = start + rules.CONT_ACT_ENC + HALF + down((span - (count - 1) * CONTACT_PITCH) / 2)
+    return [round(first + index * CONTACT_PITCH, 4) for index in range(count)]
