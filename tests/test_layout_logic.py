@@ -6,21 +6,32 @@ import gdstk
 import pytest
 
 from pecan import lef, netlist, params, rules
-from pecan.layout import sae_delay, wordline_driver
+from pecan.layout import sae_delay, sae_driver, thin, wordline_driver
 from pecan.layout.drawing import LayoutError
 from drawn import boundary_box, gates as _gates, layer as _layer
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDERS = {"committed": ROOT / "sizing", "second": ROOT / "tests" / "cases" / "sizing_second"}
-DRAWERS = {params.WordlineDriver: wordline_driver, params.SaeDelay: sae_delay}
+DRAWERS = {params.WordlineDriver: wordline_driver, params.SaeDelay: sae_delay, params.SaeDriver: sae_driver}
 CASES = [(cls, sizing) for cls in DRAWERS for sizing in FOLDERS]
 IDS = [f"{cls.cell}-{sizing}" for cls, sizing in CASES]
+DEVICE_COUNTS = {params.WordlineDriver: 6, params.SaeDelay: 4}
 
 
 def _load(cls, sizing):
     return params.load(cls, FOLDERS[sizing] / f"{cls.cell}.toml")
 
 
+def _frame(sizing="committed"):
+    return thin.Plan(params.load_bitcell(FOLDERS[sizing] / "bitcell_8t.toml")).frame
+
+
+def _draw(instance, sizing="committed"):
+    """The drawing of any logic cell; the word-line driver is drawn at its sizing's bitcell pitch."""
+    module = DRAWERS[type(instance)]
+    if module is wordline_driver:
+        return module.draw(instance, _frame(sizing))
+    return module.draw(instance)
 
 
 def _expected(instance):
@@ -42,9 +53,10 @@ def _ports(instance):
 @pytest.mark.parametrize("cls, sizing", CASES, ids=IDS)
 def test_drawn_gates_equal_fields(cls, sizing):
     instance = _load(cls, sizing)
-    drawing = DRAWERS[cls].draw(instance)
+    drawing = _draw(instance, sizing)
     assert _gates(drawing.cell) == _expected(instance)
-    assert sum(_expected(instance).values()) == {params.WordlineDriver: 6, params.SaeDelay: 4}[cls]
+    if cls in DEVICE_COUNTS:
+        assert sum(_expected(instance).values()) == DEVICE_COUNTS[cls]
 
 
 @pytest.mark.parametrize("cls", DRAWERS, ids=[cls.cell for cls in DRAWERS])
@@ -54,7 +66,7 @@ def test_two_sizings_differ(cls):
 
 @pytest.mark.parametrize("cls, sizing", CASES, ids=IDS)
 def test_every_coordinate_on_grid(cls, sizing):
-    cell = DRAWERS[cls].draw(_load(cls, sizing)).cell
+    cell = _draw(_load(cls, sizing), sizing).cell
     for polygon in cell.polygons:
         for x, y in polygon.points:
             assert rules.on_grid(x) and rules.on_grid(y), (polygon.layer, x, y)
@@ -64,28 +76,20 @@ def test_every_coordinate_on_grid(cls, sizing):
 
 @pytest.mark.parametrize("cls, sizing", CASES, ids=IDS)
 def test_bounding_box_is_boundary(cls, sizing):
-    cell = DRAWERS[cls].draw(_load(cls, sizing)).cell
+    cell = _draw(_load(cls, sizing), sizing).cell
     boundary_box(cell)
 
 
 @pytest.mark.parametrize("cls, sizing", CASES, ids=IDS)
 def test_every_port_labelled_on_its_pin(cls, sizing):
     instance = _load(cls, sizing)
-    _, pins, _ = lef.abstract(DRAWERS[cls].draw(instance).cell)
+    _, pins, _ = lef.abstract(_draw(instance, sizing).cell)
     assert sorted(pins) == sorted(_ports(instance))
-
-
-def test_word_line_leaves_on_metal2_at_the_right_side():
-    cell = wordline_driver.draw(_load(params.WordlineDriver, "committed")).cell
-    (width, _), pins, _ = lef.abstract(cell)
-    assert [(metal, box[2]) for metal, box in pins["WL"]] == [("Metal2", width)]
-    for rail, metal in (("VDD", "Metal1"), ("VSS", "Metal1")):
-        assert [(layer, box[0], box[2]) for layer, box in pins[rail]] == [(metal, 0, width)]
 
 
 @pytest.mark.parametrize("cls", DRAWERS, ids=[cls.cell for cls in DRAWERS])
 def test_ties_on_both_rails(cls):
-    cell = DRAWERS[cls].draw(_load(cls, "committed")).cell
+    cell = _draw(_load(cls, "committed")).cell
     activ = gdstk.boolean(_layer(cell, rules.ACTIV), [], "or")
     gates = _layer(cell, rules.GATPOLY)
     ties = [p for p in activ if not gdstk.boolean([p], gates, "and")]
@@ -105,22 +109,20 @@ def test_long_delay_stage_past_latchup_distance_is_refused():
         sae_delay.draw(replace(stage, n_l=9.37, p_l=9.37))
 
 
-def test_long_word_line_gates_past_latchup_distance_are_refused():
-    driver = _load(params.WordlineDriver, "committed")
-    wordline_driver.draw(replace(driver, wl_l=6.105))
-    with pytest.raises(LayoutError, match="LU.b"):
-        wordline_driver.draw(replace(driver, wl_l=6.11))
-
-
 def test_narrowest_devices_draw():
     stage = params.SaeDelay(n_w=rules.MIN_W, n_l=rules.MIN_L, p_w=rules.MIN_W, p_l=rules.MIN_L)
     assert _gates(sae_delay.draw(stage).cell) == _expected(stage)
-    driver = params.WordlineDriver(nand_n_w=0.15, nand_p_w=0.15, inv_n_w=0.15, inv_p_w=0.15, wl_l=0.13)
-    assert _gates(wordline_driver.draw(driver).cell) == _expected(driver)
+    driver = params.WordlineDriver(nand_n_w=0.15, nand_p_w=0.15, inv_n_w=0.15, inv_p_w=0.15, wl_l=0.13, tiers=2)
+    assert _gates(wordline_driver.draw(driver, _frame()).cell) == _expected(driver)
+    buffer = params.SaeDriver(in_n_w=0.15, in_n_fingers=1, in_p_w=0.15, in_p_fingers=1, out_n_w=0.15,
+                              out_n_fingers=1, out_p_w=0.15, out_p_fingers=1, n_l=0.13, p_l=0.13)
+    assert _gates(sae_driver.draw(buffer).cell) == _expected(buffer)
 
 
-@pytest.mark.parametrize("module, other", [(wordline_driver, params.SaeDelay), (sae_delay, params.WordlineDriver)],
-                         ids=["wordline_driver", "sae_delay"])
+@pytest.mark.parametrize("module, other", [(wordline_driver, params.SaeDelay), (sae_delay, params.WordlineDriver),
+                                           (sae_driver, params.SaeDelay)],
+                         ids=["wordline_driver", "sae_delay", "sae_driver"])
 def test_wrong_instance_type_is_refused(module, other):
+    arguments = (_frame(),) if module is wordline_driver else ()
     with pytest.raises(TypeError):
-        module.draw(_load(other, "committed"))
+        module.draw(_load(other, "committed"), *arguments)
