@@ -298,7 +298,7 @@ class RailTieBlock(Block):
         return up(self.EDGE + CONTACTED / 2)
 
     def right(self, index):
-        """Extent needed from the left side to column index and what lies right of it."""
+        """Width that the cell needs to hold every column up to index."""
         return round(self.x[index] + CONTACTED / 2 + self.EDGE, 4)
 
     def finish(self, track_pitch=TRACK_PITCH):
