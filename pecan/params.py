@@ -131,15 +131,20 @@ class BitcellTap:
 @dataclass(frozen=True)
 class SenseLatch:
     cell: ClassVar[str] = "sense_latch"
+    folded: ClassVar[tuple] = ("sa_in", "sa_tail", "sa_n", "sa_p")
 
-    sa_in_w: float  # input pair, RBL and VREF
+    sa_in_w: float  # input pair, RBL and VREF, each device's total
     sa_in_l: float
+    sa_in_fingers: int
     sa_tail_w: float  # tail, gated by SAE
     sa_tail_l: float
+    sa_tail_fingers: int  # split evenly between the two halves
     sa_n_w: float  # cross-coupled nmos
     sa_n_l: float
-    sa_p_w: float  # cross-coupled pmos
+    sa_n_fingers: int
+    sa_p_w: float  # cross-coupled pmos, fingers on the nmos gate lines
     sa_p_l: float
+    sa_p_fingers: int
     sa_rst_w: float  # reset pmos on outputs and internal nodes
     sa_rst_l: float
     sr_n_w: float  # output inverters and the nor2 hold stage

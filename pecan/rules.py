@@ -71,6 +71,7 @@ MN_AREA = 0.144  # Mn.d
 
 # WELLS AND IMPLANTS
 NWELL_W = 0.62  # NW.a
+NWELL_SPACE = 0.62  # NW.b
 NWELL_PACT_ENC = 0.31  # NW.c
 NWELL_NACT_SPACE = 0.31  # NW.d
 NWELL_TIE_ENC = 0.24  # NW.e
@@ -80,6 +81,7 @@ PSD_SPACE = 0.31  # pSD.b
 PSD_PACT_ENC = 0.18  # pSD.c, in NWell
 PSD_TIE_ENC = 0.03  # pSD.c1, substrate tie
 PSD_NACT_SPACE = 0.18  # pSD.d
+PSD_NTIE_SPACE = 0.03  # pSD.d1, to N+Activ in NWell
 PSD_PGATE_ENC = 0.30  # pSD.i
 PSD_NGATE_SPACE = 0.30  # pSD.j
 PSD_AREA = 0.25  # pSD.k

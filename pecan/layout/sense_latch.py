@@ -1,31 +1,47 @@
+import math
+from dataclasses import dataclass
+
 from pecan import rules
-from pecan.layout.bitcell import CONTACTED, EDGE_ACT, HALF, PAD, _strip, gap
+from pecan.layout.bitcell import CONTACTED, HALF, PAD, _strip, gap
 from pecan.layout.drawing import Drawing, LayoutError, down, up
-from pecan.params import SenseLatch
+from pecan.layout.strip import RAIL, Strip
+from pecan.params import SenseLatch, finger
 
 CONT_PITCH = rules.CONT_W + rules.CONT_SPACE
 STRAP_END = rules.CONT_ACT_ENC - rules.M1_ENDCAP  # Metal1 strap end inside the Activ edge
 VIA_SIDE = rules.VIA_W / 2 + rules.M1_VIA_ENC  # half width of Metal1 at a via
 VIA_END = rules.VIA_W / 2 + rules.MN_ENDCAP  # half length of a wire at a via, along the wire
 CAP = HALF + rules.M1_ENDCAP  # Metal1 beyond a contact at the end of a wire
+HALF_WIRE = rules.MN_W / 2
 TRACK_PITCH = rules.MN_W + rules.MN_SPACE
-PIN_HEIGHT = up(rules.M1_AREA / (2 * VIA_SIDE), 2 * rules.GRID)  # via pads and pins 0.21 um wide
+LANDING = up(math.sqrt(rules.M1_AREA))  # Metal1 square under a gate contact and its via
 BAR_OFFSET = VIA_SIDE + rules.M1_SPACE + VIA_SIDE  # a via bar beside a via bar
 WIRE_OFFSET = HALF + rules.M1_SPACE + VIA_SIDE  # a via bar beside a plain strap
+BREAK = CONTACTED + rules.ACT_SPACE  # contact columns either side of a break in the diffusion
+BAR_BELOW = rules.POLY_ACT_SPACE + rules.POLY_W  # poly bar joining fingers under the NMOS row
 
-# Metal2 tracks in the well gap, bottom up. Each latch output runs between the
-# other output and a held bit, so both outputs see the same kind of neighbour.
-TRACKS = ("DOUT", "OUTP", "OUTM", "DOUTB")
+# Tie columns stand at both ends. The n-well keeps half of NW.b from the cell's sides, and the tie's pSD
+# keeps pSD.d from the nearest NMOS diffusion; the same distance clears a PMOS and its pSD (Act.b, pSD.d1).
+TIE_X = max(rules.NWELL_SPACE / 2 + rules.NWELL_TIE_ENC, rules.PSD_SPACE / 2 + rules.PSD_TIE_ENC) + CONTACTED / 2
+TIE_GAP = CONTACTED + rules.PSD_TIE_ENC + rules.PSD_NACT_SPACE
+assert TIE_GAP >= CONTACTED + rules.PSD_PACT_ENC + rules.PSD_NTIE_SPACE - 1e-9
 
-# nets of the two mirrored halves: input, own output, cross-coupled gate,
-# the NOR2's far input and its output (the inverter outputs, SET at the left and
-# RESET at the right, stay inside their half)
-LEFT = ("RBL", "OUTM", "OUTP", "DOUT", "DOUTB")
-RIGHT = ("VREF", "OUTP", "OUTM", "DOUTB", "DOUT")
+
+@dataclass(frozen=True)
+class Nets:
+    output: str  # this half's latch output
+    other: str  # the other output, on this half's latch gates
+    node: str  # input drain
+    held: str  # NOR2 output of this half's hold stage
+    far: str  # NOR2 input from the other hold stage
+
+
+LEFT = Nets("OUTM", "OUTP", "DP", "DOUTB", "DOUT")
+RIGHT = Nets("OUTP", "OUTM", "DN", "DOUT", "DOUTB")
 
 
 class Side:
-    """One half of the cell, with places u given outward from the centre line."""
+    """One half, with places u given outward from its centre line."""
 
     def __init__(self, centre, sign):
         self.centre = centre
@@ -52,72 +68,177 @@ class Side:
 
 
 class Plan:
-    """Coordinates of one sense latch sizing, mirrored about the centre line.
-    From the centre outward each half holds its StrongARM half (output,
-    cross-coupled pair, internal node, input, T) and then its hold stage, an
-    output inverter and one NOR2 on a shared rail column. The tail and the SAE
-    riser sit on the centre line. Rows from the bottom: VSS rail over the
-    substrate tie, tail, NMOS, well gap with the Metal2 tracks, PMOS, SAE
-    track, VDD rail over the n-well tie."""
+    """Coordinates of one sense latch sizing in the strip of one bitcell sizing.
 
-    def __init__(self, cell):
+    Along the strip: ties, the StrongARM core as two mirror-image halves about its centre line, the hold
+    stage as two mirror-image halves about its own, and ties. Outward from the core's centre each half holds
+    its latch pair (NMOS fingers under PMOS fingers on shared gate lines), the two reset PMOS over a break in
+    the NMOS row, the input fingers and the tail fingers. Up the strip: VSS rail, NMOS row with the VSS, T and
+    DP/DN wires on Metal2, four gate levels (SAE, OUTM, OUTP, SAE), PMOS row with RBL on Metal2, VDD rail.
+    """
+
+    def __init__(self, cell, strip):
         if not isinstance(cell, SenseLatch):
             raise TypeError(f"expected SenseLatch, got {type(cell).__name__}")
+        if not isinstance(strip, Strip):
+            raise TypeError(f"expected Strip, got {type(strip).__name__}")
         self.cell = cell
-        self._half()
+        self.strip = strip
+        self.height = strip.height
+        self._fingers()
+        self._rows()
+        self._core()
         self._hold()
         self._columns()
-        self._rows()
         self._latchup()
 
-    # STRONGARM HALF, OUTWARD FROM THE CENTRE LINE
-    def _half(self):
+    def _fingers(self):
         c = self.cell
-        self.h_t = max(CONTACTED, c.sa_in_w)
-        self.h_dp = max(CONTACTED, c.sa_in_w, c.sa_n_w)
-        self.h_on = max(CONTACTED, c.sa_n_w)
-        self.h_dq = max(CONTACTED, c.sa_rst_w)
-        self.h_v1 = max(CONTACTED, c.sa_rst_w, c.sa_p_w)
-        self.h_op = max(CONTACTED, c.sa_p_w, c.sa_rst_w)
-        self.h_v2 = self.h_dq
-        widest = max(c.sa_n_l, c.sa_p_l)
+        if c.sa_tail_fingers % 2:
+            raise LayoutError(f"sa_tail_fingers = {c.sa_tail_fingers} does not split between the two halves")
+        if c.sa_n_fingers != c.sa_p_fingers:
+            raise LayoutError(f"sa_n_fingers = {c.sa_n_fingers} and sa_p_fingers = {c.sa_p_fingers} differ, "
+                              f"but the latch pairs share their gate lines")
+        if c.sa_n_fingers % 2:
+            raise LayoutError(f"sa_n_fingers = {c.sa_n_fingers} is odd, but each latch half ends in its output")
+        self.w_in, self.w_tail, self.w_n, self.w_p = (finger(c, name) for name in ("sa_in", "sa_tail", "sa_n", "sa_p"))
+        self.tail_half = c.sa_tail_fingers // 2
 
-        # PMOS: VDD | MRS1 | OUT | MLP | VDD | MRS3 | DP, the SAE riser between the two inner VDD straps
-        self.u_v2 = up(max(WIRE_OFFSET, (CONTACTED + rules.ACT_SPACE) / 2))
-        self.r1 = up(self.u_v2 + HALF + gap(c.sa_rst_w, self.h_v2))
-        self.pad_r1 = up(self.u_v2 + WIRE_OFFSET)
-        self.u_out = up(max(
-            self.r1 + c.sa_rst_l + gap(c.sa_rst_w, self.h_op) + HALF,
-            WIRE_OFFSET,
-        ))
+    # ROWS
+    def _rows(self):
+        c, h = self.cell, self.height
+        self.y_n = up(max(RAIL + rules.M1_SPACE - STRAP_END, rules.POLY_SPACE / 2 + BAR_BELOW))
+        nmos = {"sa_in finger": self.w_in, "sa_tail finger": self.w_tail, "sa_n finger": self.w_n, "sr_n": c.sr_n_w}
+        pmos = {"sa_p finger": self.w_p, "sa_rst": c.sa_rst_w, "sr_p": c.sr_p_w}
+        self.h_p = max(CONTACTED, *pmos.values())
+        self.p_top = round(h - RAIL - rules.M1_SPACE + STRAP_END, 4)
+        self.p_bot = round(self.p_top - self.h_p, 4)
 
-        # NMOS: OUT | MLN | DP | MIN | T, MLP on the MLN gate line
-        self.line = up(max(
-            self.u_out + HALF + max(gap(c.sa_n_w, self.h_on), gap(c.sa_p_w, self.h_op)),
-            max(self.pad_r1 + PAD, self.r1 + c.sa_rst_l) + rules.POLY_SPACE,
-        ))
-        self.u_dp = up(self.line + c.sa_n_l + gap(c.sa_n_w, self.h_dp) + HALF)
-        self.u_in = up(self.u_dp + HALF + gap(c.sa_in_w, self.h_dp))
-        self.u_t = up(self.u_in + c.sa_in_l + gap(c.sa_in_w, self.h_t) + HALF)
-        self.u_v1 = up(self.line + c.sa_p_l + gap(c.sa_p_w, self.h_v1) + HALF)
-        self.r3 = up(self.u_v1 + HALF + gap(c.sa_rst_w, self.h_v1))
-        self.u_dq = up(self.r3 + c.sa_rst_l + gap(c.sa_rst_w, self.h_dq) + HALF)
+        # Metal2 over the NMOS row: the shields' VSS island, T and the input drains
+        self.y_vss = HALF_WIRE + rules.MN_SPACE / 2
+        self.y_t = round(self.y_vss + TRACK_PITCH, 4)
+        self.y_d = round(self.y_t + TRACK_PITCH, 4)
 
-        # gate contacts sit off their lines, clear of the straps beside them
-        self.pad_in = round(self.u_t - BAR_OFFSET, 4)
-        self.pad_x = round(self.u_out + BAR_OFFSET, 4)
-        self.pad_r3 = up(self.u_v1 + WIRE_OFFSET)
-        self.core_act = max(self.u_t, self.u_dq) + CONTACTED / 2
-        self.core_poly = max(self.u_in + c.sa_in_l, self.pad_in + PAD, self.line + widest, self.pad_x + PAD,
-                             self.r3 + c.sa_rst_l, self.pad_r3 + PAD)
+        # four gate levels; gate contacts on the top one keep M1.b from the PMOS straps
+        top = round(self.p_bot + STRAP_END - rules.M1_SPACE - LANDING / 2, 4)
+        lowest = round(self.y_d + 2 * TRACK_PITCH, 4)
+        tallest = max(pmos, key=pmos.get)
+        room = round(min(top - 2 * TRACK_PITCH - rules.M1_SPACE - LANDING / 2 + STRAP_END,
+                         top - 2 * TRACK_PITCH - rules.POLYCONT_ACT_SPACE - HALF) - self.y_n, 4)
+        if lowest + 2 * TRACK_PITCH > top + 1e-9 or room < CONTACTED - 1e-9:
+            raise LayoutError(f"{tallest} of {pmos[tallest]} um does not fit the PMOS row in the {h:g} um strip")
+        for name, width in nmos.items():
+            if width > room + 1e-9:
+                raise LayoutError(f"{name} of {width} um does not fit the NMOS row, {room:.3f} um high in the "
+                                  f"{h:g} um strip")
+        self.h_n = max(CONTACTED, *nmos.values())
+        self.n_top = round(self.y_n + self.h_n, 4)
+        strap_top = max(self.n_top - STRAP_END, self.y_d + VIA_END)
+        self.g2 = up(max(strap_top + rules.M1_SPACE + LANDING / 2, lowest,
+                         self.n_top + rules.POLYCONT_ACT_SPACE + HALF))
+        self.g1 = round(self.g2 - TRACK_PITCH, 4)
+        self.g3 = round(self.g2 + TRACK_PITCH, 4)
+        self.g4 = round(self.g3 + TRACK_PITCH, 4)
+        self.output_track = {"OUTM": self.g2, "OUTP": self.g3}
+        self.hold_track = {"DOUT": self.g1, "OUTM": self.g2, "OUTP": self.g3, "DOUTB": self.g4}
 
-    # HOLD STAGE, PLACES v OUTWARD FROM THE INVERTER OUTPUT COLUMN
-    def _hold(self):
-        c = self.cell
+        # RBL comes in at the row's height and lands on the input gates
+        self.y_rbl = self.strip.bitlines["RBL"]
+        if self.y_rbl < self.g4 + TRACK_PITCH - 1e-9:
+            raise LayoutError(f"RBL at y = {self.y_rbl:g} um is too low to pass over the gate levels")
+        if self.y_rbl + LANDING / 2 + rules.M1_SPACE > h - RAIL + 1e-9:
+            raise LayoutError(f"RBL at y = {self.y_rbl:g} um leaves no room for its gate contact under VDD")
+
+        # hold stage: inverter outputs and NOR2 outputs jog just over its NMOS
         self.h_sn = max(CONTACTED, c.sr_n_w)
         self.h_sp = max(CONTACTED, c.sr_p_w)
+        hold_top = self.y_n + self.h_sn
+        self.y_jog = up(max(
+            hold_top - STRAP_END + rules.M1_SPACE + HALF,
+            hold_top + rules.POLYCONT_ACT_SPACE + HALF,
+            hold_top + rules.POLY_ACT_SPACE + PAD,
+        ))
+        if self.g1 < self.y_jog + HALF + rules.M1_SPACE + VIA_END - 1e-9:
+            raise LayoutError(f"sr_n of {c.sr_n_w} um leaves no room for the hold stage's jogs")
+
+        # ties and well
+        self.tie_n = max(self.h_n, up(rules.PSD_AREA / (CONTACTED + 2 * rules.PSD_TIE_ENC) - 2 * rules.PSD_TIE_ENC))
+        self.tie_p = max(self.h_p, up(rules.ACT_AREA / CONTACTED))
+        self.nwell = round(self.p_bot - rules.NWELL_PACT_ENC, 4)
+
+    # CORE HALF, OUTWARD FROM THE CENTRE LINE
+    def _core(self):
+        c = self.cell
+        h_ln = max(CONTACTED, self.w_n)
+        h_lp = max(CONTACTED, self.w_p)
+        self.h_rs = max(CONTACTED, c.sa_rst_w)
+        h_in = max(CONTACTED, self.w_in)
+        h_tail = max(CONTACTED, self.w_tail)
+
+        # latch: output | pair | drain and VDD | pair | output ..., the outer output shared with a reset PMOS
+        kn = c.sa_n_fingers
+        self.latch_hn = [h_ln] * (kn + 1)
+        self.latch_hp = [h_lp] * kn + [max(h_lp, self.h_rs)]
+        self.line = max(c.sa_n_l, c.sa_p_l)
+
+        def side(index):
+            return max(gap(self.w_n, self.latch_hn[index]), gap(self.w_p, self.latch_hp[index]))
+
+        u = up(BREAK / 2)
+        self.latch, self.latch_gates = [u], []
+        for index in range(kn):
+            gate = up(u + HALF + side(index))
+            u = up(gate + self.line + side(index + 1) + HALF)
+            self.latch_gates.append(gate)
+            self.latch.append(u)
+
+        # reset PMOS: output | RS1 | VDD | RS3 | drain, the drain over the first input column
+        outer = self.latch[-1]
+        rs = gap(c.sa_rst_w, self.h_rs)
+        self.g_rs1 = up(outer + HALF + gap(c.sa_rst_w, self.latch_hp[-1]))
+        self.u_rs = up(self.g_rs1 + c.sa_rst_l + rs + HALF)
+        self.u_node = up(max(self.u_rs + 2 * (HALF + rs) + c.sa_rst_l, outer + BREAK))
+        self.g_rs3 = round(self.u_node - HALF - rs - c.sa_rst_l, 4)
+
+        # inputs: drain | finger | T | finger | drain ...
+        ki = c.sa_in_fingers
+        self.in_nets = ["node" if index % 2 == 0 else "T" for index in range(ki + 1)]
+        shared = self.in_nets[-1] == "T"
+        self.in_h = [h_in] * ki + [max(h_in, h_tail) if shared else h_in]
+        u = self.u_node
+        self.inputs, self.in_gates = [u], []
+        for index in range(ki):
+            gate = up(u + HALF + gap(self.w_in, self.in_h[index]))
+            u = up(gate + c.sa_in_l + gap(self.w_in, self.in_h[index + 1]) + HALF)
+            self.in_gates.append(gate)
+            self.inputs.append(u)
+
+        # tail: T | finger | VSS | finger | T ..., on the last input column where that is T
+        u = self.inputs[-1] if shared else up(self.inputs[-1] + BREAK)
+        self.tail_nets = ["T" if index % 2 == 0 else "VSS" for index in range(self.tail_half + 1)]
+        self.tail_h = [self.in_h[-1] if shared else h_tail] + [h_tail] * self.tail_half
+        self.tail, self.tail_gates = [u], []
+        for index in range(self.tail_half):
+            gate = up(u + HALF + gap(self.w_tail, self.tail_h[index]))
+            u = up(gate + c.sa_tail_l + gap(self.w_tail, self.tail_h[index + 1]) + HALF)
+            self.tail_gates.append(gate)
+            self.tail.append(u)
+        self.shared = shared
+        self.u_end = self.tail[-1]
+        self.u_vss = max(u for u, net in zip(self.tail, self.tail_nets) if net == "VSS")
+        self.u_t = max([u for u, net in zip(self.inputs, self.in_nets) if net == "T"]
+                       + [u for u, net in zip(self.tail, self.tail_nets) if net == "T"])
+
+        # gate contacts: inputs on the outer input finger at RBL's height, tail on the inner tail finger
+        self.u_in_pad = down(self.in_gates[-1] + c.sa_in_l / 2)
+        self.u_tail_pad = down(self.tail_gates[0] + c.sa_tail_l / 2)
+
+    # HOLD STAGE HALF, PLACES v OUTWARD FROM THE INVERTER OUTPUT COLUMN
+    def _hold(self):
+        c = self.cell
         side = max(gap(c.sr_n_w, self.h_sn), gap(c.sr_p_w, self.h_sp))
         length = c.sr_l
+        self.u_hold = up(BREAK / 2)
 
         # NMOS: OUT | INV | VSS | B | OUT | A | VSS, PMOS: OUT | INV | VDD | B | S | A | OUT
         self.v_inv = up(HALF + side)
@@ -141,88 +262,40 @@ class Plan:
 
     # COLUMNS
     def _columns(self):
-        c = self.cell
-        self.u_h = up(max(
-            self.core_act + rules.ACT_SPACE + CONTACTED / 2,
-            self.core_poly + rules.POLY_SPACE - self.v_inv,
-            self.pad_r3 + WIRE_OFFSET - self.v_rail,
-        ))
-        self.core = max(self.core_act, self.core_poly)  # half width of the StrongARM core
-        half = up(self.u_h + self.v_end + CONTACTED / 2 + rules.NWELL_PACT_ENC)
-        self.centre = half
-        self.width = round(2 * half, 4)
+        self.centre = up(TIE_X + TIE_GAP + self.u_end)
+        hold_reach = self.u_hold + self.v_end
+        self.hold_centre = round(self.centre + self.u_end + BREAK + hold_reach, 4)
+        self.tie_right = round(self.hold_centre + hold_reach + TIE_GAP, 4)
+        self.width = round(self.tie_right + TIE_X, 4)
 
-        # tail gate on the centre line, T at the left
-        self.h_tail = max(CONTACTED, c.sa_tail_w)
-        tail_gap = gap(c.sa_tail_w, self.h_tail)
-        # a length of an odd number of grid steps leaves the gate half a step left of the line
-        self.tail_left = down(self.centre - c.sa_tail_l / 2)
-        self.x_tail_t = round(self.tail_left - tail_gap - HALF, 4)
-        self.x_tail_vss = round(self.tail_left + c.sa_tail_l + tail_gap + HALF, 4)
+        # VREF between its two VSS shields, beyond the right tail
+        first = round(self.centre + self.u_vss + TRACK_PITCH, 4)
+        self.shields = (first, round(first + 2 * TRACK_PITCH, 4))
+        self.vref = round(first + TRACK_PITCH, 4)
 
-    # ROWS
-    def _rows(self):
-        self.tie = (rules.PSD_TIE_ENC, rules.PSD_TIE_ENC + CONTACTED)
-        self.rail_vss = self.tie[0] + CONTACTED / 2 + HALF + rules.M1_ENDCAP
-        self.y_tail = up(max(
-            self.tie[1] + rules.PSD_TIE_ENC + rules.PSD_NGATE_SPACE,
-            self.tie[1] + rules.POLY_ACT_SPACE + rules.POLY_ENDCAP,
-            self.rail_vss + rules.M1_WIDE_SPACE - STRAP_END,
-        ))
-        tail_top = self.y_tail + self.h_tail
-        self.y_bus = round(tail_top - STRAP_END - VIA_END, 4)  # T bus at the top of the tail's T strap
-
-        # tail gate contact and input gate contacts on one level under the NMOS row
-        self.y_gate = up(tail_top + max(
-            rules.POLYCONT_ACT_SPACE + HALF,
-            rules.POLY_ACT_SPACE + PAD,
-            rules.M1_SPACE + CAP - STRAP_END,
-        ))
-        # the gate line ends of the NMOS row clear the tail gate pad
-        self.y_n = up(self.y_gate + max(
-            PAD + rules.POLY_SPACE + rules.POLY_ENDCAP,
-            PIN_HEIGHT / 2 + rules.M1_SPACE - STRAP_END,
-            HALF + rules.POLYCONT_ACT_SPACE,
-        ))
-        self.top_n = max(self.y_n + max(self.h_t, self.h_dp, self.h_on), self.y_tail + self.h_sn)
-        self.y_hold = round(self.top_n - self.h_sn, 4)
-
-        # well gap: jogs and the B contacts, then four Metal2 tracks
-        self.y_jog = up(self.top_n - STRAP_END + rules.M1_SPACE + HALF)
-        first = up(self.y_jog + HALF + rules.M1_SPACE + VIA_END)
-        self.tracks = {name: round(first + index * TRACK_PITCH, 4) for index, name in enumerate(TRACKS)}
-        self.y_p = up(max(
-            self.tracks[TRACKS[-1]] + VIA_END + rules.M1_SPACE - STRAP_END,
-            self.top_n + rules.NWELL_NACT_SPACE + rules.NWELL_PACT_ENC,
-        ))
-        self.nwell = round(self.y_p - rules.NWELL_PACT_ENC, 4)
-        self.top_p = self.y_p + max(self.h_dq, self.h_v1, self.h_op, self.h_v2, self.h_sp)
-
-        # SAE contacts over the PMOS row, then the n-well tie under the VDD rail
-        self.y_sae = up(self.top_p + max(
-            rules.POLYCONT_ACT_SPACE + HALF,
-            rules.POLY_ACT_SPACE + PAD,
-            rules.M1_SPACE + PIN_HEIGHT / 2 - STRAP_END,
-        ))
-        self.psd_top = self.top_p + rules.PSD_PGATE_ENC
-        self.ntap = up(max(
-            self.psd_top + rules.PSD_NACT_SPACE,
-            self.y_sae + PAD + rules.POLY_ACT_SPACE,
-            self.y_sae + HALF + rules.POLYCONT_ACT_SPACE,
-            self.y_sae + PIN_HEIGHT / 2 + rules.M1_WIDE_SPACE - STRAP_END,
-        ))
-        self.rail_vdd = round(self.ntap + STRAP_END, 4)
-        self.height = up(self.ntap + CONTACTED + rules.NWELL_TIE_ENC)
+        # outputs run to the far inverter, SAE over the core only
+        self.outputs = (round(self.centre - self.latch[-1] - VIA_END, 4),
+                        round(self.hold_centre + self.u_hold + self.pad_inv + VIA_END, 4))
+        self.sae = (round(self.centre - self.u_tail_pad - VIA_END, 4), round(self.centre + self.u_tail_pad + VIA_END, 4))
+        self.held = round(self.hold_centre - hold_reach - VIA_END, 4)
+        if self.held - self.sae[1] < rules.MN_SPACE - 1e-9:
+            raise LayoutError("the hold stage's Metal2 comes too close to the SAE wires")
 
     def _latchup(self):
-        reach = self.top_n - self.tie[1]
-        if reach > rules.LATCHUP_TIE_UM + 1e-9:
-            raise LayoutError(f"LU.b: NMOS Activ reaches {reach:.3f} um from the substrate tie, "
-                              f"over {rules.LATCHUP_TIE_UM:g} um")
-        reach = self.ntap - self.y_p
-        if reach > rules.LATCHUP_TIE_UM + 1e-9:
-            raise LayoutError(f"LU.a: PMOS Activ reaches {reach:.3f} um from the n-well tie, "
-                              f"over {rules.LATCHUP_TIE_UM:g} um")
+        ties = (TIE_X, self.tie_right)
+        hold = self.hold_centre - self.u_hold - self.v_end - CONTACTED / 2, self.tie_right - TIE_GAP + CONTACTED / 2
+        for rule, kind, tie, spans in (
+            ("LU.b", "NMOS", self.tie_n, [(self.centre - self.u_end - CONTACTED / 2,
+                                           self.centre + self.u_end + CONTACTED / 2), hold]),
+            ("LU.a", "PMOS", self.tie_p, [(self.centre - self.u_node - CONTACTED / 2,
+                                           self.centre + self.u_node + CONTACTED / 2), hold]),
+        ):
+            for left, right in spans:
+                middle = min(max((ties[0] + ties[1]) / 2, left), right)
+                reach = max(min(abs(x - ties[0]), abs(x - ties[1])) for x in (left, right, middle))
+                if reach > rules.LATCHUP_TIE_UM + 1e-9:
+                    raise LayoutError(f"{rule}: {kind} Activ reaches {reach:.3f} um from its tie, "
+                                      f"over {rules.LATCHUP_TIE_UM:g} um")
 
 
 # SHAPES
@@ -236,7 +309,7 @@ def _column(drawing, x, bottom, height):
     for index in range(1, count):
         drawing.contact(x, first + index * pitch)
     last = first + (count - 1) * pitch
-    return round(first - HALF - rules.M1_ENDCAP, 4), round(last + HALF + rules.M1_ENDCAP, 4)
+    return round(first - CAP, 4), round(last + CAP, 4)
 
 
 def _strap(drawing, x, bottom, top, half=HALF):
@@ -245,6 +318,13 @@ def _strap(drawing, x, bottom, top, half=HALF):
 
 def _via(drawing, x, y):
     drawing.rect(rules.METAL1, x - VIA_SIDE, y - VIA_END, x + VIA_SIDE, y + VIA_END)
+    drawing.via(rules.VIA1, x, y)
+
+
+def _landing(drawing, x, y):
+    """Gate contact, its Metal1 square and a via onto the wire above."""
+    drawing.rect(rules.METAL1, x - LANDING / 2, y - LANDING / 2, x + LANDING / 2, y + LANDING / 2)
+    drawing.contact(x, y)
     drawing.via(rules.VIA1, x, y)
 
 
@@ -258,220 +338,257 @@ def _bar(drawing, x, bottom, top):
     drawing.rect(rules.METAL1, x - VIA_SIDE, bottom - VIA_END, x + VIA_SIDE, top + VIA_END)
 
 
+def _wire(drawing, y, x0, x1, layer=rules.METAL2):
+    drawing.rect(layer, min(x0, x1), y - HALF_WIRE, max(x0, x1), y + HALF_WIRE)
+
+
+def _riser(drawing, x, strap, y):
+    """A column's strap, reaching the height y of its via."""
+    _strap(drawing, x, min(strap[0], y), max(strap[1], y))
+    _via(drawing, x, y)
+
+    # a short column under a via above it grows past the via to M1.d
+    bottom = min(strap[0], y - VIA_END)
+    short = rules.M1_AREA - 2 * HALF * (y - VIA_END - bottom) - 2 * VIA_SIDE * 2 * VIA_END
+    if y > strap[1] and short > 0:
+        top = up(y + VIA_END + short / (2 * VIA_SIDE) + rules.GRID)
+        drawing.rect(rules.METAL1, x - VIA_SIDE, y - VIA_END, x + VIA_SIDE, top)
+
+
 def _half(d, p, side, nets):
     c = p.cell
     x = side.x
-    tracks = p.tracks
-    input_pin, own, other = nets[:3]
+    own = p.output_track[nets.output]
+    level = p.output_track[nets.other]
 
     # DIFFUSION
-    side.strip(d, p.y_n, [
-        ("contact", p.u_out, p.h_on),
-        ("gate", p.line, c.sa_n_w, c.sa_n_l),
-        ("contact", p.u_dp, p.h_dp),
-        ("gate", p.u_in, c.sa_in_w, c.sa_in_l),
-        ("contact", p.u_t, p.h_t),
+    nmos, pmos = [], []
+    for index, u in enumerate(p.latch):
+        nmos.append(("contact", u, p.latch_hn[index]))
+        pmos.append(("contact", u, p.latch_hp[index]))
+        if index < len(p.latch_gates):
+            nmos.append(("gate", p.latch_gates[index], p.w_n, c.sa_n_l))
+            pmos.append(("gate", p.latch_gates[index], p.w_p, c.sa_p_l))
+    side.strip(d, p.y_n, nmos)
+    side.strip(d, p.p_bot, pmos + [
+        ("gate", p.g_rs1, c.sa_rst_w, c.sa_rst_l),
+        ("contact", p.u_rs, p.h_rs),
+        ("gate", p.g_rs3, c.sa_rst_w, c.sa_rst_l),
+        ("contact", p.u_node, p.h_rs),
     ])
-    side.strip(d, p.y_p, [
-        ("contact", p.u_v2, p.h_v2),
-        ("gate", p.r1, c.sa_rst_w, c.sa_rst_l),
-        ("contact", p.u_out, p.h_op),
-        ("gate", p.line, c.sa_p_w, c.sa_p_l),
-        ("contact", p.u_v1, p.h_v1),
-        ("gate", p.r3, c.sa_rst_w, c.sa_rst_l),
-        ("contact", p.u_dq, p.h_dq),
-    ])
-    strap_t = _column(d, x(p.u_t), p.y_n, p.h_t)
-    strap_dp = _column(d, x(p.u_dp), p.y_n, p.h_dp)
-    strap_on = _column(d, x(p.u_out), p.y_n, p.h_on)
-    strap_dq = _column(d, x(p.u_dq), p.y_p, p.h_dq)
-    strap_v1 = _column(d, x(p.u_v1), p.y_p, p.h_v1)
-    strap_op = _column(d, x(p.u_out), p.y_p, p.h_op)
-    strap_v2 = _column(d, x(p.u_v2), p.y_p, p.h_v2)
+    inputs = []
+    for index, u in enumerate(p.inputs):
+        inputs.append(("contact", u, p.in_h[index]))
+        if index < len(p.in_gates):
+            inputs.append(("gate", p.in_gates[index], p.w_in, c.sa_in_l))
+    tail = []
+    for index, u in enumerate(p.tail):
+        tail.append(("contact", u, p.tail_h[index]))
+        if index < len(p.tail_gates):
+            tail.append(("gate", p.tail_gates[index], p.w_tail, c.sa_tail_l))
+    if p.shared:
+        side.strip(d, p.y_n, inputs + tail[1:])
+    else:
+        side.strip(d, p.y_n, inputs)
+        side.strip(d, p.y_n, tail)
 
-    # POLY
-    left, right = side.span(p.u_in, p.u_in + c.sa_in_l)
-    d.rect(rules.GATPOLY, left, p.y_gate, right, p.y_n + c.sa_in_w + rules.POLY_ENDCAP)
-    _gate_contact(d, x(p.pad_in), p.y_gate, left, right)
+    # LATCH COLUMNS: outputs across the gap, drains onto their wire under VDD
+    for index, u in enumerate(p.latch):
+        lower = _column(d, x(u), p.y_n, p.latch_hn[index])
+        upper = _column(d, x(u), p.p_bot, p.latch_hp[index])
+        if index % 2 == 0:
+            _strap(d, x(u), lower[0], upper[1])
+            _via(d, x(u), own)
+        else:
+            _riser(d, x(u), lower, p.y_d)
+            _strap(d, x(u), upper[0], p.height)
+    upper = _column(d, x(p.u_rs), p.p_bot, p.h_rs)
+    _strap(d, x(p.u_rs), upper[0], p.height)
 
-    # the cross-coupled line changes from sa_n_l to sa_p_l under its contact
-    y_x = tracks["OUTP"]
-    left, right = side.span(p.line, p.line + c.sa_n_l)
-    d.rect(rules.GATPOLY, left, p.y_n - rules.POLY_ENDCAP, right, y_x)
-    left, right = side.span(p.line, p.line + c.sa_p_l)
-    d.rect(rules.GATPOLY, left, y_x, right, p.y_p + c.sa_p_w + rules.POLY_ENDCAP)
-    _gate_contact(d, x(p.pad_x), y_x, *side.span(p.line, p.line + max(c.sa_n_l, c.sa_p_l)))
+    # INPUT AND TAIL COLUMNS, the first input drain across the gap to its reset PMOS
+    lower = _column(d, x(p.u_node), p.y_n, p.in_h[0])
+    upper = _column(d, x(p.u_node), p.p_bot, p.h_rs)
+    _strap(d, x(p.u_node), lower[0], upper[1])
+    _via(d, x(p.u_node), p.y_d)
+    columns = list(zip(p.inputs, p.in_nets, p.in_h))[1:] + list(zip(p.tail, p.tail_nets, p.tail_h))[p.shared:]
+    for u, net, height in columns:
+        strap = _column(d, x(u), p.y_n, height)
+        if net == "VSS":
+            _strap(d, x(u), 0, strap[1])
+        else:
+            _riser(d, x(u), strap, p.y_t if net == "T" else p.y_d)
 
-    for inner, pad in ((p.r3, p.pad_r3), (p.r1, p.pad_r1)):
-        left, right = side.span(inner, inner + c.sa_rst_l)
-        d.rect(rules.GATPOLY, left, p.y_p - rules.POLY_ENDCAP, right, p.y_sae)
-        _gate_contact(d, x(pad), p.y_sae, left, right)
-        _strap(d, x(pad), p.y_sae - PIN_HEIGHT / 2, p.y_sae + PIN_HEIGHT / 2, VIA_SIDE)
-        d.via(rules.VIA1, x(pad), p.y_sae)
+    drains = [p.latch[1]] + [u for u, net in zip(p.inputs, p.in_nets) if net == "node"]
+    _wire(d, p.y_d, x(min(drains) - VIA_END), x(max(drains) + VIA_END))
 
-    # METAL1
-    _strap(d, x(p.u_t), p.y_bus - VIA_END, strap_t[1])
-    _via(d, x(p.u_t), p.y_bus)
-    d.pin("Metal1", input_pin, x(p.pad_in) - VIA_SIDE, p.y_gate - PIN_HEIGHT / 2,
-          x(p.pad_in) + VIA_SIDE, p.y_gate + PIN_HEIGHT / 2)
+    # LATCH GATES, joined on the other output's level
+    for gate in p.latch_gates:
+        left, right = side.span(gate, gate + c.sa_n_l)
+        d.rect(rules.GATPOLY, left, p.y_n - rules.POLY_ENDCAP, right, level)
+        left, right = side.span(gate, gate + c.sa_p_l)
+        d.rect(rules.GATPOLY, left, level, right, p.p_bot + p.w_p + rules.POLY_ENDCAP)
+    left, right = side.span(p.latch_gates[0], p.latch_gates[-1] + p.line)
+    d.rect(rules.GATPOLY, left, level - PAD, right, level + PAD)
+    for u in p.latch[1::2]:
+        _landing(d, x(u), level)
 
-    # the internal node rises to its reset PMOS through a jog over the input gate
-    _strap(d, x(p.u_dp), strap_dp[0], p.y_jog + HALF)
-    left, right = side.span(min(p.u_dq, p.u_dp), max(p.u_dq, p.u_dp))
-    d.rect(rules.METAL1, left - HALF, p.y_jog - HALF, right + HALF, p.y_jog + HALF)
-    _strap(d, x(p.u_dq), p.y_jog - HALF, strap_dq[1])
+    # RESET GATES, joined on the upper SAE level
+    for gate in (p.g_rs1, p.g_rs3):
+        left, right = side.span(gate, gate + c.sa_rst_l)
+        d.rect(rules.GATPOLY, left, p.g4 - PAD, right, p.p_bot + c.sa_rst_w + rules.POLY_ENDCAP)
+    left, right = side.span(p.g_rs1, p.g_rs3 + c.sa_rst_l)
+    d.rect(rules.GATPOLY, left, p.g4 - PAD, right, p.g4 + PAD)
+    _landing(d, x(p.u_rs), p.g4)
 
-    _strap(d, x(p.u_out), strap_on[0], strap_op[1])
-    _via(d, x(p.u_out), tracks[own])
-    _bar(d, x(p.pad_x), tracks["OUTP"], tracks["OUTM"])
-    d.via(rules.VIA1, x(p.pad_x), tracks[other])
-
-    for u, strap in ((p.u_v1, strap_v1), (p.u_v2, strap_v2)):
-        _strap(d, x(u), strap[0], p.rail_vdd)
+    # INPUT AND TAIL GATES, joined under the NMOS row and each taken up one finger to its contact
+    for gates, length, width, rise, pad in ((p.in_gates, c.sa_in_l, p.w_in, -1, (p.u_in_pad, p.y_rbl)),
+                                            (p.tail_gates, c.sa_tail_l, p.w_tail, 0, (p.u_tail_pad, p.g4))):
+        bottom = p.y_n - BAR_BELOW if len(gates) > 1 else p.y_n - rules.POLY_ENDCAP
+        for index, gate in enumerate(gates):
+            left, right = side.span(gate, gate + length)
+            top = pad[1] if index == rise % len(gates) else p.y_n + width + rules.POLY_ENDCAP
+            d.rect(rules.GATPOLY, left, bottom, right, top)
+        if len(gates) > 1:
+            left, right = side.span(gates[0], gates[-1] + length)
+            d.rect(rules.GATPOLY, left, bottom, right, p.y_n - rules.POLY_ACT_SPACE)
+        d.poly_contact(x(pad[0]), pad[1])
+        d.rect(rules.METAL1, x(pad[0]) - LANDING / 2, pad[1] - LANDING / 2, x(pad[0]) + LANDING / 2,
+               pad[1] + LANDING / 2)
+        d.via(rules.VIA1, x(pad[0]), pad[1])
 
 
 def _hold(d, p, side, nets):
     c = p.cell
-    tracks = p.tracks
-    _, own, _, far, held = nets
+    tracks = p.hold_track
 
     def x(v):
-        return side.x(p.u_h + v)
+        return side.x(p.u_hold + v)
 
     def gate(v):
-        return side.span(p.u_h + v, p.u_h + v + c.sr_l)
+        return side.span(p.u_hold + v, p.u_hold + v + c.sr_l)
+
+    u = p.u_hold
 
     # DIFFUSION
-    side.strip(d, p.y_hold, [
-        ("contact", p.u_h, p.h_sn),
-        ("gate", p.u_h + p.v_inv, c.sr_n_w, c.sr_l),
-        ("contact", p.u_h + p.v_rail, p.h_sn),
-        ("gate", p.u_h + p.v_b, c.sr_n_w, c.sr_l),
-        ("contact", p.u_h + p.v_mid, p.h_sn),
-        ("gate", p.u_h + p.v_a, c.sr_n_w, c.sr_l),
-        ("contact", p.u_h + p.v_end, p.h_sn),
+    side.strip(d, p.y_n, [
+        ("contact", u, p.h_sn),
+        ("gate", u + p.v_inv, c.sr_n_w, c.sr_l),
+        ("contact", u + p.v_rail, p.h_sn),
+        ("gate", u + p.v_b, c.sr_n_w, c.sr_l),
+        ("contact", u + p.v_mid, p.h_sn),
+        ("gate", u + p.v_a, c.sr_n_w, c.sr_l),
+        ("contact", u + p.v_end, p.h_sn),
     ])
-    side.strip(d, p.y_p, [
-        ("contact", p.u_h, p.h_sp),
-        ("gate", p.u_h + p.v_inv, c.sr_p_w, c.sr_l),
-        ("contact", p.u_h + p.v_rail, p.h_sp),
-        ("gate", p.u_h + p.v_b, c.sr_p_w, c.sr_l),
+    side.strip(d, p.p_bot, [
+        ("contact", u, p.h_sp),
+        ("gate", u + p.v_inv, c.sr_p_w, c.sr_l),
+        ("contact", u + p.v_rail, p.h_sp),
+        ("gate", u + p.v_b, c.sr_p_w, c.sr_l),
         ("node", c.sr_p_w),
-        ("gate", p.u_h + p.v_a, c.sr_p_w, c.sr_l),
-        ("contact", p.u_h + p.v_end, p.h_sp),
+        ("gate", u + p.v_a, c.sr_p_w, c.sr_l),
+        ("contact", u + p.v_end, p.h_sp),
     ])
-    strap_out_n = _column(d, x(0), p.y_hold, p.h_sn)
-    strap_vss = _column(d, x(p.v_rail), p.y_hold, p.h_sn)
-    strap_mid = _column(d, x(p.v_mid), p.y_hold, p.h_sn)
-    strap_end_n = _column(d, x(p.v_end), p.y_hold, p.h_sn)
-    strap_out_p = _column(d, x(0), p.y_p, p.h_sp)
-    strap_vdd = _column(d, x(p.v_rail), p.y_p, p.h_sp)
-    strap_end_p = _column(d, x(p.v_end), p.y_p, p.h_sp)
+    strap_out_n = _column(d, x(0), p.y_n, p.h_sn)
+    strap_vss = _column(d, x(p.v_rail), p.y_n, p.h_sn)
+    strap_mid = _column(d, x(p.v_mid), p.y_n, p.h_sn)
+    strap_end_n = _column(d, x(p.v_end), p.y_n, p.h_sn)
+    strap_out_p = _column(d, x(0), p.p_bot, p.h_sp)
+    strap_vdd = _column(d, x(p.v_rail), p.p_bot, p.h_sp)
+    strap_end_p = _column(d, x(p.v_end), p.p_bot, p.h_sp)
 
     # POLY
     for v in (p.v_inv, p.v_b, p.v_a):
         left, right = gate(v)
-        d.rect(rules.GATPOLY, left, p.y_hold - rules.POLY_ENDCAP, right, p.y_p + c.sr_p_w + rules.POLY_ENDCAP)
-    _gate_contact(d, x(p.pad_inv), tracks["OUTP"], *gate(p.v_inv))
+        d.rect(rules.GATPOLY, left, p.y_n - rules.POLY_ENDCAP, right, p.p_bot + c.sr_p_w + rules.POLY_ENDCAP)
+    _gate_contact(d, x(p.pad_inv), tracks["OUTM"], *gate(p.v_inv))
     _gate_contact(d, x(p.pad_b), p.y_jog, *gate(p.v_b))
-    _gate_contact(d, x(p.pad_a), tracks[TRACKS[0]], *gate(p.v_a))
+    _gate_contact(d, x(p.pad_a), tracks["DOUT"], *gate(p.v_a))
 
     # METAL1
-    # inverter output, up through the well gap and over to the B gate
+    # inverter output across the gap and over to the B gate
     _strap(d, x(0), strap_out_n[0], strap_out_p[1])
-    left, right = side.span(p.u_h, p.u_h + p.pad_b + CAP)
+    left, right = side.span(u, u + p.pad_b + CAP)
     d.rect(rules.METAL1, left, p.y_jog - HALF, right, p.y_jog + HALF)
-    _bar(d, x(p.pad_inv), tracks["OUTP"], tracks["OUTM"])
-    d.via(rules.VIA1, x(p.pad_inv), tracks[own])
+    _bar(d, x(p.pad_inv), tracks["OUTM"], tracks["OUTP"])
+    d.via(rules.VIA1, x(p.pad_inv), tracks[nets.output])
 
     # NOR2 output from the middle NMOS contact to the outer PMOS contact
     _strap(d, x(p.v_mid), strap_mid[0], p.y_jog + HALF)
-    left, right = side.span(p.u_h + p.v_mid, p.u_h + p.v_end)
+    left, right = side.span(u + p.v_mid, u + p.v_end)
     d.rect(rules.METAL1, left - HALF, p.y_jog - HALF, right + HALF, p.y_jog + HALF)
     _strap(d, x(p.v_end), p.y_jog - HALF, strap_end_p[1])
-    _via(d, x(p.v_end), tracks[held])
-    _bar(d, x(p.pad_a), tracks[TRACKS[0]], tracks[TRACKS[-1]])
-    d.via(rules.VIA1, x(p.pad_a), tracks[far])
+    _via(d, x(p.v_end), tracks[nets.held])
+    _bar(d, x(p.pad_a), tracks["DOUT"], tracks["DOUTB"])
+    d.via(rules.VIA1, x(p.pad_a), tracks[nets.far])
 
     _strap(d, x(p.v_rail), 0, strap_vss[1])
     _strap(d, x(p.v_end), 0, strap_end_n[1])
-    _strap(d, x(p.v_rail), strap_vdd[0], p.rail_vdd)
+    _strap(d, x(p.v_rail), strap_vdd[0], p.height)
 
 
-def draw(cell, strip=None):
-    p = Plan(cell)
-    c = cell
+def _ties(d, p, x):
+    # substrate tie under VSS and n-well tie under VDD
+    for bottom, height, reach in ((p.y_n, p.tie_n, 0.0), (p.p_bot, p.tie_p, p.height)):
+        d.rect(rules.ACTIV, x - CONTACTED / 2, bottom, x + CONTACTED / 2, bottom + height)
+        d.contact(x, bottom + CONTACTED / 2)
+        strap = _column(d, x, bottom, height)
+        _strap(d, x, min(strap[0], reach), max(strap[1], reach))
+    d.rect(rules.PSD, x - CONTACTED / 2 - rules.PSD_TIE_ENC, p.y_n - rules.PSD_TIE_ENC,
+           x + CONTACTED / 2 + rules.PSD_TIE_ENC, p.y_n + p.tie_n + rules.PSD_TIE_ENC)
+
+
+def draw(cell, strip):
+    p = Plan(cell, strip)
     d = Drawing(cell.cell)
     w, h = p.width, p.height
-    left, right = Side(p.centre, -1), Side(p.centre, 1)
+    centre = p.centre
+    left, right = Side(centre, -1), Side(centre, 1)
 
-    # TIES AND RAILS
-    d.rect(rules.PSD, 0, 0, w, p.tie[1] + rules.PSD_TIE_ENC)
-    _tie(d, EDGE_ACT, w - EDGE_ACT, p.tie[0])
-    d.pin("Metal1", "VSS", 0, 0, w, p.rail_vss)
-    d.rect(rules.NWELL, 0, p.nwell, w, h)
-    _tie(d, rules.NWELL_TIE_ENC, w - rules.NWELL_TIE_ENC, p.ntap)
-    d.pin("Metal1", "VDD", 0, p.rail_vdd, w, h)
+    # RAILS, WELL AND TIES
+    d.pin("Metal1", "VSS", 0, 0, w, RAIL)
+    d.pin("Metal1", "VDD", 0, h - RAIL, w, h)
+    d.rect(rules.NWELL, rules.NWELL_SPACE / 2, p.nwell, w - rules.NWELL_SPACE / 2, h)
+    for x in (TIE_X, p.tie_right):
+        _ties(d, p, x)
 
-    # TAIL
-    _strip(d, p.y_tail, [
-        ("contact", p.x_tail_t, p.h_tail),
-        ("gate", p.tail_left, c.sa_tail_w, c.sa_tail_l),
-        ("contact", p.x_tail_vss, p.h_tail),
-    ])
-    strap_t = _column(d, p.x_tail_t, p.y_tail, p.h_tail)
-    strap_vss = _column(d, p.x_tail_vss, p.y_tail, p.h_tail)
-    _strap(d, p.x_tail_t, *strap_t)
-    _via(d, p.x_tail_t, p.y_bus)
-    _strap(d, p.x_tail_vss, 0, strap_vss[1])
-    gate_right = p.tail_left + c.sa_tail_l
-    d.rect(rules.GATPOLY, p.tail_left, p.y_tail - rules.POLY_ENDCAP, gate_right, p.y_gate)
-    _gate_contact(d, p.centre, p.y_gate, p.tail_left, gate_right)
-
-    # HALVES, mirror images but for the vias onto the tracks
+    # CORE, mirror images but for the wires their outputs take
     for side, nets in ((left, LEFT), (right, RIGHT)):
         _half(d, p, side, nets)
+    reach = p.u_node + CONTACTED / 2 + rules.PSD_PACT_ENC
+    d.rect(rules.PSD, centre - reach, p.p_bot - rules.PSD_PGATE_ENC, centre + reach, h)
+    _wire(d, p.y_t, centre - p.u_t - VIA_END, centre + p.u_t + VIA_END)
+    for y in (p.g2, p.g3):
+        _wire(d, y, *p.outputs)
+
+    # SAE down the centre line onto both SAE levels, the lower one a shield under the outputs
+    d.pin("Metal3", "SAE", centre - HALF_WIRE, 0, centre + HALF_WIRE, h)
+    for y in (p.g1, p.g4):
+        _wire(d, y, *p.sae)
+        d.via(rules.VIA2, centre, y)
+
+    # HOLD STAGE, mirror images about its own centre line
+    hold_left, hold_right = Side(p.hold_centre, -1), Side(p.hold_centre, 1)
+    for side, nets in ((hold_left, LEFT), (hold_right, RIGHT)):
         _hold(d, p, side, nets)
+    reach = p.u_hold + p.v_end + CONTACTED / 2 + rules.PSD_PACT_ENC
+    d.rect(rules.PSD, p.hold_centre - reach, p.p_bot - rules.PSD_PGATE_ENC, p.hold_centre + reach, h)
+    _wire(d, p.g4, p.held, hold_right.x(p.u_hold + p.pad_a) + VIA_END)
+    d.pin("Metal2", "DOUT", p.held, p.g1 - HALF_WIRE, w, p.g1 + HALF_WIRE)
 
-    # T bus joins both input sources to the tail drain
-    d.rect(rules.METAL2, left.x(p.u_t) - VIA_END, p.y_bus - rules.MN_W / 2,
-           right.x(p.u_t) + VIA_END, p.y_bus + rules.MN_W / 2)
+    # INPUTS
+    # RBL from the left side; VREF down its shielded line and over to the right input contact
+    d.pin("Metal2", "RBL", 0, p.y_rbl - HALF_WIRE, left.x(p.u_in_pad) + VIA_END, p.y_rbl + HALF_WIRE)
+    _wire(d, p.y_rbl, right.x(p.u_in_pad) - VIA_END, p.vref + VIA_END)
+    d.via(rules.VIA2, p.vref, p.y_rbl)
+    d.pin("Metal3", "VREF", p.vref - HALF_WIRE, 0, p.vref + HALF_WIRE, h)
 
-    # SAE from the tail gate up the centre line to the reset gates
-    _strap(d, p.centre, p.y_gate - CAP, p.y_sae)
-    _via(d, p.centre, p.y_sae)
-    d.pin("Metal2", "SAE", left.x(p.pad_r3) - VIA_END, p.y_sae - rules.MN_W / 2,
-          right.x(p.pad_r3) + VIA_END, p.y_sae + rules.MN_W / 2)
-
-    # TRACKS
-    # each output runs from its own inverter to the far cross-coupled gate, and each held
-    # bit from the NOR2 that drives it to the input of the other
-    for name, side, far in (("OUTM", left, right), ("OUTP", right, left)):
-        d.rect(rules.METAL2, *_track(p.tracks[name], side.x(p.u_h + p.pad_inv), far.x(p.pad_x)))
-    for name, side, far in (("DOUT", left, right), ("DOUTB", right, left)):
-        box = _track(p.tracks[name], side.x(p.u_h + p.pad_a), far.x(p.u_h + p.v_end))
-        if name == "DOUT":
-            d.pin("Metal2", "DOUT", *box)
-        else:
-            d.rect(rules.METAL2, *box)
-
-    # PMOS IMPLANT
-    reach = p.u_h + p.v_end + CONTACTED / 2 + rules.PSD_PACT_ENC
-    d.rect(rules.PSD, left.x(reach), p.y_p - rules.PSD_PGATE_ENC, right.x(reach), p.psd_top)
+    # the shields reach VSS through an island onto the right tail's outer VSS strap
+    vss = right.x(p.u_vss)
+    _via(d, vss, p.y_vss)
+    _wire(d, p.y_vss, vss - VIA_END, p.shields[1] + VIA_END)
+    for x in p.shields:
+        d.via(rules.VIA2, x, p.y_vss)
+        d.pin("Metal3", "VSS", x - HALF_WIRE, 0, x + HALF_WIRE, h)
 
     d.boundary(w, h)
     return d
-
-
-def _track(y, x0, x1):
-    return min(x0, x1) - VIA_END, y - rules.MN_W / 2, max(x0, x1) + VIA_END, y + rules.MN_W / 2
-
-
-def _tie(drawing, left, right, bottom):
-    drawing.rect(rules.ACTIV, left, bottom, right, bottom + CONTACTED)
-    span = right - left - CONTACTED
-    count = 1 + int(span / CONT_PITCH + 1e-6)
-    pitch = down(span / (count - 1)) if count > 1 else 0.0
-    first = left + CONTACTED / 2 + down((span - (count - 1) * pitch) / 2)
-    for index in range(count):
-        drawing.contact(first + index * pitch, bottom + CONTACTED / 2)

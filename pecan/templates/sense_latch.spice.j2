@@ -1,11 +1,25 @@
 .subckt sense_latch RBL VREF SAE DOUT VDD VSS
-XMTAIL T SAE VSS VSS sg13_lv_nmos w={{ cell.sa_tail_w|um }} l={{ cell.sa_tail_l|um }} ng=1
-XMIN1 DP RBL T VSS sg13_lv_nmos w={{ cell.sa_in_w|um }} l={{ cell.sa_in_l|um }} ng=1
-XMIN2 DN VREF T VSS sg13_lv_nmos w={{ cell.sa_in_w|um }} l={{ cell.sa_in_l|um }} ng=1
-XMLN1 OUTM OUTP DP VSS sg13_lv_nmos w={{ cell.sa_n_w|um }} l={{ cell.sa_n_l|um }} ng=1
-XMLN2 OUTP OUTM DN VSS sg13_lv_nmos w={{ cell.sa_n_w|um }} l={{ cell.sa_n_l|um }} ng=1
-XMLP1 OUTM OUTP VDD VDD sg13_lv_pmos w={{ cell.sa_p_w|um }} l={{ cell.sa_p_l|um }} ng=1
-XMLP2 OUTP OUTM VDD VDD sg13_lv_pmos w={{ cell.sa_p_w|um }} l={{ cell.sa_p_l|um }} ng=1
+{% for index in range(cell.sa_tail_fingers) -%}
+XMTAIL_{{ index }} T SAE VSS VSS sg13_lv_nmos w={{ finger(cell, "sa_tail")|um }} l={{ cell.sa_tail_l|um }} ng=1
+{% endfor -%}
+{% for index in range(cell.sa_in_fingers) -%}
+XMIN1_{{ index }} DP RBL T VSS sg13_lv_nmos w={{ finger(cell, "sa_in")|um }} l={{ cell.sa_in_l|um }} ng=1
+{% endfor -%}
+{% for index in range(cell.sa_in_fingers) -%}
+XMIN2_{{ index }} DN VREF T VSS sg13_lv_nmos w={{ finger(cell, "sa_in")|um }} l={{ cell.sa_in_l|um }} ng=1
+{% endfor -%}
+{% for index in range(cell.sa_n_fingers) -%}
+XMLN1_{{ index }} OUTM OUTP DP VSS sg13_lv_nmos w={{ finger(cell, "sa_n")|um }} l={{ cell.sa_n_l|um }} ng=1
+{% endfor -%}
+{% for index in range(cell.sa_n_fingers) -%}
+XMLN2_{{ index }} OUTP OUTM DN VSS sg13_lv_nmos w={{ finger(cell, "sa_n")|um }} l={{ cell.sa_n_l|um }} ng=1
+{% endfor -%}
+{% for index in range(cell.sa_p_fingers) -%}
+XMLP1_{{ index }} OUTM OUTP VDD VDD sg13_lv_pmos w={{ finger(cell, "sa_p")|um }} l={{ cell.sa_p_l|um }} ng=1
+{% endfor -%}
+{% for index in range(cell.sa_p_fingers) -%}
+XMLP2_{{ index }} OUTP OUTM VDD VDD sg13_lv_pmos w={{ finger(cell, "sa_p")|um }} l={{ cell.sa_p_l|um }} ng=1
+{% endfor -%}
 XMRS1 OUTM SAE VDD VDD sg13_lv_pmos w={{ cell.sa_rst_w|um }} l={{ cell.sa_rst_l|um }} ng=1
 XMRS2 OUTP SAE VDD VDD sg13_lv_pmos w={{ cell.sa_rst_w|um }} l={{ cell.sa_rst_l|um }} ng=1
 XMRS3 DP SAE VDD VDD sg13_lv_pmos w={{ cell.sa_rst_w|um }} l={{ cell.sa_rst_l|um }} ng=1
