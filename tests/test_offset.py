@@ -32,8 +32,8 @@ def _deck(subcircuit, seed=None, held=None):
 
 def _swapped(subcircuit):
     # deliberate test bug: RBL and VREF exchanged on the input pair of a copy
-    text = re.sub(r"^(XMIN1 DP) RBL ", r"\1 VREF ", subcircuit, flags=re.MULTILINE)
-    text = re.sub(r"^(XMIN2 DN) VREF ", r"\1 RBL ", text, flags=re.MULTILINE)
+    text = re.sub(r"^(XMIN1_\d+ DP) RBL ", r"\1 VREF ", subcircuit, flags=re.MULTILINE)
+    text = re.sub(r"^(XMIN2_\d+ DN) VREF ", r"\1 RBL ", text, flags=re.MULTILINE)
     assert text != subcircuit
     return text
 
@@ -125,7 +125,7 @@ def test_swapped_inputs_flip_the_offset(tmp_path):
 @pytest.mark.ngspice
 def test_latch_deaf_to_rbl_gives_no_figure(tmp_path):
     # deliberate test bug: the RBL input device sees VDD, so the window never brackets a flip
-    subcircuit = re.sub(r"^(XMIN1 DP) RBL ", r"\1 VDD ", netlist.subcircuit(_latch()), flags=re.MULTILINE)
+    subcircuit = re.sub(r"^(XMIN1_\d+ DP) RBL ", r"\1 VDD ", netlist.subcircuit(_latch()), flags=re.MULTILINE)
     log = spice.run(_deck(subcircuit), tmp_path)
     assert "same output at both ends" in log
     with pytest.raises(spice.SpiceError, match="expected one figure offset_mv"):

@@ -202,6 +202,8 @@ def test_periphery_sizings_load(cls):
 @pytest.mark.parametrize("cls", PERIPHERY, ids=lambda cls: cls.cell)
 def test_periphery_lengths_just_past_minimum(cls):
     start = vars(_committed(cls)).copy()
+    # one finger, so that a folded device's total width meets the minimum on its own
+    start.update({f"{device}_fingers": 1 for device in getattr(cls, "folded", ())})
     for name, value in start.items():
         if isinstance(value, bool) or not isinstance(value, float):
             continue
