@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from pecan import lef, netlist, params
-from pecan.layout import (arrangement, sae_delay, sae_driver, sense_latch, sleep_header, strip, tap, tiling,
+from pecan.layout import (arrangement, floorplan, sae_delay, sae_driver, sense_latch, sleep_header, strip, tap, tiling,
                           wordline_driver, write_driver)
 from pecan.layout.drawing import LayoutError
 
@@ -51,10 +51,12 @@ def build(sizing, out):
     # the rows arrangement is a bitcell variant: the periphery is drawn at the thin cell's pitch only
     if cell.arrangement != "thin":
         return written, plan
+    pictures = {"bitcell_8t": drawing, "bitcell_tap": tap_drawing}
+    instances = {}
     for name, cls in params.CELLS.items():
         if cls in (params.Bitcell8T, params.BitcellTap):
             continue
-        instance = params.load(cls, sizing / f"{name}.toml")
+        instance = instances[name] = params.load(cls, sizing / f"{name}.toml")
         written.append(netlist.write(instance, out / "spice"))
         if name in PITCHED:
             picture = PITCHED[name](instance, plan.frame if name in FRAMED else strip.strip(plan.frame))
@@ -62,7 +64,12 @@ def build(sizing, out):
             picture = DRAWERS[name](instance)
         else:
             continue
+        pictures[name] = picture
         written += [picture.write(out / "gds" / f"{name}.gds"), lef.write(picture.cell, out / "lef", "BLOCK")]
+
+    # two bits of four words with their periphery, wired as the array is
+    slice_drawing = floorplan.draw(cell, plan, pictures, tap_width, instances["wordline_driver"].tiers)
+    written += [netlist.write_slice(out / "spice"), slice_drawing.write(out / "gds" / f"{floorplan.SLICE}.gds")]
     return written, plan
 
 
