@@ -2,7 +2,7 @@ from pathlib import Path
 
 import jinja2
 
-from pecan.layout import tiling
+from pecan.layout import floorplan, tiling
 from pecan.params import CELLS
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -27,6 +27,11 @@ def tile(ports, rows, columns, kind="rows"):
     return template.render(ports=ports, rows=rows, columns=columns, thin=kind == "thin")
 
 
+def array_slice(ports, rows, words):
+    template = _environment.get_template("array_slice.spice.j2")
+    return template.render(ports=ports, rows=rows, words=words)
+
+
 def write(instance, folder):
     return _save(Path(folder) / f"{instance.cell}.spice", subcircuit(instance))
 
@@ -34,6 +39,11 @@ def write(instance, folder):
 def write_tile(folder, kind="rows", rows=tiling.TILE_ROWS, columns=tiling.TILE_COLUMNS):
     text = tile(tiling.tile_ports(rows, columns, kind), rows, columns, kind)
     return _save(Path(folder) / f"{tiling.TILE}.spice", text)
+
+
+def write_slice(folder, rows=floorplan.SLICE_ROWS, words=floorplan.SLICE_WORDS):
+    text = array_slice(floorplan.slice_ports(rows, words), rows, words)
+    return _save(Path(folder) / f"{floorplan.SLICE}.spice", text)
 
 
 def _save(path, text):
