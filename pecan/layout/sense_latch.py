@@ -276,14 +276,15 @@ class Plan:
         # outputs run to the far inverter, SAE over the core only
         self.outputs = (round(self.centre - self.latch[-1] - VIA_END, 4),
                         round(self.hold_centre + self.u_hold + self.pad_inv + VIA_END, 4))
-        self.sae = (round(self.centre - self.u_tail_pad - VIA_END, 4), round(self.centre + self.u_tail_pad + VIA_END, 4))
+        reach = self.u_tail_pad + VIA_END
+        self.sae = (round(self.centre - reach, 4), round(self.centre + reach, 4))
         self.held = round(self.hold_centre - hold_reach - VIA_END, 4)
         if self.held - self.sae[1] < rules.MN_SPACE - 1e-9:
             raise LayoutError("the hold stage's Metal2 comes too close to the SAE wires")
 
     def _latchup(self):
         ties = (TIE_X, self.tie_right)
-        hold = self.hold_centre - self.u_hold - self.v_end - CONTACTED / 2, self.tie_right - TIE_GAP + CONTACTED / 2
+        hold = (self.hold_centre - self.u_hold - self.v_end - CONTACTED / 2, self.tie_right - TIE_GAP + CONTACTED / 2)
         for rule, kind, tie, spans in (
             ("LU.b", "NMOS", self.tie_n, [(self.centre - self.u_end - CONTACTED / 2,
                                            self.centre + self.u_end + CONTACTED / 2), hold]),
