@@ -3,7 +3,7 @@ from pathlib import Path
 import jinja2
 
 from pecan.layout import tiling
-from pecan.params import CELLS
+from pecan.params import CELLS, finger
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -13,6 +13,7 @@ _environment = jinja2.Environment(
     keep_trailing_newline=True,
 )
 _environment.filters["um"] = lambda value: f"{value:.3f}u"
+_environment.globals["finger"] = finger
 
 
 def subcircuit(instance):

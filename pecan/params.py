@@ -168,9 +168,11 @@ class SleepHeader:
 @dataclass(frozen=True)
 class WriteDriver:
     cell: ClassVar[str] = "write_driver"
+    folded: ClassVar[tuple] = ("wd",)
 
-    wd_w: float  # pull-down stacks, data and enable
+    wd_w: float  # pull-down stacks, data and enable, total of the fingers
     wd_l: float
+    wd_fingers: int
     wpu_w: float  # write bitline pull-ups, WE and SLEEP in series
     wpu_l: float
     pre_w: float  # RBL precharge, PREB and SLEEP in series

@@ -51,6 +51,7 @@ CONT_ACT_ENC = 0.07  # Cnt.c
 CONT_POLY_ENC = 0.07  # Cnt.d
 POLYCONT_ACT_SPACE = 0.14  # Cnt.e
 CONT_GATE_SPACE = 0.11  # Cnt.f
+CONT_PSD_SPACE = 0.09  # Cnt.g1, pSD to Cont on N+ Activ
 
 # METAL1
 M1_W = 0.16  # M1.a
@@ -71,6 +72,7 @@ MN_AREA = 0.144  # Mn.d
 
 # WELLS AND IMPLANTS
 NWELL_W = 0.62  # NW.a
+NWELL_SPACE = 0.62  # NW.b, same net
 NWELL_PACT_ENC = 0.31  # NW.c
 NWELL_NACT_SPACE = 0.31  # NW.d
 NWELL_TIE_ENC = 0.24  # NW.e
@@ -80,6 +82,7 @@ PSD_SPACE = 0.31  # pSD.b
 PSD_PACT_ENC = 0.18  # pSD.c, in NWell
 PSD_TIE_ENC = 0.03  # pSD.c1, substrate tie
 PSD_NACT_SPACE = 0.18  # pSD.d
+PSD_NTIE_SPACE = 0.03  # pSD.d1, to N+ Activ in NWell
 PSD_PGATE_ENC = 0.30  # pSD.i
 PSD_NGATE_SPACE = 0.30  # pSD.j
 PSD_AREA = 0.25  # pSD.k

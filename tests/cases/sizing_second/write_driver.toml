@@ -2,6 +2,7 @@
 [write_driver]
 wd_w = 0.75
 wd_l = 0.15
+wd_fingers = 1
 wpu_w = 0.20
 wpu_l = 0.14
 pre_w = 1.40
