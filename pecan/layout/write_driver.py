@@ -64,7 +64,8 @@ class Plan:
         # bitline (A) and VSS (B) columns alternate, and the last is VSS, which the inverter shares
         k = c.wd_fingers
         self.kinds = ["A" if (k - index) % 2 else "B" for index in range(k + 1)]
-        first = EDGE_ACT + CONTACTED / 2
+        # the tap's n-well stripe on VVDD reaches the left side beside both rows
+        first = rules.NWELL_NACT_SPACE + CONTACTED / 2
         if self.kinds[0] == "B":
             first = max(first, rules.MN_SPACE + VIA_CAP)  # its DIN via keeps Mn.b from the tap's rails
         step = HALF + gap(w["wd"], self.h_wd)
@@ -222,11 +223,12 @@ class Plan:
         culprits = [device for device in wide if self._trial(device) <= 1e-9] or wide or list(DEVICES)
         notes = []
         for device in culprits:
-            note = f"{device}: a finger {self.widths[device]:g} um wide does not fit its row of the strip"
             if device in WriteDriver.folded:
-                note += f" (fold it with {device}_fingers)"
-            notes.append(note)
-        return "; ".join(notes) + f"; the {self.strip.height:g} um strip is {over:.3f} um short"
+                notes.append(f"{device}: a finger {self.widths[device]:g} um wide does not fit its row of the "
+                             f"strip; raise {device}_fingers")
+            else:
+                notes.append(f"{device}: {self.widths[device]:g} um wide does not fit its row of the strip")
+        return "; ".join(notes) + f" (the {self.strip.height:g} um strip is {over:.3f} um short)"
 
 
 # DRAWING HELPERS
@@ -289,7 +291,8 @@ def _bar_pad(drawing, x, y, x_via):
 
 
 def _between(gates, length, index, x_pad):
-    """Poly bar at a column joining the gate lines on either side of it and the contact pad over it."""
+    """Poly at a column joining the gate lines on either side of it and the contact pad over it, as high as
+    the pad so that no notch is left between them."""
     beside = [gates[i] for i in (2 * index - 1, 2 * index) if 0 <= i < len(gates)]
     return min([x_pad - PAD] + beside), max([x_pad + PAD] + [left + length for left in beside])
 
@@ -306,8 +309,8 @@ def draw(cell, strip):
     def line(left, length, y0, y1):
         d.rect(rules.GATPOLY, left, y0, left + length, y1)
 
-    def bar(x0, x1, y):
-        d.rect(rules.GATPOLY, x0, y - BAR_W, x1, y + BAR_W)
+    def bar(x0, x1, y, half=BAR_W):
+        d.rect(rules.GATPOLY, x0, y - half, x1, y + half)
 
     # PULL-DOWN ROWS
     items = []
@@ -373,11 +376,11 @@ def draw(cell, strip):
     for index, (x, kind) in enumerate(zip(p.x_l, p.kinds)):
         if kind == "A":
             x_pad = next(we_pads)
-            bar(*_between(p.gates_l, c.wd_l, index, x_pad), p.y_we)
+            bar(*_between(p.gates_l, c.wd_l, index, x_pad), p.y_we, PAD)
             _pad(d, x_pad, p.y_we)
         elif index < k:
             for y in (p.y_din, p.y_dinb):
-                bar(*_between(p.gates_l, c.wd_l, index, x), y)
+                bar(*_between(p.gates_l, c.wd_l, index, x), y, PAD)
                 _pad(d, x, y)
     # the last VSS column carries VSS up, so DIN and DINB pass under it on poly
     bar(p.gates_l[-1], p.x_jump + PAD, p.y_din)
