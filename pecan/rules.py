@@ -56,6 +56,7 @@ CONT_ACT_ENC = 0.07  # Cnt.c
 CONT_POLY_ENC = 0.07  # Cnt.d
 POLYCONT_ACT_SPACE = 0.14  # Cnt.e
 CONT_GATE_SPACE = 0.11  # Cnt.f
+CONT_PSD_SPACE = 0.09  # Cnt.g1, pSD to Cont on N+ Activ
 
 # METAL1
 M1_W = 0.16  # M1.a
