@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 SECOND := build/second
 ROWS := build/rows
 
-.PHONY: all views second rows test signoff devices size clean
+.PHONY: all views second rows test signoff devices size records clean
 
 all: views
 
@@ -29,6 +29,11 @@ devices: $(VENV)/.installed
 # a design step, not run by CI
 size: $(VENV)/.installed
 	$(PYTHON) -m pecan size
+
+# the offset bench's VREF network and the SAE load from the extracted latch and slice, recorded in
+# runs/records.toml; signoff extracts and simulates
+records: views
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) -m pecan.records
 
 # the first arrangement, kept for comparison and signed off in drc and lvs as a variant
 rows: $(VENV)/.installed

@@ -8,6 +8,11 @@ offset of sense_latch by binary search of the RBL level at which it flips
 .param c_bitline = 17.2f
 .param vref_ratio = 0.5
 .param divider_share = 150k
+* written by python -m pecan.records from the extracted sense_latch and array_slice (runs/records.toml):
+* the extra wiring of the VREF line and its shields over the RBL input, taken off the VREF share, and the
+* SAE to VREF coupling of one strip of the slice beyond the latch's own
+.param c_vref_trim = 0f
+.param c_sae_vref = 0f
 
 Xdut RBL VREF SAE DOUT VDD 0 sense_latch
 Vdd VDD 0 {vdd}
@@ -19,7 +24,8 @@ Vdd VDD 0 {vdd}
 * REFERENCE
 Rtop VDD VREF {divider_share / vref_ratio}
 Rbottom VREF 0 {divider_share / (1 - vref_ratio)}
-Cvref VREF 0 {c_bitline}
+Cvref VREF 0 {c_bitline - c_vref_trim}
+Csae SAE VREF {c_sae_vref}
 
 * BITLINE
 Crbl RBL 0 {c_bitline}

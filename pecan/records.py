@@ -1,0 +1,140 @@
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from pecan.layout import floorplan
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/pecan.toml"
+RECORD = ROOT / "runs" / "records.toml"
+OFFSET_BENCH = ROOT / "benches" / "offset.sp"
+EXTRACTED = ROOT / "build" / "extracted"
+STRIPS = 16  # bits of the array, each a strip that SAE and VREF cross
+MARK = "* written by python -m pecan.records"
+
+
+class RecordError(ValueError):
+    pass
+
+
+# EXTRACTED NETLISTS
+
+def capacitors(text):
+    """Every capacitor of an extracted netlist as (node, node, farad); a garbled capacitor line fails."""
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0][0] not in "Cc":
+            continue
+        try:
+            found.append((fields[1], fields[2], float(fields[3])))
+        except (IndexError, ValueError):
+            raise RecordError(f"line {number}: not a capacitor: {line!r}") from None
+    if not found:
+        raise RecordError("no capacitor in the extracted netlist")
+    return found
+
+
+def wiring(found, node):
+    """All wiring capacitance on a node, in F; a node that carries none fails."""
+    total = sum(value for a, b, value in found if node in (a, b))
+    if not any(node in (a, b) for a, b, _ in found):
+        raise RecordError(f"no capacitor on {node}")
+    return total
+
+
+def coupling(found, first, second):
+    return sum(value for a, b, value in found if {a, b} == {first, second})
+
+
+def offset_network(latch, array_slice, rows=floorplan.SLICE_ROWS):
+    """The offset bench's VREF network from the extracted latch and slice, in F.
+
+    trim: the VREF line, its shields and the input wire carry more wiring than the latch's RBL input; the
+    decoupling share on VREF is made that much smaller, so that both inputs see the same capacitance.
+    sae: the SAE to VREF coupling of one strip of the slice beyond what the latch itself holds."""
+    latch, array_slice = capacitors(latch), capacitors(array_slice)
+    trim = wiring(latch, "VREF") - wiring(latch, "RBL")
+    sae = coupling(array_slice, "SAE", "VREF") / rows - coupling(latch, "SAE", "VREF")
+    return {"c_vref_trim": trim, "c_sae_vref": max(sae, 0.0)}
+
+
+# SAE LOAD
+
+def simulated(output, figure):
+    """A figure from the line that signoff sim prints for a bench ('bench corner: name=value, ...')."""
+    found = re.findall(rf"(?:^|[ ,:]){re.escape(figure)}=([^,\s]+)", output, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise RecordError(f"signoff sim printed {figure} {len(found)} times")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise RecordError(f"{figure} is not a number: {found[0]!r}") from None
+
+
+def array_load(slice_ff, rows=floorplan.SLICE_ROWS, strips=STRIPS):
+    """The SAE load of the array's sixteen strips, in fF, from the slice's."""
+    if slice_ff <= 0:
+        raise RecordError(f"the slice's SAE load of {slice_ff} fF is not positive")
+    return slice_ff / rows * strips
+
+
+# FILES
+
+def record_text(network, slice_ff, commit):
+    lines = [f"# Written by python -m pecan.records (make records) from the extracted views of commit {commit}.",
+             "[offset_network]",
+             f"c_vref_trim_ff = {network['c_vref_trim'] * 1e15:.4f}",
+             f"c_sae_vref_ff = {network['c_sae_vref'] * 1e15:.4f}",
+             "[sae_load]",
+             f"slice_ff = {slice_ff:.3f}",
+             f"strips = {STRIPS}",
+             f"array_ff = {array_load(slice_ff):.2f}"]
+    return "\n".join(lines) + "\n"
+
+
+def bench_text(text, network):
+    """The offset bench with its two record lines replaced."""
+    values = {"c_vref_trim": network["c_vref_trim"], "c_sae_vref": network["c_sae_vref"]}
+    out, done = [], set()
+    for line in text.splitlines():
+        match = re.match(r"\.param (c_vref_trim|c_sae_vref) = ", line)
+        if match:
+            name = match[1]
+            line = f".param {name} = {values[name] * 1e15:.4f}f"
+            done.add(name)
+        out.append(line)
+    if done != set(values) or MARK not in text:
+        raise RecordError(f"{OFFSET_BENCH.name} lacks its record lines {sorted(set(values) - done)}")
+    return "\n".join(out) + "\n"
+
+
+def _run(command):
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RecordError(f"{' '.join(command)} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return result.stdout
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m pecan.records")
+    parser.parse_args(argv)
+    try:
+        _run(["signoff", "extract", CONFIG, "sense_latch", floorplan.SLICE])
+        network = offset_network((EXTRACTED / "sense_latch.spice").read_text(),
+                                 (EXTRACTED / f"{floorplan.SLICE}.spice").read_text())
+        slice_ff = simulated(_run(["signoff", "sim", CONFIG, "sae_load", "--corner", "tt_27"]), "c_sae_ff")
+        commit = _run(["git", "rev-parse", "--short", "HEAD"]).strip()
+        RECORD.write_text(record_text(network, slice_ff, commit))
+        OFFSET_BENCH.write_text(bench_text(OFFSET_BENCH.read_text(), network))
+    except (RecordError, OSError) as error:
+        print(f"pecan.records: {error}", file=sys.stderr)
+        return 1
+    print(RECORD.read_text(), end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
