@@ -11,8 +11,8 @@ offset of sense_latch by binary search of the RBL level at which it flips
 * written by python -m pecan.records from the extracted sense_latch and array_slice (runs/records.toml):
 * the extra wiring of the VREF line and its shields over the RBL input, taken off the VREF share, and the
 * SAE to VREF coupling of one strip of the slice beyond the latch's own
-.param c_vref_trim = 0f
-.param c_sae_vref = 0f
+.param c_vref_trim = 2.1246f
+.param c_sae_vref = 0.0006f
 
 Xdut RBL VREF SAE DOUT VDD 0 sense_latch
 Vdd VDD 0 {vdd}
