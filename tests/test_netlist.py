@@ -94,6 +94,27 @@ def test_tap(path, tmp_path):
     assert netlist.write(cell, tmp_path) == tmp_path / "bitcell_tap.spice"
 
 
+# WRITE DRIVER
+
+@pytest.mark.parametrize("fingers", [1, 2, 4])
+def test_write_driver_repeats_each_pull_down_finger(fingers):
+    committed = params.load(params.WriteDriver, SIZING / "write_driver.toml")
+    cell = params.WriteDriver(**{**vars(committed), "wd_w": committed.wd_w * fingers, "wd_fingers": fingers})
+    text = netlist.subcircuit(cell)
+    name, ports, devices = parse(text)
+    assert (name, ports) == ("write_driver", ["DIN", "WE", "PREB", "SLEEP", "WBL", "WBLB", "RBL", "VDD", "VSS"])
+    assert "m=" not in text.lower()
+    for index in range(fingers):
+        stacks = {f"XMWN1_{index}": ("WBL", "WE", f"N1_{index}", "VSS"),
+                  f"XMWN2_{index}": (f"N1_{index}", "DINB", "VSS", "VSS"),
+                  f"XMWN3_{index}": ("WBLB", "WE", f"N2_{index}", "VSS"),
+                  f"XMWN4_{index}": (f"N2_{index}", "DIN", "VSS", "VSS")}
+        for device, nodes in stacks.items():
+            assert devices[device] == (*nodes, "sg13_lv_nmos", pytest.approx(committed.wd_w, abs=5e-4),
+                                       pytest.approx(committed.wd_l, abs=5e-4))
+    assert len(devices) == 8 + 4 * fingers
+
+
 # NGSPICE HOLD
 
 HOLD_DECK = """bitcell_8t hold at tt
