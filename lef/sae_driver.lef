@@ -6,14 +6,14 @@ MACRO sae_driver
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN sae_driver 0 0 ;
-  SIZE 4.150 BY 5.110 ;
+  SIZE 4.150 BY 6.610 ;
   SYMMETRY X Y ;
   PIN IN
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.160 2.000 1.730 2.160 ;
+        RECT 1.160 2.500 1.730 2.660 ;
     END
   END IN
   PIN OUT
@@ -21,7 +21,7 @@ MACRO sae_driver
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.080 0.340 2.240 4.570 ;
+        RECT 2.080 0.340 2.240 6.090 ;
     END
   END OUT
   PIN VDD
@@ -29,7 +29,7 @@ MACRO sae_driver
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.950 4.150 5.110 ;
+        RECT 0.000 6.450 4.150 6.610 ;
     END
   END VDD
   PIN VSS
@@ -42,32 +42,32 @@ MACRO sae_driver
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.260 1.020 0.520 1.180 ;
-      RECT 0.260 2.370 0.520 2.530 ;
-      RECT 0.310 0.000 0.470 1.180 ;
-      RECT 0.310 2.370 0.470 5.110 ;
+      RECT 0.260 1.700 0.520 1.860 ;
+      RECT 0.260 2.870 0.520 3.030 ;
+      RECT 0.310 0.000 0.470 1.860 ;
+      RECT 0.310 2.870 0.470 6.610 ;
       RECT 0.770 0.340 1.030 0.500 ;
-      RECT 0.770 4.410 1.030 4.570 ;
-      RECT 0.820 0.340 0.980 4.570 ;
-      RECT 0.820 1.660 1.900 1.820 ;
-      RECT 1.280 1.020 1.540 1.180 ;
-      RECT 1.280 2.370 1.540 2.530 ;
-      RECT 1.330 0.000 1.490 1.180 ;
-      RECT 1.330 2.370 1.490 5.110 ;
+      RECT 0.770 5.930 1.030 6.090 ;
+      RECT 0.820 0.340 0.980 6.090 ;
+      RECT 0.820 2.160 1.900 2.320 ;
+      RECT 1.280 1.700 1.540 1.860 ;
+      RECT 1.280 2.870 1.540 3.030 ;
+      RECT 1.330 0.000 1.490 1.860 ;
+      RECT 1.330 2.870 1.490 6.610 ;
       RECT 2.030 0.340 2.290 0.500 ;
-      RECT 2.030 4.410 2.290 4.570 ;
-      RECT 2.080 2.000 3.260 2.160 ;
-      RECT 2.540 1.020 2.800 1.180 ;
-      RECT 2.540 2.370 2.800 2.530 ;
-      RECT 2.590 0.000 2.750 1.180 ;
-      RECT 2.590 2.370 2.750 5.110 ;
+      RECT 2.030 5.930 2.290 6.090 ;
+      RECT 2.080 2.500 3.260 2.660 ;
+      RECT 2.540 1.700 2.800 1.860 ;
+      RECT 2.540 2.870 2.800 3.030 ;
+      RECT 2.590 0.000 2.750 1.860 ;
+      RECT 2.590 2.870 2.750 6.610 ;
       RECT 3.050 0.340 3.310 0.500 ;
-      RECT 3.050 4.410 3.310 4.570 ;
-      RECT 3.100 0.340 3.260 4.570 ;
-      RECT 3.560 1.020 3.820 1.180 ;
-      RECT 3.560 2.370 3.820 2.530 ;
-      RECT 3.610 0.000 3.770 1.180 ;
-      RECT 3.610 2.370 3.770 5.110 ;
+      RECT 3.050 5.930 3.310 6.090 ;
+      RECT 3.100 0.340 3.260 6.090 ;
+      RECT 3.560 1.700 3.820 1.860 ;
+      RECT 3.560 2.870 3.820 3.030 ;
+      RECT 3.610 0.000 3.770 1.860 ;
+      RECT 3.610 2.870 3.770 6.610 ;
   END
 END sae_driver
 

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/pecan.toml"
 RECORD = ROOT / "runs" / "records.toml"
 OFFSET_BENCH = ROOT / "benches" / "offset.sp"
+RISE_BENCH = ROOT / "benches" / "sae_rise.sp"
 EXTRACTED = ROOT / "build" / "extracted"
 STRIPS = 16  # bits of the array, each a strip that SAE and VREF cross
 MARK = "* written by python -m pecan.records"
@@ -83,7 +84,7 @@ def array_load(slice_ff, rows=floorplan.SLICE_ROWS, strips=STRIPS):
 
 # FILES
 
-def record_text(network, slice_ff, commit):
+def record_text(network, slice_ff, rise_ps, commit):
     lines = [f"# Written by python -m pecan.records (make records) from the extracted views of commit {commit}.",
              "[offset_network]",
              f"c_vref_trim_ff = {network['c_vref_trim'] * 1e15:.4f}",
@@ -91,23 +92,23 @@ def record_text(network, slice_ff, commit):
              "[sae_load]",
              f"slice_ff = {slice_ff:.3f}",
              f"strips = {STRIPS}",
-             f"array_ff = {array_load(slice_ff):.2f}"]
+             f"array_ff = {array_load(slice_ff):.2f}",
+             "[sae_driver]",
+             f"rise_ps = {rise_ps:.2f}  # 10% to 90% into array_ff at tt_27"]
     return "\n".join(lines) + "\n"
 
 
-def bench_text(text, network):
-    """The offset bench with its two record lines replaced."""
-    values = {"c_vref_trim": network["c_vref_trim"], "c_sae_vref": network["c_sae_vref"]}
+def bench_text(text, values, name="bench"):
+    """A bench with its record lines (.param NAME = VALUE, values in F) replaced."""
     out, done = [], set()
     for line in text.splitlines():
-        match = re.match(r"\.param (c_vref_trim|c_sae_vref) = ", line)
-        if match:
-            name = match[1]
-            line = f".param {name} = {values[name] * 1e15:.4f}f"
-            done.add(name)
+        match = re.match(r"\.param (\w+) = ", line)
+        if match and match[1] in values:
+            line = f".param {match[1]} = {values[match[1]] * 1e15:.4f}f"
+            done.add(match[1])
         out.append(line)
     if done != set(values) or MARK not in text:
-        raise RecordError(f"{OFFSET_BENCH.name} lacks its record lines {sorted(set(values) - done)}")
+        raise RecordError(f"{name} lacks its record lines {sorted(set(values) - done)}")
     return "\n".join(out) + "\n"
 
 
@@ -125,10 +126,13 @@ def main(argv=None):
         _run(["signoff", "extract", CONFIG, "sense_latch", floorplan.SLICE])
         network = offset_network((EXTRACTED / "sense_latch.spice").read_text(),
                                  (EXTRACTED / f"{floorplan.SLICE}.spice").read_text())
+        OFFSET_BENCH.write_text(bench_text(OFFSET_BENCH.read_text(), network, OFFSET_BENCH.name))
         slice_ff = simulated(_run(["signoff", "sim", CONFIG, "sae_load", "--corner", "tt_27"]), "c_sae_ff")
+        load = {"c_sae": array_load(slice_ff) * 1e-15}
+        RISE_BENCH.write_text(bench_text(RISE_BENCH.read_text(), load, RISE_BENCH.name))
+        rise_ps = simulated(_run(["signoff", "sim", CONFIG, "sae_rise", "--corner", "tt_27"]), "rise_ps")
         commit = _run(["git", "rev-parse", "--short", "HEAD"]).strip()
-        RECORD.write_text(record_text(network, slice_ff, commit))
-        OFFSET_BENCH.write_text(bench_text(OFFSET_BENCH.read_text(), network))
+        RECORD.write_text(record_text(network, slice_ff, rise_ps, commit))
     except (RecordError, OSError) as error:
         print(f"pecan.records: {error}", file=sys.stderr)
         return 1
