@@ -4,7 +4,7 @@ rise of sae_driver into the SAE net of the array
 * 90% rise of OUT.
 
 * written by python -m pecan.records from the SAE load of array_slice scaled to sixteen strips
-.param c_sae = 177.42f
+.param c_sae = 177.4160f
 
 Vdd VDD 0 {vdd}
 Vin IN 0 PWL(0 0 100p 0 110p {vdd})
