@@ -341,3 +341,31 @@ def start(template, table=None, corners=None):
     cell = start_bitcell(table, corners)
     drop_fingers, sleep_fingers, header = start_header(cell, table, corners, template)
     return Start(cell, drop_fingers, sleep_fingers, header)
+
+
+# SAE LOAD
+
+def gate(width, length, oxide, overlap, fringe, on):
+    """Gate capacitance in F: both overlaps and fringes, and the channel while the device is on."""
+    return (oxide * width * length if on else 0.0) + 2 * (overlap + fringe) * width
+
+
+def sae_strip(latch, plan):
+    """SAE load of one strip in F, the mean of SAE low (tail off, four reset devices on) and SAE high (tail
+    on, resets off), as the sae_load bench takes it, with the latch's two Metal2 SAE wires, each beside an
+    output wire, and the Metal3 line across the strip."""
+    nmos = (rules.NMOS_OXIDE_CAP, rules.NMOS_OVERLAP_CAP, rules.NMOS_FRINGE_CAP)
+    pmos = (rules.PMOS_OXIDE_CAP, rules.PMOS_OVERLAP_CAP, rules.PMOS_FRINGE_CAP)
+    gates = 0.0
+    for high in (False, True):
+        gates += gate(latch.sa_tail_w, latch.sa_tail_l, *nmos, on=high) / 2
+        gates += 4 * gate(latch.sa_rst_w, latch.sa_rst_l, *pmos, on=not high) / 2
+    length = plan.sae[1] - plan.sae[0]
+    beside = rules.M2_SIDEWALL_CAP / (rules.MN_SPACE + rules.M2_SIDEWALL_OFFSET)
+    wires = 2 * length * (rules.M2_AREA_CAP * rules.MN_W + beside)
+    line = plan.height * rules.M3_AREA_CAP * rules.MN_W
+    return gates + wires + line
+
+
+def sae_load(latch, plan, strips=16):
+    return strips * sae_strip(latch, plan)

@@ -123,3 +123,11 @@ WIRE_CAPS = {
 EPSILON_0 = 8.8542e-18  # F/um
 NMOS_OVERLAP_CAP = 3.9 * EPSILON_0 * 2.9423e-2 / 2.2404e-3  # F/um, epsroxo lov / toxovo
 NMOS_FRINGE_CAP = 2e-16  # F/um, cfrw at one finger
+
+# LV GATE OXIDE AND PMOS OVERLAP
+# The same file: toxo = 2.2404e-09 (sg13g2_lv_nmos_psp) and 1.9704e-09 (sg13g2_lv_pmos_psp), and for the PMOS
+# lov = 2.5254e-08, toxovo = 1.9704e-09, cfrw = 1e-16 / ng, at pre_layout = 1 and the typical corner factors.
+NMOS_OXIDE_CAP = 3.9 * EPSILON_0 / 2.2404e-3  # F/um2, epsroxo / toxo
+PMOS_OXIDE_CAP = 3.9 * EPSILON_0 / 1.9704e-3
+PMOS_OVERLAP_CAP = 3.9 * EPSILON_0 * 2.5254e-2 / 1.9704e-3  # F/um
+PMOS_FRINGE_CAP = 1e-16  # F/um
