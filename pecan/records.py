@@ -1,9 +1,13 @@
 import argparse
+import os
 import re
+import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
+from pecan import spice
 from pecan.layout import floorplan
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,6 +18,10 @@ RISE_BENCH = ROOT / "benches" / "sae_rise.sp"
 EXTRACTED = ROOT / "build" / "extracted"
 STRIPS = 16  # bits of the array, each a strip that SAE and VREF cross
 MARK = "* written by python -m pecan.records"
+SPEED = ROOT / "runs" / "slice_speed.txt"
+SLICE_RUN = ROOT / "build" / "signoff" / "pecan-committed.sim.slice" / "spec" / "slice" / "tt_27"
+SLICE_NS = 7.0  # length of the slice bench's transient
+REPEATS = 3
 
 
 class RecordError(ValueError):
@@ -119,9 +127,41 @@ def _run(command):
     return result.stdout
 
 
+def speed(work=ROOT / "build" / "speed"):
+    """Seconds of ngspice per ns of the slice bench on the extracted slice at tt_27, one thread on one core:
+    the deck that signoff sim ran, run again REPEATS times, and the least time taken."""
+    printed = _run(["signoff", "sim", CONFIG, "slice", "--corner", "tt_27"])
+    for name in ("dout0_v", "dout1_v"):
+        simulated(printed, name)
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SLICE_RUN / "cells.spice", work / "cells.spice")
+    deck = (SLICE_RUN / "run.sp").read_text()
+    times = []
+    for _ in range(REPEATS):
+        begun = time.monotonic()
+        spice.run(deck, work)
+        times.append(time.monotonic() - begun)
+    return min(times) / SLICE_NS, printed.splitlines()[0]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pecan.records")
-    parser.parse_args(argv)
+    parser.add_argument("what", nargs="?", choices=("records", "speed"), default="records")
+    arguments = parser.parse_args(argv)
+    if arguments.what == "speed":
+        try:
+            seconds, line = speed()
+            commit = _run(["git", "rev-parse", "--short", "HEAD"]).strip()
+        except (RecordError, OSError, spice.SpiceError) as error:
+            print(f"pecan.records: {error}", file=sys.stderr)
+            return 1
+        cores = ",".join(str(core) for core in sorted(os.sched_getaffinity(0)))
+        SPEED.write_text(f"# Written by python -m pecan.records speed at commit {commit}, on cores {cores}.\n"
+                         f"# {line}\n"
+                         f"slice_s_per_ns = {seconds:.3f}\n")
+        print(SPEED.read_text(), end="")
+        return 0
     try:
         _run(["signoff", "extract", CONFIG, "sense_latch", floorplan.SLICE])
         network = offset_network((EXTRACTED / "sense_latch.spice").read_text(),
