@@ -62,10 +62,13 @@ def test_two_sizings_differ():
 
 def test_finger_count_that_does_not_divide_the_width_is_refused(tmp_path):
     cell = _load("committed")
-    with pytest.raises(ValueError, match=r"out_p_fingers = 3 does not divide out_p_w = 10 um"):
+    with pytest.raises(ValueError, match=rf"out_p_fingers = 3 does not divide out_p_w = {cell.out_p_w:g} um"):
         replace(cell, out_p_fingers=3)
-    with pytest.raises(ValueError, match=r"out_n_fingers = 40 makes fingers of 0\.125 um, under the minimum"):
-        replace(cell, out_n_fingers=40)
+    # a count whose fingers fall just under the minimum width
+    count = round(cell.out_n_w / 0.14)
+    assert abs(cell.out_n_w / count - 0.14) < 1e-9
+    with pytest.raises(ValueError, match=rf"out_n_fingers = {count} makes fingers of 0\.14 um, under the minimum"):
+        replace(cell, out_n_fingers=count)
     path = tmp_path / "sae_driver.toml"
     path.write_text((FOLDERS["committed"] / "sae_driver.toml").read_text().replace("in_p_fingers = 1",
                                                                                    "in_p_fingers = 3"))

@@ -1,6 +1,6 @@
 # pecan-cell
 
-pecan-cell sizes and draws a small 8T SRAM bitcell on IHP SG13G2 with the 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos), for power-gated scratch arrays next to compute-in-memory logic. One sizing instance gives the cell's SPICE subcircuit, its GDS and its LEF, and the same views are drawn for the tap cell that ties the wells in the array. The same flow draws the periphery of the array (sense latch, sleep header, write driver, word-line driver and SAE delay stage) from their own sizing files. The 16x16 array that proves them together is not built yet.
+pecan-cell sizes and draws a small 8T SRAM bitcell on IHP SG13G2 with the 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos), for power-gated scratch arrays next to compute-in-memory logic. One sizing instance gives the cell's SPICE subcircuit, its GDS and its LEF, and the same views are drawn for the tap cell that ties the wells in the array. The same flow draws the periphery of the array (sense latch, sleep header, write driver, word-line driver, SAE delay stage and SAE driver) from their own sizing files, the column periphery and the word-line drivers at the bitcell's pitch, and a slice of the array (two bits of four words) that wires them together. The 16x16 array itself is not built yet.
 
 ## Commands
 
@@ -10,7 +10,7 @@ Set-up and the main job, as CI runs it on a fresh clone:
 .ci/run
 ```
 
-It builds every view with `make views second rows` (which makes the Python environment `build/venv` from `requirements.txt` when it is missing), runs the tests with `make test`, and then runs `signoff run signoff/pecan.toml`, followed by drc and lvs of the second sizing and of the rows arrangement.
+It builds every view with `make views second rows` (which makes the Python environment `build/venv` from `requirements.txt` when it is missing), runs the tests with `make test`, and then runs `signoff run signoff/pecan.toml`, followed by drc and lvs of the second sizing and of the rows arrangement (`signoff run signoff/rows.toml`).
 
 Tests:
 
@@ -18,7 +18,7 @@ Tests:
 make test
 ```
 
-This works alone on a fresh clone, because it makes `build/venv` first. `make` builds the views into `build/`, and `make signoff` runs sign-off on them. `make size` runs the sizing tool, which searches the bitcell sizing of least drawn area that meets the bitcell rows at every corner and writes it to `sizing/bitcell_8t.toml`, with its record under `runs/`. It is a design step of a few minutes on six cores, and CI does not run it. `make devices` extracts the device parameters of the hand equations from ngspice into `pecan/devices.toml`; the equations, their comparison with ngspice and the start sizing they give are in the Hand equations note under `doc/`.
+This works alone on a fresh clone, because it makes `build/venv` first. `make` builds the views into `build/`, and `make signoff` runs sign-off on them. `make size` runs the sizing tool, which searches the bitcell sizing of least drawn area that meets the bitcell rows at every corner and writes it to `sizing/bitcell_8t.toml`, with its record under `runs/`. It is a design step of a few minutes on six cores, and CI does not run it. `make devices` extracts the device parameters of the hand equations from ngspice into `pecan/devices.toml`; the equations, their comparison with ngspice and the start sizing they give are in the Hand equations note under `doc/`. `make records` has signoff extract the sense latch and the slice and simulate the slice's SAE net, and writes `runs/records.toml` with the two record lines of the offset bench's VREF network and the SAE driver's load, which it also writes into `benches/offset.sp` and `benches/sae_rise.sp`. It is run after a change to the latch or the floorplan, and CI does not run it.
 
 ## Tools
 
@@ -40,10 +40,12 @@ The project needs these tools on PATH, as the machine image provides them:
 | write_driver | DIN WE PREB SLEEP WBL WBLB RBL VDD VSS | SPICE, GDS, LEF |
 | wordline_driver | SEL EN WL VDD VSS | SPICE, GDS, LEF |
 | sae_delay | IN OUT VDD VSS | SPICE, GDS, LEF |
+| sae_driver | IN OUT VDD VSS | SPICE, GDS, LEF |
+| array_slice | WWL_SEL0-3 RWL_SEL0-3 DIN0-1 DOUT0-1 WE RE PREB SLEEP SAE VREF WWL0-3 RWL0-3 RBL0-1 VDD VVDD VSS | SPICE, GDS |
 
-The bitcell and its tap are row cells. The bitcell is drawn in one of two arrangements, chosen by the key `arrangement` of its sizing file. The committed sizing uses the thin cell (`thin`), whose five diffusion strips and n-well stripe run along the row, with the bitlines and rails on Metal2 along the row and the word lines on Metal3 across it. The first arrangement (`rows`, 2.55 x 3.045 um) is kept for comparison: its sizing in `tests/cases/sizing_rows` is built into `build/rows` and passes drc and lvs in CI as the variant `-D sizing=rows -D views=build/rows`. The LEF site is the widest on the 5 nm grid that divides both the bitcell and the tap. The five periphery cells are blocks with their own substrate and n-well ties. `sense_latch` is a StrongARM latch whose outputs drive two inverters into a NOR2 hold stage, so DOUT holds the last decision until the next SAE. `sleep_header` is a PMOS switch of `hdr_fingers` fingers from VDD to VVDD with an optional diode clamp. `write_driver` pulls WBL or WBLB low while WE is high, and its write-bitline pull-ups and RBL precharge each have a SLEEP device in series, so they are off in sleep.
+The bitcell and its tap are row cells. The bitcell is drawn in one of two arrangements, chosen by the key `arrangement` of its sizing file. The committed sizing uses the thin cell (`thin`), whose five diffusion strips and n-well stripe run along the row, with the bitlines and rails on Metal2 along the row and the word lines on Metal3 across it. The first arrangement (`rows`, 2.55 x 3.045 um) is kept for comparison as a bitcell variant: its sizing in `tests/cases/sizing_rows` is built into `build/rows` (the bitcell, tap and tile only) and passes drc and lvs in CI under its own configuration `signoff/rows.toml`. The LEF site is the widest on the 5 nm grid that divides both the bitcell and the tap. The periphery cells are blocks with their own substrate and n-well ties. `write_driver` and `sense_latch` are the column periphery of one bit: each is a strip exactly as high as the bitcell, mirrored with its row, placed beyond the tap at the row's end in the order tap, write driver, sense latch. WBLB, WBL and RBL reach them on Metal2 at the row's heights, the signals shared by every bit (WE, PREB, SLEEP, SAE, and VREF between two VSS shields) cross the strips on Metal3, and devices too wide for the strip are folded into fingers whose count the sizing file gives. `wordline_driver` is a whole number of cell widths (`tiers`), so that drivers stacked in staggered tiers serve one word line per cell width, WWL above the array and RWL below; it carries SEL, EN and WL on Metal2 bars and leaves Metal3 to the word lines that pass over it. `sae_driver` is a two-inverter buffer sized for the SAE net of sixteen strips. `sense_latch` is a StrongARM latch whose outputs drive two inverters into a NOR2 hold stage, so DOUT holds the last decision until the next SAE. `sleep_header` is a PMOS switch of `hdr_fingers` fingers from VDD to VVDD with an optional diode clamp. `write_driver` pulls WBL or WBLB low while WE is high, and its write-bitline pull-ups and RBL precharge each have a SLEEP device in series, so they are off in sleep.
 
-`bitcell_tile` holds two rows by two columns of the bitcell in every mirror, with a tap column at each side. It is drawn by the array tiler and signed off in drc, lvs and pex like the other cells, so mirrored neighbours are checked before the array exists. The second sizing under `tests/cases/sizing_second` (thin cell, narrow devices drawn as dogbones) is built into `build/second` and passes signoff's drc and lvs as the variant `-D sizing=second -D views=build/second`.
+`bitcell_tile` holds two rows by two columns of the bitcell in every mirror, with a tap column at each side. It is drawn by the array tiler and signed off in drc, lvs and pex like the other cells, so mirrored neighbours are checked before the array exists. `array_slice` does the same for the floorplan of the array: two bits of four words with their taps, the column periphery at the row ends and the word-line drivers of the four words in two tiers above and below, wired as the array will be. The cells' VDD rails are the virtual supply VVDD, joined by Metal3 spines over the tap columns, and stop at the taps, so the periphery is on the true VDD. Its ports and probes (word lines and read bitlines) are labelled in its top cell. The second sizing under `tests/cases/sizing_second` (thin cell, narrow devices drawn as dogbones) is built into `build/second` and passes signoff's drc and lvs as the variant `-D sizing=second -D views=build/second`.
 
 The LEF views are written from the drawn cells. That their pin boxes match the GDS labels is signoff's lef check (pins on their own nets, all metal covered), and the project has no check of its own for it.
 
