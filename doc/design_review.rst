@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries every row of the plan's design review (R1 to R11) the three cases of the second review (C1 to C3) and the three rows of the review of the thin-cell change (T1 to T3), with the fix that we adopted and what covers it today. A row whose part is not built yet says so, and its cover stands on ``signoff/pending``.
+This table carries every row of the plan's design review (R1 to R11) the three cases of the second review (C1 to C3), the three rows of the review of the thin-cell change (T1 to T3) and the five rows of the review of the array floorplan (A1 to A5), with the fix that we adopted and what covers it today. A row whose part is not built yet says so, and its cover stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -97,6 +97,31 @@ This table carries every row of the plan's design review (R1 to R11) the three c
      - medium
      - Area from the layout plan without ngspice, area levels visited from the smallest up.
      - Built: ngspice runs go to feasibility on the smallest level first, and a small differential evolution and a pass over the range ends work inside it. Both arrangements stopped on their smallest level, after 476 runs (thin) and 280 (rows).
+   * - A1
+     - The last stage of the SAE delay chain cannot drive the SAE net of sixteen latches and about 72 um of wire, so no read meets the access row.
+     - high
+     - The chain ends in ``sae_driver``, two inverters sized for the SAE load of sixteen strips. The load is the slice's SAE net (gates and wiring, simulated on the extracted ``array_slice``) scaled to sixteen strips, 177 fF, which a hand calculation of the gates and wires gives within 1.6 times. Its last stage of 14/0.13 um rises in 102.7 ps into that load at tt_27 on the extracted cell.
+     - ``sae_driver`` passes drc, lvs, pex and lef, and ``make records`` writes the load and the rise to ``runs/records.toml``. The sizing tool's column bench does not carry the driver yet, and the chain's length is not chosen (plan:sae_chain_length), so both stay with the read bench.
+   * - A2
+     - SAE couples into VREF over 72 um of unshielded Metal3, about 45 mV at every sense.
+     - high
+     - VREF crosses the strips on Metal3 between two VSS shields, and the offset bench's VREF network carries the SAE to VREF coupling of one strip of the extracted slice beyond the latch's own.
+     - ``array_slice`` in signoff's drc, lvs and pex. The coupling is 0.15 fF inside each latch and adds 0.0006 fF a strip in the slice (``runs/records.toml``). The shields add 2.1 fF of wiring to VREF over RBL in the latch, which is taken off the bench's VREF decoupling share so that both inputs see the same capacitance. The array's VREF capacitor is not built (array:vref_network).
+   * - A3
+     - The SAE chain's length chosen at ss_125 misses the smallest swing, which is at the skewed corners.
+     - high
+     - The length is chosen against the smallest swing over all seven corners with a guard band recorded at each.
+     - Not built yet. The read bench and plan:sae_chain_length are pending.
+   * - A4
+     - The pattern bench's start on storage nodes cannot be set in a layout-fault copy, where only nets labelled in the top cell exist.
+     - high
+     - The start is set through the array's ports, or on storage nodes labelled in the top cell and held by LVS.
+     - Not built yet. The pattern bench is pending. ``array_slice`` labels only its ports and probes (word lines and read bitlines) in its top cell.
+   * - A5
+     - CI does not fit in 60 minutes at the schematic rate of the array.
+     - high
+     - The array benches are budgeted from the speed measured on the extracted slice, and each fault entry is counted at the cost of the row that it re-runs.
+     - ``python -m pecan.records speed`` times the slice bench on the extracted slice on one core (0.51 s per ns, ``runs/slice_speed.txt``), and the Sizing report gives the budget from it. The array benches are not built.
 
 Checks that signoff makes
 -------------------------

@@ -291,54 +291,68 @@ signoff checks the bitcell alone between two taps in one row. Mirrored neighbour
 Periphery
 ---------
 
-The periphery cells are drawn by their own generators from the sizing files ``sizing/<cell>.toml``. Each is a block with a substrate tie under its VSS rail and an n-well tie under its VDD rail, and each generator refuses a sizing that would put a device more than 20 um from its tie (LU.a, LU.b). Every sizing is a start point for the first layout. The header's scheme and finger count, the latch's pairs, ``vref_ratio`` and the length of the SAE chain are still to be chosen by the tool.
+The periphery cells are drawn by their own generators from the sizing files ``sizing/<cell>.toml``, each with its own substrate and n-well ties. Every sizing is a start point. The header's scheme and finger count, the latch's pairs, ``vref_ratio`` and the length of the SAE chain are still to be chosen by the tool.
+
+The column periphery and the word-line drivers are drawn at the bitcell's pitch, which they take from the bitcell's layout plan at every build:
+
+- ``write_driver`` and ``sense_latch`` are strips exactly as high as the bitcell, mirrored with their row and placed beyond the row's tap in that order. VSS runs on Metal1 along the bottom edge and the true VDD along the top edge, which the mirrored strip above shares. WBLB, WBL and RBL reach the write driver on Metal2 at the row's heights, and RBL goes on through it to the latch. The signals of every bit (WE, PREB, SLEEP, SAE, and VREF between two VSS shields) cross the strip on Metal3 from edge to edge, so stacked strips continue them. DIN is a Metal3 pad that the array reaches on Metal4 over the latch, and DOUT leaves the latch's far side on Metal2.
+- The tap's n-well stripe is on the cells' virtual supply, so the write driver keeps its own n-well 1.80 um (NW.b1) and its N+ Activ 0.31 um (NW.d) from the side that meets the tap. Both strips run their pSD to the top edge, where it merges with the mirrored neighbour's.
+- A device too wide for its row of the strip is folded into fingers. The sizing file keeps the total width and gives the finger count, the schematic repeats the device once per finger as the layout draws it, and a count that does not divide the width or a finger that does not fit the strip is refused with the field or the device named.
+- ``wordline_driver`` is ``tiers`` cell widths wide and any height. Drivers of one tier abut side by side and share EN, and the tiers are stacked away from the array, mirrored in turn. SEL, EN and WL are Metal2 bars across the driver, which draws no Metal3, so that the word lines and selects of the other tiers pass over it.
+- ``sae_driver`` is two inverters, the first a quarter of the last, at the end of the SAE chain (review A1).
 
 .. list-table::
    :header-rows: 1
 
    * - cell
-     - start sizing
+     - start sizing (W/L in um, fingers)
      - width x height (um)
      - area (um2)
    * - sense_latch
-     - input pair 6.0/0.40, tail 2.0/0.13, latch pairs 1.5/0.30, resets 0.30/0.13, hold stage 0.30/0.13
-     - 9.83 x 14.47
-     - 142.24
+     - input pair 6.0/0.40 in 4, tail 2.0/0.13 in 2, latch pairs 1.5/0.30 in 2, resets 0.30/0.13, hold stage 0.30/0.13
+     - 20.15 x 4.48
+     - 90.27
+   * - write_driver
+     - pull-downs 1.0/0.13 in 1, write pull-ups 0.5/0.13, precharge 1.0/0.13, DIN inverter 0.30 and 0.60/0.13
+     - 5.35 x 4.48
+     - 23.97
+   * - wordline_driver
+     - NAND2 0.60/0.13, inverter 0.60 and 1.20/0.13, 2 tiers
+     - 3.06 x 4.29
+     - 13.13
+   * - sae_driver
+     - first stage 1.75 and 3.50/0.13, last stage 7.0 and 14.0/0.13 in 4
+     - 4.15 x 6.61
+     - 27.43
    * - sleep_header
      - 16 fingers of 2.0/0.13 and a 1.0/0.13 diode clamp
      - 10.10 x 3.92
      - 39.59
-   * - write_driver
-     - pull-downs 1.0/0.13, write pull-ups 0.5/0.13, precharge 1.0/0.13, DIN inverter 0.30 and 0.60/0.13
-     - 1.98 x 10.095
-     - 19.99
-   * - wordline_driver
-     - NAND2 0.60/0.13, inverter 0.60 and 1.20/0.13
-     - 3.13 x 3.16
-     - 9.89
    * - sae_delay
      - two inverters of 0.30/0.50
      - 3.12 x 2.005
      - 6.26
 
-Widths and lengths are in um. The sizes are those of ``signoff run signoff/pecan.toml`` at commit 19751d7 on 2026-12-25, where every cell passed drc, lvs, pex and lef.
+The sizes are those of the build at commit d3fded3, and every cell passed drc, lvs, pex and lef in ``signoff run signoff/pecan.toml`` there. With the second sizing the strips are 4.915 um high (latch 20.09 um and write driver 5.51 um long), the word-line driver is 3.32 x 5.59 um in two tiers, and all pass drc and lvs. Before this change the latch was a free block of 9.83 x 14.47 um, the write driver 1.98 x 10.095 um and the word-line driver 3.13 x 3.16 um.
 
-- ``sense_latch`` is drawn as two mirror-image halves about the tail, each with its StrongARM half, its output inverter and one NOR2 of the hold stage. In the extracted netlist OUTM and OUTP carry 5.45 fF each, and DP and DN 1.333 and 1.334 fF. The first drawing, with one half copied beside the other, had 5.76 and 5.24 fF on the outputs.
+- ``sense_latch`` is drawn as two mirror-image halves about the centre line, each with its latch pair (NMOS fingers under PMOS fingers on shared gate lines), its two reset devices, its input fingers and its tail finger, and the hold stage as two mirror-image halves at the far end. SAE runs down the centre line on Metal3 and onto two Metal2 levels over the core, between which the two output wires run, so each output sees one SAE wire and the other output. In signoff's extraction of the latch at commit ae69e6f, OUTM and OUTP carry 8.547 and 8.549 fF, and DP and DN 3.039 and 3.069 fF. The outputs carry more than the free block's 5.45 fF, mostly the 3.53 fF between the two output wires.
 - ``sleep_header`` shares source and drain diffusion between neighbouring fingers and carries VDD and VVDD on full-width Metal2 straps.
-- ``write_driver`` is narrow and tall, with WBL, RBL and WBLB leaving its top edge on Metal3 for the foot of a column.
+- The word-line driver needs two cell widths for both sizings. In one width its EN devices reach 2.04 um from its side against the cell's 1.53 um.
 
 Sense latch offset
 ------------------
 
-The offset bench searches, per mismatch sample, for the RBL level at which the latch decides 1. Two runs at the window ends, 300 mV either side of VREF, give the latch's sense, and eleven halvings then leave 0.3 mV. A window that does not bracket the flip prints no figure. RBL floats on the capacitance of a 16-row bitline. It is precharged to the searched level and released 100 ps before SAE, and the latch is given 2.4 ns to decide. The bitline bench gives that capacitance from sixteen extracted bitcells as ``c_rbl_ff``, 17.2 fF at tt_27 and 17.1 to 18.6 fF over the seven corners (``signoff sim signoff/pecan.toml bitline`` at commit d80b7e0).
+The offset bench searches, per mismatch sample, for the RBL level at which the latch decides 1, once with a 0 and once with a 1 held in the hold stage from the read before. The held bit is set by a node set on DOUT, and ``alterparam`` with ``reset`` changes it within one run, which keeps the sample's mismatch. The post script ``pecan.offset`` gives the flip level farther from VREF as ``offset_mv``, since a read must overcome it whatever the latch held, and prints the difference of the two as ``held_shift_mv``. Two runs at the window ends, 300 mV either side of VREF, give the latch's sense, and eleven halvings then leave 0.3 mV. A window that does not bracket the flip prints no figure. RBL floats on the capacitance of a 16-row bitline. It is precharged to the searched level and released 100 ps before SAE, and the latch is given 2.4 ns to decide. The bitline bench gives that capacitance from sixteen extracted bitcells as ``c_rbl_ff``, 17.2 fF at tt_27 and 17.1 to 18.6 fF over the seven corners (``signoff sim signoff/pecan.toml bitline`` at commit d80b7e0).
 
 The reference is one latch's share of the array's VREF network. Three choices came out of trial runs of 2026-12-25 at tt_27:
 
 - The share of the VREF capacitor equals the bitline. With a stiff VREF (a 250 fF share) the kickback of the input pair moved only RBL, and the flip level sat 85 mV above VREF on sixteen extracted bitcells. With equal capacitance both inputs move alike, and it sat 0.4 mV above.
 - The divider share is 150 kOhm (9.4 kOhm for sixteen latches). A stiffer divider refills VREF during the decision while RBL cannot be refilled, and a softer one leaves a residue of every decision on VREF. On the schematic the flip level was 8.6 mV above VREF for one decision and 7.5 mV at a 20 ns read cycle with 100 kOhm, 6.0 and 6.5 mV with 150 kOhm, and 1.0 and 26.5 mV with 1 MOhm.
-- The latch outputs drive two inverters into a NOR2 hold stage. The first netlist had its NAND2 hold stage on OUTM and OUTP directly, and the NAND whose output changed fed charge back onto the deciding output. The flip level then depended on the held bit, by 7.3 mV at tt_27 and 27 mV at ss_m40 on the schematic. The inverters switch alike whatever is held. The bench still holds a 0 before each decision.
+- The latch outputs drive two inverters into a NOR2 hold stage. The first netlist had its NAND2 hold stage on OUTM and OUTP directly, and the NAND whose output changed fed charge back onto the deciding output. The flip level then depended on the held bit, by 7.3 mV at tt_27 and 27 mV at ss_m40 on the schematic. The inverters switch alike whatever is held.
 
-Results of ``signoff run signoff/pecan.toml`` at commit 19751d7 on 2026-12-25, 40 samples at each corner on the extracted latch:
+The pitch-matched latch puts its VREF line between two VSS shields, which add wiring that RBL does not have (2.12 fF more in the extracted latch). With the bench's VREF share equal to the bitline, the extra load on VREF alone moved the nominal flip level at tt_27 from 5.4 mV to 16.3 mV (``signoff sim`` of the offset bench on the latch at commit ae69e6f). The array's VREF capacitor is therefore sized so that both inputs see the same capacitance, and the bench takes the difference off its VREF share (``c_vref_trim`` from ``runs/records.toml``). With it the nominal flip level at tt_27 is 5.7 mV again.
+
+Results of the CI run of ``signoff run signoff/pecan.toml`` at commit d3fded3 on 2026-12-25, 40 samples at each corner on the extracted pitch-matched latch with both held bits:
 
 .. list-table::
    :header-rows: 1
@@ -350,37 +364,74 @@ Results of ``signoff run signoff/pecan.toml`` at commit 19751d7 on 2026-12-25, 4
      - mean plus 3 sigma (mV)
    * - tt_27
      - 5.6
-     - 3.70
-     - -5.5
-     - 16.7
+     - 2.94
+     - -3.2
+     - 14.5
    * - ss_m40
-     - 10.1
-     - 3.38
-     - 0.0
-     - 20.3
+     - 10.5
+     - 2.78
+     - 2.1
+     - 18.8
    * - ss_125
-     - 6.3
-     - 3.90
-     - -5.4
-     - 18.1
+     - 6.8
+     - 2.99
+     - -2.2
+     - 15.8
    * - ff_m40
-     - 4.7
-     - 3.67
-     - -6.3
-     - 15.7
+     - 4.5
+     - 2.94
+     - -4.4
+     - 13.3
    * - ff_125
-     - 3.4
-     - 4.53
-     - -10.2
-     - 17.0
+     - 4.1
+     - 3.28
+     - -5.7
+     - 13.9
 
-Both stretch rows are met: sigma is at most 4.5 mV against 10 mV, and the three-sigma range lies within 30 mV. The first trial of the latch, with a 2.0 x 0.30 um input pair, gave a sigma of 10.7 mV over 20 schematic samples at tt_27.
+Both stretch rows are met: sigma is at most 3.3 mV against 10 mV, and the three-sigma range lies within 30 mV. The held bit moved the flip level of a sample by at most 1.5 mV (ff_125), and by at most one 0.3 mV step of the search at tt_27, ss_125 and ff_m40. The free-block latch of commit 19751d7, with a held 0 only and VREF on the bitline's share, gave sigmas of 3.38 to 4.53 mV and a three-sigma range of -10.2 to 20.3 mV. The first trial of the latch, with a 2.0 x 0.30 um input pair, gave a sigma of 10.7 mV over 20 schematic samples at tt_27.
 
-Three tests check the bench with ngspice on the schematic at tt_27:
+Four tests check the bench with ngspice on the schematic at tt_27:
 
 - A slow ramp of the precharge level, one decision every 20 ns in one transient, finds the flip level of a fixed mismatch sample within 2 mV of the binary search.
 - The sigma of 20 samples lies within a factor of 2 of Pelgrom's law for the input pair, sqrt(2) times the kit's threshold coefficient (3.9 mV um) over the root of the gate area, which is 3.56 mV. The extracted sigma of 3.70 mV at tt_27 is close to it.
 - A copy with RBL and VREF exchanged on the input pair gives the same sample's offset with its sign reversed about the nominal one, and a copy whose RBL device sees VDD gives no figure.
+- A copy with a 500 kOhm leak from DOUT into DP moves the flip level by more than 3 mV between the held bits, where the intact latch moves it by less than 1 mV, and the post script takes the level farther from VREF.
+
+Array slice
+-----------
+
+``array_slice`` holds two bits of four words, laid out and wired as the array will be, so that every abutment of the floorplan is signed off on a small cell. It is drawn by ``pecan.layout.floorplan`` from the built cells:
+
+- Two rows of four bitcells in every mirror, with a tap at each end, as in ``bitcell_tile``. The cells' VDD rails are the virtual supply VVDD. They stop at the taps and are joined across the rows by a Metal3 spine over each tap column.
+- Beyond the right tap, the write driver and the sense latch of each row, mirrored with it. WBLB, WBL and RBL cross the right tap on Metal2, and DIN reaches the write driver on Metal4 over the latch.
+- The word-line drivers of the four words in two tiers, WWL above the array and RWL below, each tier's VSS edge on the array's. A word line runs on its own Metal3 track to its driver's WL bar, and the select comes in from the slice's edge on the other word line's track, which is free beyond the array. The EN bars of each side meet a Metal3 line over the right tap column. Above the array it turns to the write driver's WE line, and below it is the RE port.
+- Its ports and the probes (word lines and read bitlines) are labelled in its top cell. VDD and VSS are in pieces that the level above joins.
+
+In the build at commit d3fded3 the slice is 34.02 x 26.12 um (888.6 um2), and it passed drc, lvs (208 devices) and pex in ``signoff run signoff/pecan.toml`` there. With the second sizing it is 1,124.7 um2 and passes drc and lvs.
+
+The slice bench (``benches/slice.sp``) writes word 0 with bit 0 high and bit 1 low and reads it back through the sense latches, with SAE 1 ns after the read enable. In ``signoff sim signoff/pecan.toml slice --corner tt_27`` at commit 6c1b5f0 on the extracted slice, DOUT0 ended at 1.2 V and DOUT1 at 6 nV, and at SAE the bitline of the stored 0 had fallen to 0.16 mV while the other stood at 1.213 V.
+
+``make records`` takes three figures from the extracted latch and slice into ``runs/records.toml`` (run at commit 6c1b5f0):
+
+.. list-table::
+   :header-rows: 1
+
+   * - record
+     - value
+     - use
+   * - c_vref_trim_ff
+     - 2.125 fF
+     - wiring of the latch's VREF line, shields and input over its RBL input, taken off the offset bench's VREF decoupling share
+   * - c_sae_vref_ff
+     - 0.0006 fF
+     - SAE to VREF coupling of one strip of the slice beyond the 0.15 fF inside the latch, in the offset bench
+   * - array_ff (SAE load)
+     - 177.4 fF
+     - the slice's SAE net, 22.18 fF as the mean of SAE low and high in an AC run (``benches/sae_load.sp``), times eight, the load of ``benches/sae_rise.sp``
+
+The hand calculation of the SAE load (``pecan.equations.sae_load``) takes the tail and the four reset gates from the kit's oxide, overlap and fringe capacitances, in the mean of the two SAE states as the bench does, with the latch's two Metal2 SAE wires, each beside an output wire, and the Metal3 line across the strip. It gives 217.5 fF for sixteen strips, 1.23 times the simulated load, and a test holds the two within 1.6 times, so a factor of 2 either way fails. The first sizing of ``sae_driver``, by hand for the plan's 150 fF, rose in 117.7 ps into 150 fF on the extracted cell. Both stages were made 1.4 times wider for the recorded load, and the last stage of 14/0.13 um rises in 102.7 ps into 177.4 fF at tt_27.
+
+``python -m pecan.records speed`` runs the slice bench again on one core, on the deck and extracted netlist that ``signoff sim`` wrote, and takes the least of three runs. At commit 6c1b5f0 it took 0.51 s per ns of the transient (``runs/slice_speed.txt``). The extracted slice has 208 devices and 818 capacitors, and the array will have about 3,000 devices, 14.5 times as many. If the time grows at least in proportion, the extracted array takes 7.4 s per ns or more on one core, twice the 3.7 s per ns of the schematic array in the plan's review (R8). That is an estimate from the slice, to be replaced by a run of the array itself.
 
 CI time
 -------
@@ -426,8 +477,16 @@ The README's two commands were each run alone on a fresh clone with an empty HOM
      - 2026-12-25
      - 112 s, 441 tests and 14 expected failures
      - 315 s, with the sizing tool's tests and the column bench's test on ngspice
+   * - 0a678c3
+     - 2026-12-25
+     - 129 s, 463 tests and 14 expected failures (in the CI run)
+     - 464 s, with the sizing tool as a package; other jobs shared the two cores
+   * - d3fded3
+     - 2026-12-25
+     - 162 s, 560 tests and 14 expected failures (in the CI run)
+     - 685 s, with the pitch-matched periphery, the slice and the offset bench's two held bits (spec 479 s)
 
-Each run made ``build/venv`` from ``requirements.txt`` and downloaded the pip packages, because an empty HOME has no pip cache. From the second row on, most of the added time is the offset bench in signoff (five corners of 40 samples) and the ngspice tests of the offset and bitline benches. The plan's CI limit is 60 minutes on 2 cores.
+Each run made ``build/venv`` from ``requirements.txt`` and downloaded the pip packages, because an empty HOME has no pip cache. From the second row on, most of the added time is the offset bench in signoff (five corners of 40 samples, two searches a sample since d3fded3) and the ngspice tests of the offset and bitline benches. The last two rows were taken from the CI runs, not from ``make test`` run alone. The plan's CI limit is 60 minutes on 2 cores.
 
 Thin arrangement with shared edges
 ----------------------------------

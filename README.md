@@ -53,7 +53,7 @@ The n-well of the bitcell is tied to VDD in the tap cell. In the extracted bitce
 
 ## Status
 
-Figures from `signoff run signoff/pecan.toml` at commit 11ca2a2 on 2026-12-25, in the CI run of a fresh clone. The bitcell sizing is the sizing tool's (`make size`): every device at 0.30/0.13 um except a 0.155 um pull-up length and a 0.305 um read stack. The periphery sizings are start points.
+Figures from `signoff run signoff/pecan.toml` at commit d3fded3 on 2026-12-25, in the CI run of a fresh clone. The bitcell sizing is the sizing tool's (`make size`): every device at 0.30/0.13 um except a 0.155 um pull-up length and a 0.305 um read stack. The periphery sizings are start points.
 
 | figure | value | limit |
 |---|---|---|
@@ -64,9 +64,9 @@ Figures from `signoff run signoff/pecan.toml` at commit 11ca2a2 on 2026-12-25, i
 | write margin, tt_27, mean less 3 sigma of 40 samples | 318.9 mV | at least 200 mV (stretch) |
 | retention voltage, worst corner | 0.15 V at sf_m40 | at most 0.6 V |
 | retention voltage, tt_27, mean plus 3 sigma of 40 samples | 0.130 V | at most 0.6 V (own row) |
-| sense_latch offset, worst mean | 10.1 mV at ss_m40 | |
-| sense_latch offset, worst sigma of 40 samples | 4.5 mV at ff_125 | at most 10 mV (stretch) |
-| sense_latch offset, mean plus and minus 3 sigma | -10.2 to 20.3 mV | within 30 mV (stretch) |
+| sense_latch offset, worst mean, the worse of both held bits | 10.5 mV at ss_m40 | |
+| sense_latch offset, worst sigma of 40 samples | 3.3 mV at ff_125 | at most 10 mV (stretch) |
+| sense_latch offset, mean plus and minus 3 sigma | -5.7 to 18.8 mV | within 30 mV (stretch) |
 
 From the sizing tool's run (`runs/size.txt`, on the schematic with extraction guards), not measured by signoff:
 
@@ -79,10 +79,12 @@ From the sizing tool's run (`runs/size.txt`, on the schematic with extraction gu
 |---|---|---|
 | bitcell_8t | 1.53 x 4.48 | 6.854 |
 | bitcell_tap | 1.20 x 4.48 | 5.376 |
-| sense_latch | 9.83 x 14.47 | 142.24 |
+| sense_latch | 20.15 x 4.48 | 90.27 |
+| write_driver | 5.35 x 4.48 | 23.97 |
+| wordline_driver (2 tiers) | 3.06 x 4.29 | 13.13 |
+| sae_driver | 4.15 x 6.61 | 27.43 |
 | sleep_header | 10.10 x 3.92 | 39.59 |
-| write_driver | 1.98 x 10.095 | 19.99 |
-| wordline_driver | 3.13 x 3.16 | 9.89 |
 | sae_delay | 3.12 x 2.005 | 6.26 |
+| array_slice | 34.02 x 26.12 | 888.6 |
 
-Every cell passes drc, lvs and pex, and every cell but the tile passes lef. The second sizing and the rows arrangement pass drc and lvs. What is not built or met yet stands on `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`. The layouts, the sizing tool and its run, the periphery start sizings and the offset study are described in the Sizing report, and the project's review table is the Design review, both under `doc/`.
+Every cell passes drc, lvs and pex, and every cell but the tile and the slice, which have no LEF, passes lef. On the extracted slice the SAE load of sixteen strips is 177.4 fF, into which `sae_driver` rises in 102.7 ps at tt_27, and the slice's transient took 0.51 s per ns on one core (`runs/records.toml` and `runs/slice_speed.txt`, at commit 6c1b5f0). The second sizing and the rows arrangement pass drc and lvs. What is not built or met yet stands on `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`. The layouts, the sizing tool and its run, the periphery at the bitcell's pitch, the slice and the offset study are described in the Sizing report, and the project's review table is the Design review, both under `doc/`.
