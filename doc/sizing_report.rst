@@ -429,7 +429,7 @@ The slice bench (``benches/slice.sp``) writes word 0 with bit 0 high and bit 1 l
      - 177.4 fF
      - the slice's SAE net, 22.18 fF as the mean of SAE low and high in an AC run (``benches/sae_load.sp``), times eight, the load of ``benches/sae_rise.sp``
 
-The hand calculation of the SAE load (``pecan.equations.sae_load``) takes the tail and the four reset gates from the kit's oxide, overlap and fringe capacitances, in the mean of the two SAE states as the bench does, with the latch's two Metal2 SAE wires, each beside an output wire, and the Metal3 line across the strip. It gives 217.5 fF for sixteen strips, 1.23 times the simulated load, and a test holds the two within 1.6 times, so a factor of 2 either way fails. The first sizing of ``sae_driver``, by hand for the plan's 150 fF, rose in 117.7 ps into 150 fF on the extracted cell. Both stages were made 1.4 times wider for the recorded load, and the last stage of 14/0.13 um rises in 102.7 ps into 177.4 fF at tt_27.
+The hand calculation of the SAE load (``pecan.equations.sae_load``) takes the tail and the four reset gates from the kit's oxide, overlap and fringe capacitances, in the mean of the two SAE states as the bench does, with the latch's two Metal2 SAE wires, each beside an output wire, and the Metal3 line across the strip. It gives 217.5 fF for sixteen strips, 1.23 times the simulated load, and a test holds the two within 1.6 times, so a factor of 2 either way fails. The first sizing of ``sae_driver``, from a hand calculation for the plan's 150 fF, rose in 117.7 ps into 150 fF on the extracted cell. Both stages were made 1.4 times wider for the recorded load, and the last stage of 14/0.13 um rises in 102.7 ps into 177.4 fF at tt_27.
 
 ``python -m pecan.records speed`` runs the slice bench again on one core, on the deck and extracted netlist that ``signoff sim`` wrote, and takes the least of three runs. At commit 6c1b5f0 it took 0.51 s per ns of the transient (``runs/slice_speed.txt``). The extracted slice has 208 devices and 818 capacitors, and the array will have about 3,000 devices, 14.5 times as many. If the time grows at least in proportion, the extracted array takes 7.4 s per ns or more on one core, twice the 3.7 s per ns of the schematic array in the plan's review (R8). That is an estimate from the slice, to be replaced by a run of the array itself.
 
