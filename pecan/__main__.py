@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from pecan import lef, netlist, params
-from pecan.layout import (arrangement, floorplan, sae_delay, sae_driver, sense_latch, sleep_header, strip, tap, tiling,
+from pecan.layout import (arrangement, array, floorplan, sae_delay, sae_driver, sense_latch, sleep_header, strip, tap, tiling,
                           wordline_driver, write_driver)
 from pecan.layout.drawing import LayoutError
 
@@ -54,7 +54,7 @@ def build(sizing, out):
     pictures = {"bitcell_8t": drawing, "bitcell_tap": tap_drawing}
     instances = {}
     for name, cls in params.CELLS.items():
-        if cls in (params.Bitcell8T, params.BitcellTap):
+        if cls in (params.Bitcell8T, params.BitcellTap, params.Array):
             continue
         instance = instances[name] = params.load(cls, sizing / f"{name}.toml")
         written.append(netlist.write(instance, out / "spice"))
@@ -68,8 +68,15 @@ def build(sizing, out):
         written += [picture.write(out / "gds" / f"{name}.gds"), lef.write(picture.cell, out / "lef", "BLOCK")]
 
     # two bits of four words with their periphery, wired as the array is
-    slice_drawing = floorplan.draw(cell, plan, pictures, tap_width, instances["wordline_driver"].tiers)
+    tiers = instances["wordline_driver"].tiers
+    slice_drawing = floorplan.draw(cell, plan, pictures, tap_width, tiers)
     written += [netlist.write_slice(out / "spice"), slice_drawing.write(out / "gds" / f"{floorplan.SLICE}.gds")]
+
+    # the whole array, with its header, SAE chain and VREF capacitor
+    shape = params.load_array(sizing)
+    array_drawing = array.draw(cell, plan, pictures, tap_width, tiers, shape.bits, shape.words)
+    written += [netlist.write_array(shape, out / "spice"), array_drawing.write(out / "gds" / f"{shape.cell}.gds"),
+                lef.write(array_drawing.cell, out / "lef", "BLOCK")]
     return written, plan
 
 

@@ -28,9 +28,9 @@ def tile(ports, rows, columns, kind="rows"):
     return template.render(ports=ports, rows=rows, columns=columns, thin=kind == "thin")
 
 
-def array_slice(ports, rows, words):
-    template = _environment.get_template("array_slice.spice.j2")
-    return template.render(ports=ports, rows=rows, words=words)
+def floorplan_netlist(name, ports, rows, words, array=False):
+    template = _environment.get_template("floorplan.spice.j2")
+    return template.render(name=name, ports=ports, rows=rows, words=words, array=array)
 
 
 def write(instance, folder):
@@ -43,8 +43,14 @@ def write_tile(folder, kind="rows", rows=tiling.TILE_ROWS, columns=tiling.TILE_C
 
 
 def write_slice(folder, rows=floorplan.SLICE_ROWS, words=floorplan.SLICE_WORDS):
-    text = array_slice(floorplan.slice_ports(rows, words), rows, words)
+    text = floorplan_netlist(floorplan.SLICE, floorplan.slice_ports(rows, words), rows, words)
     return _save(Path(folder) / f"{floorplan.SLICE}.spice", text)
+
+
+def write_array(instance, folder):
+    ports = floorplan.slice_ports(instance.bits, instance.words)
+    text = floorplan_netlist(instance.cell, ports, instance.bits, instance.words, array=True)
+    return _save(Path(folder) / f"{instance.cell}.spice", text)
 
 
 def _save(path, text):

@@ -243,8 +243,26 @@ class SaeDriver:
         _check(self)
 
 
+@dataclass(frozen=True)
+class Array:
+    cell: ClassVar[str] = "array_16x16"
+    # the sizing files the array is drawn from, beside its own
+    parts: ClassVar[tuple] = ("bitcell_8t", "bitcell_tap", "write_driver", "sense_latch", "wordline_driver",
+                              "sleep_header", "vref_cap", "sae_chain", "sae_delay", "sae_driver")
+
+    words: int  # cells along a row, each a word across the rows
+    bits: int  # rows, each one bit of every word
+
+    def __post_init__(self):
+        _check(self)
+        if self.bits % 2:
+            raise ValueError(f"bits = {self.bits} rows cannot be mirrored in pairs")
+        if self.words < 2:
+            raise ValueError(f"words = {self.words} is under the 2 words of one pair of mirrored cells")
+
+
 CELLS = {cls.cell: cls for cls in (Bitcell8T, BitcellTap, SenseLatch, SleepHeader, WriteDriver, WordlineDriver,
-                                   SaeDelay, SaeDriver)}
+                                   SaeDelay, SaeDriver, Array)}
 
 
 # LOADING
@@ -298,3 +316,13 @@ def load_bitcell(path):
 
 def load_tap(path):
     return load(BitcellTap, path)
+
+
+def load_array(folder):
+    """The array's sizing, refused when a sizing file that it is drawn from is missing."""
+    folder = Path(folder)
+    array = load(Array, folder / f"{Array.cell}.toml")
+    missing = [name for name in Array.parts if name in CELLS and not (folder / f"{name}.toml").is_file()]
+    if missing:
+        raise SizingError(f"{folder / Array.cell}.toml: parts {', '.join(missing)} have no sizing file in {folder}")
+    return array

@@ -48,7 +48,7 @@ class Part:
     def pin(self, name, metal=None):
         found = [(layer, self.box(box)) for layer, box in self.pins.get(name, ()) if metal in (None, layer)]
         if not found:
-            raise LayoutError(f"{SLICE}: {self.name} has no {name} pin" + (f" on {metal}" if metal else ""))
+            raise LayoutError(f"floorplan: {self.name} has no {name} pin" + (f" on {metal}" if metal else ""))
         return found
 
     def reference(self):
@@ -69,9 +69,10 @@ class Floorplan:
     right tap, and the word-line drivers of the four words above (WWL) and below (RWL) in staggered tiers.
     Rows and tiers alternate in mirror so that rails and wells of neighbours coincide."""
 
-    def __init__(self, cell, plan, drawings, tap_width, tiers, rows=SLICE_ROWS, words=SLICE_WORDS):
+    def __init__(self, cell, plan, drawings, tap_width, tiers, rows=SLICE_ROWS, words=SLICE_WORDS, name=SLICE):
+        self.name = name
         if rows < 2 or rows % 2 or words < 1 or tiers < 1:
-            raise LayoutError(f"{SLICE}: {rows} rows, {words} words and {tiers} tiers cannot be mirrored in pairs")
+            raise LayoutError(f"{name}: {rows} rows, {words} words and {tiers} tiers cannot be mirrored in pairs")
         self.cell, self.plan = cell, plan
         self.rows, self.words, self.tiers = rows, words, tiers
         self.drawings = drawings
@@ -84,7 +85,7 @@ class Floorplan:
         driver = lef.abstract(drawings["wordline_driver"].cell)[0]
         self.driver_width, self.driver_height = driver
         if abs(self.driver_width - tiers * self.width) > 1e-6:
-            raise LayoutError(f"{SLICE}: wordline_driver is {self.driver_width:g} um wide, not {tiers} cell widths")
+            raise LayoutError(f"{name}: wordline_driver is {self.driver_width:g} um wide, not {tiers} cell widths")
         self.below = tiers * self.driver_height  # RWL drivers under the array
         self.array_top = self.below + rows * self.height
         self.right_tap = round(tap_width + words * self.width, 4)
@@ -130,9 +131,9 @@ class Floorplan:
 
     # DRAWING
     def draw(self):
-        d = Drawing(SLICE)
+        d = Drawing(self.name)
         block = tiling.block(self.cell, self.drawings["bitcell_8t"].cell, self.drawings["bitcell_tap"].cell,
-                             self.tap_width, self.rows, self.words, name=f"{SLICE}_array")
+                             self.tap_width, self.rows, self.words, name=f"{self.name}_cells")
         d.cell.add(gdstk.Reference(block, (0, self.below)))
         for part in self.writers + self.latches + list(self.upper.values()) + list(self.lower.values()):
             d.cell.add(part.reference())
@@ -143,9 +144,13 @@ class Floorplan:
             self._word_lines(d, side)
         self._enables(d)
         self._data(d)
+        self.extras(d)
         self._labels(d, block)
         d.boundary(self.total_width, self.total_height)
         return d
+
+    def extras(self, d):
+        """Blocks beyond the slice's, drawn by the array."""
 
     def _bitlines(self, d):
         # WBLB, WBL and RBL cross the right tap on Metal2 to the write driver
@@ -293,5 +298,5 @@ class Floorplan:
             pin("Metal3", "VVDD", box)
 
 
-def draw(cell, plan, drawings, tap_width, tiers):
-    return Floorplan(cell, plan, drawings, tap_width, tiers).draw()
+def draw(cell, plan, drawings, tap_width, tiers, rows=SLICE_ROWS, words=SLICE_WORDS, name=SLICE):
+    return Floorplan(cell, plan, drawings, tap_width, tiers, rows, words, name).draw()

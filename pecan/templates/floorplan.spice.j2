@@ -1,4 +1,4 @@
-.subckt array_slice {{ ports|join(" ") }}
+.subckt {{ name }} {{ ports|join(" ") }}
 {% for row in range(rows) %}{% for word in range(words) -%}
 XR{{ row }}C{{ word }} WWL{{ word }} RWL{{ word }} WBL{{ row }} WBLB{{ row }} RBL{{ row }} VVDD VSS bitcell_8t
 {% endfor -%}
@@ -11,4 +11,9 @@ XSA{{ row }} RBL{{ row }} VREF SAE DOUT{{ row }} VDD VSS sense_latch
 XWW{{ word }} WWL_SEL{{ word }} WE WWL{{ word }} VDD VSS wordline_driver
 XRW{{ word }} RWL_SEL{{ word }} RE RWL{{ word }} VDD VSS wordline_driver
 {% endfor -%}
+{% if array -%}
+XHDR SLEEP VDD VVDD VSS sleep_header
+XCHAIN RE SAE VDD VSS sae_chain
+XCAP VREF VSS vref_cap
+{% endif -%}
 .ends
