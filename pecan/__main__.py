@@ -5,7 +5,7 @@ from pathlib import Path
 
 from pecan import lef, netlist, params
 from pecan.layout import (arrangement, floorplan, sae_delay, sae_driver, sense_latch, sleep_header, strip, tap, tiling,
-                          wordline_driver, write_driver)
+                          vref_cap, wordline_driver, write_driver)
 from pecan.layout.drawing import LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,6 +24,7 @@ DRAWERS = {
     "sleep_header": sleep_header.draw,
     "sae_delay": sae_delay.draw,
     "sae_driver": sae_driver.draw,
+    "vref_cap": vref_cap.draw,
 }
 
 

@@ -243,8 +243,21 @@ class SaeDriver:
         _check(self)
 
 
+@dataclass(frozen=True)
+class VrefCap:
+    cell: ClassVar[str] = "vref_cap"
+    folded: ClassVar[tuple] = ("cap",)
+
+    cap_w: float  # decoupling nmos on VREF, total of the fingers
+    cap_l: float
+    cap_fingers: int
+
+    def __post_init__(self):
+        _check(self)
+
+
 CELLS = {cls.cell: cls for cls in (Bitcell8T, BitcellTap, SenseLatch, SleepHeader, WriteDriver, WordlineDriver,
-                                   SaeDelay, SaeDriver)}
+                                   SaeDelay, SaeDriver, VrefCap)}
 
 
 # LOADING

@@ -363,9 +363,9 @@ class RailTieBlock(Block):
                 d.contact(x, bottom + CONTACTED / 2)
 
 
-def spread(start, end):
-    """Contact centres spread evenly along an Activ strip between two of its edges."""
-    span = end - start - 2 * rules.CONT_ACT_ENC - rules.CONT_W
+def spread(start, end, enclosure=rules.CONT_ACT_ENC):
+    """Contact centres spread evenly along an Activ strip, or a poly line, between two of its edges."""
+    span = end - start - 2 * enclosure - rules.CONT_W
     count = int(span / CONTACT_PITCH + 1e-6) + 1
-    first = start + rules.CONT_ACT_ENC + HALF + down((span - (count - 1) * CONTACT_PITCH) / 2)
+    first = start + enclosure + HALF + down((span - (count - 1) * CONTACT_PITCH) / 2)
     return [round(first + index * CONTACT_PITCH, 4) for index in range(count)]
