@@ -244,6 +244,18 @@ class SaeDriver:
 
 
 @dataclass(frozen=True)
+class VrefCap:
+    cell: ClassVar[str] = "vref_cap"
+    folded: ClassVar[tuple] = ("cap",)
+
+    cap_w: float  # decoupling nmos on VREF, total of the fingers
+    cap_l: float
+    cap_fingers: int
+
+    def __post_init__(self):
+        _check(self)
+
+
 class Array:
     cell: ClassVar[str] = "array_16x16"
     # the sizing files the array is drawn from, beside its own
@@ -262,7 +274,7 @@ class Array:
 
 
 CELLS = {cls.cell: cls for cls in (Bitcell8T, BitcellTap, SenseLatch, SleepHeader, WriteDriver, WordlineDriver,
-                                   SaeDelay, SaeDriver, Array)}
+                                   SaeDelay, SaeDriver, VrefCap, Array)}
 
 
 # LOADING
