@@ -4,8 +4,8 @@ import time
 from pathlib import Path
 
 from pecan import lef, netlist, params
-from pecan.layout import (arrangement, floorplan, sae_delay, sae_driver, sense_latch, sleep_header, strip, tap, tiling,
-                          wordline_driver, write_driver)
+from pecan.layout import (arrangement, chain, floorplan, sae_delay, sae_driver, sense_latch, sleep_header, strip, tap,
+                          tiling, wordline_driver, write_driver)
 from pecan.layout.drawing import LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -66,6 +66,11 @@ def build(sizing, out):
             continue
         pictures[name] = picture
         written += [picture.write(out / "gds" / f"{name}.gds"), lef.write(picture.cell, out / "lef", "BLOCK")]
+
+    # the SAE timing chain from the drawn delay and driver cells
+    chain_drawing = chain.draw(instances[chain.CHAIN], pictures["sae_delay"], pictures["sae_driver"])
+    written += [chain_drawing.write(out / "gds" / f"{chain.CHAIN}.gds"),
+                lef.write(lef.flattened(chain_drawing.cell), out / "lef", "BLOCK", directions=chain.DIRECTIONS)]
 
     # two bits of four words with their periphery, wired as the array is
     slice_drawing = floorplan.draw(cell, plan, pictures, tap_width, instances["wordline_driver"].tiers)

@@ -1,6 +1,8 @@
 import math
 from pathlib import Path
 
+import gdstk
+
 from pecan import rules
 
 SITE = "pecan_site"
@@ -69,6 +71,17 @@ def abstract(cell):
     return (x1, y1), pins, metal
 
 
+def flattened(cell):
+    """A block's shapes with its subcells' in place, under its own labels and boundary only, so that the
+    subcells' metal goes to OBS and their pins are not taken for the block's."""
+    flat = gdstk.Cell(cell.name)
+    flat.add(*[polygon.copy() for polygon in cell.polygons], *[label.copy() for label in cell.labels])
+    for reference in cell.references:
+        flat.add(*[polygon for polygon in reference.get_polygons()
+                   if (polygon.layer, polygon.datatype) != rules.BOUNDARY])
+    return flat
+
+
 # WRITING
 
 def _rect(box):
@@ -83,8 +96,9 @@ def common_site(*widths):
     return round(math.gcd(*steps) * rules.GRID, 4)
 
 
-def macro(name, size, pins, metal, cell_class="CORE", site_width=SITE_WIDTH):
+def macro(name, size, pins, metal, cell_class="CORE", site_width=SITE_WIDTH, directions=None):
     width, height = size
+    directions = {**DIRECTIONS, **(directions or {})}
     block = cell_class == "BLOCK"
     if not block and abs(width / site_width - round(width / site_width)) > 1e-6:
         raise LefError(f"{name}: width {width} is not a whole number of {site_width:g} um sites")
@@ -104,7 +118,7 @@ def macro(name, size, pins, metal, cell_class="CORE", site_width=SITE_WIDTH):
         lines.append(f"  SITE {SITE} ;")
     pinned = set()
     for pin in sorted(pins):
-        lines += [f"  PIN {pin}", f"    DIRECTION {DIRECTIONS.get(pin, 'INOUT')} ;",
+        lines += [f"  PIN {pin}", f"    DIRECTION {directions.get(pin, 'INOUT')} ;",
                   f"    USE {POWER.get(pin, 'SIGNAL')} ;"]
         if pin in POWER and not block:
             lines.append("    SHAPE ABUTMENT ;")
@@ -146,9 +160,9 @@ def site(height, width=SITE_WIDTH):
     ])
 
 
-def write(cell, folder, cell_class="CORE", site_width=SITE_WIDTH):
+def write(cell, folder, cell_class="CORE", site_width=SITE_WIDTH, directions=None):
     size, pins, metal = abstract(cell)
     path = Path(folder) / f"{cell.name}.lef"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(macro(cell.name, size, pins, metal, cell_class, site_width))
+    path.write_text(macro(cell.name, size, pins, metal, cell_class, site_width, directions))
     return path

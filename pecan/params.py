@@ -243,8 +243,23 @@ class SaeDriver:
         _check(self)
 
 
+MAX_STAGES = 6  # sae_delay cells ahead of the SAE driver
+
+
+@dataclass(frozen=True)
+class SaeChain:
+    cell: ClassVar[str] = "sae_chain"
+
+    stages: int  # sae_delay cells in series from RE
+
+    def __post_init__(self):
+        _check(self)
+        if self.stages > MAX_STAGES:
+            raise ValueError(f"stages = {self.stages} is over the maximum of {MAX_STAGES}")
+
+
 CELLS = {cls.cell: cls for cls in (Bitcell8T, BitcellTap, SenseLatch, SleepHeader, WriteDriver, WordlineDriver,
-                                   SaeDelay, SaeDriver)}
+                                   SaeDelay, SaeDriver, SaeChain)}
 
 
 # LOADING

@@ -15,6 +15,7 @@ CONFIG = "signoff/pecan.toml"
 RECORD = ROOT / "runs" / "records.toml"
 OFFSET_BENCH = ROOT / "benches" / "offset.sp"
 RISE_BENCH = ROOT / "benches" / "sae_rise.sp"
+CHAIN_BENCH = ROOT / "benches" / "sae_chain.sp"
 EXTRACTED = ROOT / "build" / "extracted"
 STRIPS = 16  # bits of the array, each a strip that SAE and VREF cross
 MARK = "* written by python -m pecan.records"
@@ -169,7 +170,8 @@ def main(argv=None):
         OFFSET_BENCH.write_text(bench_text(OFFSET_BENCH.read_text(), network, OFFSET_BENCH.name))
         slice_ff = simulated(_run(["signoff", "sim", CONFIG, "sae_load", "--corner", "tt_27"]), "c_sae_ff")
         load = {"c_sae": array_load(slice_ff) * 1e-15}
-        RISE_BENCH.write_text(bench_text(RISE_BENCH.read_text(), load, RISE_BENCH.name))
+        for bench in (RISE_BENCH, CHAIN_BENCH):
+            bench.write_text(bench_text(bench.read_text(), load, bench.name))
         rise_ps = simulated(_run(["signoff", "sim", CONFIG, "sae_rise", "--corner", "tt_27"]), "rise_ps")
         commit = _run(["git", "rev-parse", "--short", "HEAD"]).strip()
         RECORD.write_text(record_text(network, slice_ff, rise_ps, commit))

@@ -26,7 +26,7 @@ def test_field_order():
     assert [field.name for field in fields(Bitcell8T)] == list(START)
     assert [field.name for field in fields(BitcellTap)] == ["cap_w", "cap_l"]
     assert list(params.CELLS) == ["bitcell_8t", "bitcell_tap", "sense_latch", "sleep_header", "write_driver",
-                                  "wordline_driver", "sae_delay", "sae_driver"]
+                                  "wordline_driver", "sae_delay", "sae_driver", "sae_chain"]
     assert params.CELLS["bitcell_8t"] is Bitcell8T and params.CELLS["bitcell_tap"] is BitcellTap
 
 

@@ -92,10 +92,11 @@ def test_committed_benches_follow_the_record():
     offset = (ROOT / "benches" / "offset.sp").read_text()
     assert f".param c_vref_trim = {record['offset_network']['c_vref_trim_ff']:.4f}f" in offset
     assert f".param c_sae_vref = {record['offset_network']['c_sae_vref_ff']:.4f}f" in offset
-    rise = (ROOT / "benches" / "sae_rise.sp").read_text()
-    (line,) = [line for line in rise.splitlines() if line.startswith(".param c_sae = ")]
-    assert float(line.split("=")[1].strip().removesuffix("f")) == pytest.approx(record["sae_load"]["array_ff"],
-                                                                                abs=0.005)
+    for bench in ("sae_rise.sp", "sae_chain.sp"):
+        text = (ROOT / "benches" / bench).read_text()
+        (line,) = [line for line in text.splitlines() if line.startswith(".param c_sae = ")]
+        assert float(line.split("=")[1].strip().removesuffix("f")) == pytest.approx(record["sae_load"]["array_ff"],
+                                                                                    abs=0.005), bench
 
 
 # HAND CALCULATION

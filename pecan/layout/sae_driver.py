@@ -1,8 +1,8 @@
 from pecan import rules
 from pecan.layout.bitcell import HALF
 from pecan.layout.drawing import LayoutError, up
-from pecan.layout.logic import (ENDCAP, LINE_CLEAR, PAD, PAD_CLEAR, PAD_OVERLAP, PAD_PITCH, PIN_LENGTH, Block, Column,
-                                Gate)
+from pecan.layout.logic import (ENDCAP, LINE_CLEAR, PAD, PAD_CLEAR, PAD_OVERLAP, PAD_PITCH, PIN_LENGTH, VIA_END, Block,
+                                Column, Gate)
 from pecan.params import SaeDriver, finger
 
 RAIL = Column("VSS", "VDD")
@@ -43,6 +43,10 @@ def plan(cell):
         b.pads["IN"] = b.pad(0, b.target(0))
         pin_end = 0.0
     b.x[1] = up(max(b.column_after(0), b.pads["IN"] + LINE_CLEAR if columns[1] == MID else 0.0))
+    if b.pin_right:
+        # Keep room on the IN track beyond the rail column's landing for a Via1 landing, which sae_chain
+        # needs to reach the pin from Metal2. Over the rail column the PMOS contact leaves too little.
+        pin_end = max(pin_end, b.x[1] + ENDCAP + rules.M1_SPACE + 2 * VIA_END + rules.M1_SPACE + HALF)
 
     for index in range(1, len(gates)):
         if index == first:

@@ -1,0 +1,2 @@
+[sae_chain]
+stages = 0

@@ -1,0 +1,3 @@
+# Second sizing for the generator tests.
+[sae_chain]
+stages = 3
