@@ -4,8 +4,8 @@ import time
 from pathlib import Path
 
 from pecan import lef, netlist, params
-from pecan.layout import (arrangement, array, floorplan, sae_delay, sae_driver, sense_latch, sleep_header, strip, tap,
-                          tiling, vref_cap, wordline_driver, write_driver)
+from pecan.layout import (arrangement, array, chain, floorplan, sae_delay, sae_driver, sense_latch, sleep_header, strip,
+                          tap, tiling, vref_cap, wordline_driver, write_driver)
 from pecan.layout.drawing import LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -68,6 +68,12 @@ def build(sizing, out):
         pictures[name] = picture
         written += [picture.write(out / "gds" / f"{name}.gds"), lef.write(picture.cell, out / "lef", "BLOCK")]
 
+    # the SAE timing chain from the drawn delay and driver cells
+    chain_drawing = pictures[chain.CHAIN] = chain.draw(instances[chain.CHAIN], pictures["sae_delay"],
+                                                       pictures["sae_driver"])
+    written += [chain_drawing.write(out / "gds" / f"{chain.CHAIN}.gds"),
+                lef.write(lef.flattened(chain_drawing.cell), out / "lef", "BLOCK", directions=chain.DIRECTIONS)]
+
     # two bits of four words with their periphery, wired as the array is
     tiers = instances["wordline_driver"].tiers
     slice_drawing = floorplan.draw(cell, plan, pictures, tap_width, tiers)
@@ -77,7 +83,7 @@ def build(sizing, out):
     shape = params.load_array(sizing)
     array_drawing = array.draw(cell, plan, pictures, tap_width, tiers, shape.bits, shape.words)
     written += [netlist.write_array(shape, out / "spice"), array_drawing.write(out / "gds" / f"{shape.cell}.gds"),
-                lef.write(array_drawing.cell, out / "lef", "BLOCK")]
+                lef.write(lef.flattened(array_drawing.cell), out / "lef", "BLOCK")]
     return written, plan
 
 

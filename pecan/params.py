@@ -256,6 +256,7 @@ class VrefCap:
         _check(self)
 
 
+@dataclass(frozen=True)
 class Array:
     cell: ClassVar[str] = "array_16x16"
     # the sizing files the array is drawn from, beside its own
@@ -273,8 +274,23 @@ class Array:
             raise ValueError(f"words = {self.words} is under the 2 words of one pair of mirrored cells")
 
 
+MAX_STAGES = 6  # sae_delay cells ahead of the SAE driver
+
+
+@dataclass(frozen=True)
+class SaeChain:
+    cell: ClassVar[str] = "sae_chain"
+
+    stages: int  # sae_delay cells in series from RE
+
+    def __post_init__(self):
+        _check(self)
+        if self.stages > MAX_STAGES:
+            raise ValueError(f"stages = {self.stages} is over the maximum of {MAX_STAGES}")
+
+
 CELLS = {cls.cell: cls for cls in (Bitcell8T, BitcellTap, SenseLatch, SleepHeader, WriteDriver, WordlineDriver,
-                                   SaeDelay, SaeDriver, VrefCap, Array)}
+                                   SaeDelay, SaeDriver, SaeChain, VrefCap, Array)}
 
 
 # LOADING
