@@ -83,7 +83,7 @@ def build(sizing, out):
     shape = params.load_array(sizing)
     array_drawing = array.draw(cell, plan, pictures, tap_width, tiers, shape.bits, shape.words)
     written += [netlist.write_array(shape, out / "spice"), array_drawing.write(out / "gds" / f"{shape.cell}.gds"),
-                lef.write(lef.flattened(array_drawing.cell), out / "lef", "BLOCK")]
+                lef.write(lef.flattened(array_drawing.cell), out / "lef", "BLOCK", cover=True)]
     return written, plan
 
 

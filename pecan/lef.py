@@ -96,7 +96,7 @@ def common_site(*widths):
     return round(math.gcd(*steps) * rules.GRID, 4)
 
 
-def macro(name, size, pins, metal, cell_class="CORE", site_width=SITE_WIDTH, directions=None):
+def macro(name, size, pins, metal, cell_class="CORE", site_width=SITE_WIDTH, directions=None, cover=False):
     width, height = size
     directions = {**DIRECTIONS, **(directions or {})}
     block = cell_class == "BLOCK"
@@ -132,6 +132,13 @@ def macro(name, size, pins, metal, cell_class="CORE", site_width=SITE_WIDTH, dir
             pinned.add((metal_name, box))
         lines += ["    END", f"  END {pin}"]
     obstruction = sorted(set(entry for entry in metal if entry not in pinned))
+    if cover:
+        # one rectangle a layer over all its metal, as a large block is abstracted
+        boxes = {}
+        for metal_name, (x0, y0, x1, y1) in obstruction:
+            old = boxes.get(metal_name, (x0, y0, x1, y1))
+            boxes[metal_name] = (min(old[0], x0), min(old[1], y0), max(old[2], x1), max(old[3], y1))
+        obstruction = sorted(boxes.items())
     if obstruction:
         lines.append("  OBS")
         layer = None
@@ -160,9 +167,9 @@ def site(height, width=SITE_WIDTH):
     ])
 
 
-def write(cell, folder, cell_class="CORE", site_width=SITE_WIDTH, directions=None):
+def write(cell, folder, cell_class="CORE", site_width=SITE_WIDTH, directions=None, cover=False):
     size, pins, metal = abstract(cell)
     path = Path(folder) / f"{cell.name}.lef"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(macro(cell.name, size, pins, metal, cell_class, site_width, directions))
+    path.write_text(macro(cell.name, size, pins, metal, cell_class, site_width, directions, cover))
     return path

@@ -61,7 +61,7 @@ class ArrayFloorplan(Floorplan):
     def _header(self, d):
         # VVDD from the header's plate over Via2 and Metal4 to the spine over the right tap, grown up to meet it
         plate = _widest(self.header.pin("VVDD", "Metal2"))
-        x, y = round(plate[0] + 1.0, 4), round((plate[1] + plate[3]) / 2, 4)
+        x, y = round(plate[0] + 1.0, 4), rules.snap((plate[1] + plate[3]) / 2)
         spine = self.spines[-1]
         spine_x = round((spine[0] + spine[2]) / 2, 4)
         d.via(rules.VIA2, x, y)
