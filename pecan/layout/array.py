@@ -41,8 +41,6 @@ class ArrayFloorplan(Floorplan):
         chain_x = round(self.periphery + GAP, 4)
         self.chain = _part("sae_chain", drawings["sae_chain"], chain_x, round(band - chain_size[1], 4), False)
         cap_x = round(max(self.vref_x - cap_size[0] / 2, chain_x + chain_size[0] + GAP), 4)
-        if not cap_x + LANDING <= self.vref_x <= cap_x + cap_size[0] - LANDING:
-            raise LayoutError(f"{ARRAY}: the VREF capacitor cannot stand under the VREF line")
         self.cap = _part("vref_cap", drawings["vref_cap"], cap_x, round(band - cap_size[1], 4), False)
         self.total_width = round(max(self.total_width, cap_x + cap_size[0], self.header.x + self.header.size[0]), 4)
         self.total_height = round(max(self.total_height, y + self.header.size[1]), 4)
@@ -111,8 +109,15 @@ class ArrayFloorplan(Floorplan):
 
     # VREF CAPACITOR
     def _reference(self, d):
+        # down from the VREF line, along under the periphery's edge where a wide chain pushes the capacitor
+        # aside, and down onto its bar
         bar = _widest(self.cap.pin("VREF", "Metal3"))
-        d.rect(rules.METAL3, self.vref_x - HALF_WIRE, bar[1], self.vref_x + HALF_WIRE, self.below + HALF_WIRE)
+        turn = round(self.below - GAP / 2, 4)
+        x = _centre(bar)[0]
+        d.rect(rules.METAL3, self.vref_x - HALF_WIRE, turn - HALF_WIRE, self.vref_x + HALF_WIRE, self.below + HALF_WIRE)
+        d.rect(rules.METAL3, min(x, self.vref_x) - HALF_WIRE, turn - HALF_WIRE, max(x, self.vref_x) + HALF_WIRE,
+               turn + HALF_WIRE)
+        d.rect(rules.METAL3, x - HALF_WIRE, bar[1], x + HALF_WIRE, turn + HALF_WIRE)
 
     def _labels(self, d, block):
         super()._labels(d, block)
