@@ -24,86 +24,70 @@ set num_threads=1
 tran 5p 8n
 let errors = 0
 meas tran d0 find v(DOUT0) at=8n
-if d0 lt 0.6
-else
+if d0 gt 0.6
   let errors = errors + 1
 end
 meas tran d1 find v(DOUT1) at=8n
-if d1 gt 0.6
-else
+if d1 lt 0.6
   let errors = errors + 1
 end
 meas tran d2 find v(DOUT2) at=8n
-if d2 lt 0.6
-else
+if d2 gt 0.6
   let errors = errors + 1
 end
 meas tran d3 find v(DOUT3) at=8n
-if d3 gt 0.6
-else
+if d3 lt 0.6
   let errors = errors + 1
 end
 meas tran d4 find v(DOUT4) at=8n
-if d4 lt 0.6
-else
+if d4 gt 0.6
   let errors = errors + 1
 end
 meas tran d5 find v(DOUT5) at=8n
-if d5 gt 0.6
-else
+if d5 lt 0.6
   let errors = errors + 1
 end
 meas tran d6 find v(DOUT6) at=8n
-if d6 lt 0.6
-else
+if d6 gt 0.6
   let errors = errors + 1
 end
 meas tran d7 find v(DOUT7) at=8n
-if d7 gt 0.6
-else
+if d7 lt 0.6
   let errors = errors + 1
 end
 meas tran d8 find v(DOUT8) at=8n
-if d8 lt 0.6
-else
+if d8 gt 0.6
   let errors = errors + 1
 end
 meas tran d9 find v(DOUT9) at=8n
-if d9 gt 0.6
-else
+if d9 lt 0.6
   let errors = errors + 1
 end
 meas tran d10 find v(DOUT10) at=8n
-if d10 lt 0.6
-else
+if d10 gt 0.6
   let errors = errors + 1
 end
 meas tran d11 find v(DOUT11) at=8n
-if d11 gt 0.6
-else
+if d11 lt 0.6
   let errors = errors + 1
 end
 meas tran d12 find v(DOUT12) at=8n
-if d12 lt 0.6
-else
+if d12 gt 0.6
   let errors = errors + 1
 end
 meas tran d13 find v(DOUT13) at=8n
-if d13 gt 0.6
-else
+if d13 lt 0.6
   let errors = errors + 1
 end
 meas tran d14 find v(DOUT14) at=8n
-if d14 lt 0.6
-else
+if d14 gt 0.6
   let errors = errors + 1
 end
 meas tran d15 find v(DOUT15) at=8n
-if d15 gt 0.6
-else
+if d15 lt 0.6
   let errors = errors + 1
 end
-meas tran sae_at when v(SAE)=0.6 rise=1
+meas tran sae_at when v(SAE)=0.6 cross=last
 let sae_ns = (sae_at - 4.025e-9) * 1e9
 echo "bit_errors = $&errors"
 echo "sae_after_re_ns = $&sae_ns"
