@@ -1,11 +1,13 @@
 one write and one read of word 0 in array_16x16
 * Word 0 is written with odd bits high and even bits low and read back through the sense latches, with
-* SAE from the array's own chain started by RE. The figure is the count of bits read wrong.
+* SAE from the array's own chain started by RE. The figure is the count of bits read wrong. The supply and
+* the sources tied to it rise over the first 0.5 ns, because the operating point of the whole array with
+* the supply up converged in one trial run to a solution with every inner node near 0 V.
 
-Vdd VDD 0 {vdd}
-Vref VREF 0 {0.5 * vdd}
-Vselw SELW 0 {vdd}
-Vselr SELR 0 {vdd}
+Vdd VDD 0 PWL(0 0 0.5n {vdd})
+Vref VREF 0 PWL(0 0 0.5n {0.5 * vdd})
+Vselw SELW 0 PWL(0 0 0.5n {vdd})
+Vselr SELR 0 PWL(0 0 0.5n {vdd})
 * write from 1 ns to 3 ns, precharge until 3.9 ns, read enable from 4 ns
 Vwe WE 0 PWL(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)
 Vpreb PREB 0 PWL(0 0 3.9n 0 3.95n {vdd})
