@@ -21,7 +21,7 @@ This table carries every row of the plan's design review (R1 to R11) the three c
      - Inverting word-line drivers make one-hot selects one-cold, so a write reaches fifteen rows.
      - medium
      - Non-inverting word-line gates of select and enable, so idle word lines are low.
-     - Not built yet. The pattern test is pending.
+     - Built: ``wordline_driver`` is a NAND2 of SEL and EN into an inverter, placed in ``array_slice`` and ``array_16x16``, which signoff's lvs holds to the schematic. The pattern test that writes one row among sixteen is pending.
    * - R3
      - A tapless cell alone has a floating n-well and substrate, fails LVS and is flagged by LU.a and LU.b.
      - high
@@ -100,7 +100,7 @@ This table carries every row of the plan's design review (R1 to R11) the three c
    * - A1
      - The last stage of the SAE delay chain cannot drive the SAE net of sixteen latches and about 72 um of wire, so no read meets the access row.
      - high
-     - The chain ends in ``sae_driver``, two inverters sized for the SAE load of sixteen strips. The load is the slice's SAE net (gates and wiring, simulated on the extracted ``array_slice``) scaled to sixteen strips, 177 fF, which a hand calculation of the gates and wires gives within 1.6 times. Its last stage of 14/0.13 um rises in 102.7 ps into that load at tt_27 on the extracted cell.
+     - The chain ends in ``sae_driver``, two inverters sized for the SAE load of sixteen strips. The load is the slice's SAE net (gates and wiring, simulated on the extracted ``array_slice``) scaled to sixteen strips, 177 fF, which a hand calculation of the gates and wires gives within 1.6 times. Its last stage of 14/0.13 um rises in 102.9 ps into that load at tt_27 on the extracted cell (records of commit eec9cc7).
      - ``sae_driver`` passes drc, lvs, pex and lef, and ``make records`` writes the load and the rise to ``runs/records.toml``. The sizing tool's column bench does not carry the driver yet, and the chain's length is not chosen (plan:sae_chain_length), so both stay with the read bench.
    * - A2
      - SAE couples into VREF over 72 um of unshielded Metal3, about 45 mV at every sense.
@@ -116,7 +116,7 @@ This table carries every row of the plan's design review (R1 to R11) the three c
      - The pattern bench's start on storage nodes cannot be set in a layout-fault copy, where only nets labelled in the top cell exist.
      - high
      - The start is set through the array's ports, or on storage nodes labelled in the top cell and held by LVS.
-     - Not built yet. The pattern bench is pending. ``array_slice`` labels only its ports and probes (word lines and read bitlines) in its top cell.
+     - The pattern bench is pending. ``array_slice`` and ``array_16x16`` label only their ports and probes (word lines, read bitlines, and in the array SAE and VVDD) in the top cell, and no storage node.
    * - A5
      - CI does not fit in 60 minutes at the schematic rate of the array.
      - high

@@ -322,8 +322,8 @@ The column periphery and the word-line drivers are drawn at the bitcell's pitch,
      - 13.13
    * - sae_driver
      - first stage 1.75 and 3.50/0.13, last stage 7.0 and 14.0/0.13 in 4
-     - 4.15 x 6.61
-     - 27.43
+     - 4.26 x 6.61
+     - 28.16
    * - sleep_header
      - 16 fingers of 2.0/0.13 and a 1.0/0.13 diode clamp
      - 10.10 x 3.92
@@ -333,7 +333,7 @@ The column periphery and the word-line drivers are drawn at the bitcell's pitch,
      - 3.12 x 2.005
      - 6.26
 
-The sizes are those of the build at commit d3fded3, and every cell passed drc, lvs, pex and lef in ``signoff run signoff/pecan.toml`` there. With the second sizing the strips are 4.915 um high (latch 20.09 um and write driver 5.51 um long), the word-line driver is 3.32 x 5.59 um in two tiers, and all pass drc and lvs. Before this change the latch was a free block of 9.83 x 14.47 um, the write driver 1.98 x 10.095 um and the word-line driver 3.13 x 3.16 um.
+The sizes are those of the build at commit d3fded3 (the SAE driver at e3ff3ff, after it grew by 0.11 um to take a via on its input), and every cell passed drc, lvs, pex and lef in ``signoff run signoff/pecan.toml`` there. With the second sizing the strips are 4.915 um high (latch 20.09 um and write driver 5.51 um long), the word-line driver is 3.32 x 5.59 um in two tiers, and all pass drc and lvs. Before this change the latch was a free block of 9.83 x 14.47 um, the write driver 1.98 x 10.095 um and the word-line driver 3.13 x 3.16 um.
 
 - ``sense_latch`` is drawn as two mirror-image halves about the centre line, each with its latch pair (NMOS fingers under PMOS fingers on shared gate lines), its two reset devices, its input fingers and its tail finger, and the hold stage as two mirror-image halves at the far end. SAE runs down the centre line on Metal3 and onto two Metal2 levels over the core, between which the two output wires run, so each output sees one SAE wire and the other output. In signoff's extraction of the latch at commit ae69e6f, OUTM and OUTP carry 8.547 and 8.549 fF, and DP and DN 3.039 and 3.069 fF. The outputs carry more than the free block's 5.45 fF, mostly the 3.53 fF between the two output wires.
 - ``sleep_header`` shares source and drain diffusion between neighbouring fingers and carries VDD and VVDD on full-width Metal2 straps.
@@ -429,9 +429,38 @@ The slice bench (``benches/slice.sp``) writes word 0 with bit 0 high and bit 1 l
      - 177.4 fF
      - the slice's SAE net, 22.18 fF as the mean of SAE low and high in an AC run (``benches/sae_load.sp``), times eight, the load of ``benches/sae_rise.sp``
 
-The hand calculation of the SAE load (``pecan.equations.sae_load``) takes the tail and the four reset gates from the kit's oxide, overlap and fringe capacitances, in the mean of the two SAE states as the bench does, with the latch's two Metal2 SAE wires, each beside an output wire, and the Metal3 line across the strip. It gives 217.5 fF for sixteen strips, 1.23 times the simulated load, and a test holds the two within 1.6 times, so a factor of 2 either way fails. The first sizing of ``sae_driver``, from a hand calculation for the plan's 150 fF, rose in 117.7 ps into 150 fF on the extracted cell. Both stages were made 1.4 times wider for the recorded load, and the last stage of 14/0.13 um rises in 102.7 ps into 177.4 fF at tt_27.
+The hand calculation of the SAE load (``pecan.equations.sae_load``) takes the tail and the four reset gates from the kit's oxide, overlap and fringe capacitances, in the mean of the two SAE states as the bench does, with the latch's two Metal2 SAE wires, each beside an output wire, and the Metal3 line across the strip. It gives 217.5 fF for sixteen strips, 1.23 times the simulated load, and a test holds the two within 1.6 times, so a factor of 2 either way fails. The first sizing of ``sae_driver``, from a hand calculation for the plan's 150 fF, rose in 117.7 ps into 150 fF on the extracted cell. Both stages were made 1.4 times wider for the recorded load, and the last stage of 14/0.13 um rises in 102.9 ps into 177.4 fF at tt_27 (records of commit eec9cc7, after the driver grew by 0.11 um; 102.7 ps before).
 
 ``python -m pecan.records speed`` runs the slice bench again on one core, on the deck and extracted netlist that ``signoff sim`` wrote, and takes the least of three runs. At commit 6c1b5f0 it took 0.51 s per ns of the transient (``runs/slice_speed.txt``). The extracted slice has 208 devices and 818 capacitors, and the array will have about 3,000 devices, 14.5 times as many. If the time grows at least in proportion, the extracted array takes 7.4 s per ns or more on one core, twice the 3.7 s per ns of the schematic array in the plan's review (R8). That is an estimate from the slice, to be replaced by a run of the array itself.
+
+Array
+-----
+
+``array_16x16`` is drawn by ``pecan.layout.array`` on the floorplan that the slice proved, at sixteen bits of sixteen words, from the sizing ``sizing/array_16x16.toml`` (words and bits) and the sizings of its cells beside it. Beyond the slice it holds three blocks of its own:
+
+- ``sleep_header`` above the latches. Its VVDD plate reaches the Metal3 spine over the right tap column through Via2, Metal4 and Via3, and SLEEP comes to its Metal1 bar from the write drivers' SLEEP line.
+- ``sae_chain`` under the column periphery: ``stages`` copies of ``sae_delay`` ahead of ``sae_driver`` (two stages in ``sizing/sae_chain.toml``, a start point until the read bench chooses the length). RE reaches it from the line over the right tap, and its SAE rises on Metal5 and comes down onto the latches' SAE line at the middle of the strips, where rows meet on a VSS edge and no DIN wire runs. Through the chain SAE follows RE by 1,014.5 ps at tt_27, 1,360.2 ps at ss_125 and 776.0 ps at ff_m40 on the extracted chain into the recorded SAE load (``signoff sim signoff/pecan.toml sae_chain`` on the chain's branch at commit 5c9861c).
+- ``vref_cap`` beside the chain, four fingers of 2.55/2.00 um NMOS with the gate on VREF, 241.1 fF at 0.6 V on the schematic at tt_27 (an AC run of one finger gave 11.8 fF/um2). That is sixteen bitlines of 17.2 fF less the 2.12 fF that each latch's shielded VREF line adds. VREF comes down from the latches' line onto its Metal3 bar.
+
+Every port of the plan's table is labelled in the top cell, and so are the probes: the word lines, the read bitlines, SAE and VVDD. Storage nodes are not labelled. VDD and VSS are in pieces that the level above joins. The LEF is written from the flattened block with one obstruction a layer over its metal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - array_16x16.area_um2 (52.885 x 88.84 um)
+     - 4,698.3 um2, 18.35 um2 a bit
+   * - cells and taps (26.88 x 71.68 um)
+     - 1,926.8 um2, 7.53 um2 a bit
+   * - the kit's 64x64 SRAM macro
+     - 50,489 um2, 12.3 um2 a bit
+   * - the kit's dual-port cell with its taps
+     - 5.72 um2 a bit
+
+The figures are those of ``signoff run signoff/pecan.toml`` on the array's branch at commit e3ff3ff, where the array passed drc, lvs (about 3,000 devices) and pex, and its LEF passed lef. The kit's figures are given for comparison only. At sixteen words the periphery, drivers and blocks take 59% of the block, against a 64x64 macro that spreads its periphery over sixteen times as many bits.
+
+The array trial (``benches/array_trial.sp``) writes word 0 with the odd bits high and reads it back, SAE coming from the array's own chain. ``signoff sim signoff/pecan.toml array_trial --corner tt_27`` on the array's branch at commit 9b78604 extracted the array and ran the deck for 2 min 20 s on one core, and ngspice settled with every inner node near 0 V, so all sixteen bits read 0. The deck that signoff wrote differs from the bench in two ``.param`` lines that it appends after the control section (``vdd`` again and a hundred spare parameters). Run again by ``pecan.spice.run`` on the same extracted netlist without those two lines, it read all sixteen bits right (``bit_errors = 0``), with SAE at 50% 1.018 ns after RE, RBL of a stored 0 at 0.158 V 0.8 ns after RE, and VVDD at 1.200 V. With the lines back and nothing else changed it failed again. This stands on ``signoff/pending`` as a ``tool:`` row, and the array's benches wait for it.
 
 CI time
 -------

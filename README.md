@@ -1,6 +1,6 @@
 # pecan-cell
 
-pecan-cell sizes and draws a small 8T SRAM bitcell on IHP SG13G2 with the 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos), for power-gated scratch arrays next to compute-in-memory logic. One sizing instance gives the cell's SPICE subcircuit, its GDS and its LEF, and the same views are drawn for the tap cell that ties the wells in the array. The same flow draws the periphery of the array (sense latch, sleep header, write driver, word-line driver, SAE delay stage and SAE driver) from their own sizing files, the column periphery and the word-line drivers at the bitcell's pitch, and a slice of the array (two bits of four words) that wires them together. The 16x16 array itself is not built yet.
+pecan-cell sizes and draws a small 8T SRAM bitcell on IHP SG13G2 with the 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos), for power-gated scratch arrays next to compute-in-memory logic. One sizing instance gives the cell's SPICE subcircuit, its GDS and its LEF, and the same views are drawn for the tap cell that ties the wells in the array. The same flow draws the periphery of the array (sense latch, sleep header, write driver, word-line driver, SAE delay stage and SAE driver) from their own sizing files, the column periphery and the word-line drivers at the bitcell's pitch, a slice of the array (two bits of four words) that wires them together, and the 16x16 array with its sleep header, SAE chain and VREF capacitor. The array's read, pattern and sleep benches are not built yet.
 
 ## Commands
 
@@ -41,11 +41,14 @@ The project needs these tools on PATH, as the machine image provides them:
 | wordline_driver | SEL EN WL VDD VSS | SPICE, GDS, LEF |
 | sae_delay | IN OUT VDD VSS | SPICE, GDS, LEF |
 | sae_driver | IN OUT VDD VSS | SPICE, GDS, LEF |
+| sae_chain | RE SAE VDD VSS | SPICE, GDS, LEF |
+| vref_cap | VREF VSS | SPICE, GDS, LEF |
 | array_slice | WWL_SEL0-3 RWL_SEL0-3 DIN0-1 DOUT0-1 WE RE PREB SLEEP SAE VREF WWL0-3 RWL0-3 RBL0-1 VDD VVDD VSS | SPICE, GDS |
+| array_16x16 | WWL_SEL0-15 RWL_SEL0-15 DIN0-15 DOUT0-15 WE RE PREB SLEEP SAE VREF WWL0-15 RWL0-15 RBL0-15 VDD VVDD VSS | SPICE, GDS, LEF |
 
 The bitcell and its tap are row cells. The bitcell is drawn in one of two arrangements, chosen by the key `arrangement` of its sizing file. The committed sizing uses the thin cell (`thin`), whose five diffusion strips and n-well stripe run along the row, with the bitlines and rails on Metal2 along the row and the word lines on Metal3 across it. The first arrangement (`rows`, 2.55 x 3.045 um) is kept for comparison as a bitcell variant: its sizing in `tests/cases/sizing_rows` is built into `build/rows` (the bitcell, tap and tile only) and passes drc and lvs in CI under its own configuration `signoff/rows.toml`. The LEF site is the widest on the 5 nm grid that divides both the bitcell and the tap. The periphery cells are blocks with their own substrate and n-well ties. `write_driver` and `sense_latch` are the column periphery of one bit: each is a strip exactly as high as the bitcell, mirrored with its row, placed beyond the tap at the row's end in the order tap, write driver, sense latch. WBLB, WBL and RBL reach them on Metal2 at the row's heights, the signals shared by every bit (WE, PREB, SLEEP, SAE, and VREF between two VSS shields) cross the strips on Metal3, and devices too wide for the strip are folded into fingers whose count the sizing file gives. `wordline_driver` is a whole number of cell widths (`tiers`), so that drivers stacked in staggered tiers serve one word line per cell width, WWL above the array and RWL below; it carries SEL, EN and WL on Metal2 bars and leaves Metal3 to the word lines that pass over it. `sae_driver` is a two-inverter buffer sized for the SAE net of sixteen strips. `sense_latch` is a StrongARM latch whose outputs drive two inverters into a NOR2 hold stage, so DOUT holds the last decision until the next SAE. `sleep_header` is a PMOS switch of `hdr_fingers` fingers from VDD to VVDD with an optional diode clamp. `write_driver` pulls WBL or WBLB low while WE is high, and its write-bitline pull-ups and RBL precharge each have a SLEEP device in series, so they are off in sleep.
 
-`bitcell_tile` holds two rows by two columns of the bitcell in every mirror, with a tap column at each side. It is drawn by the array tiler and signed off in drc, lvs and pex like the other cells, so mirrored neighbours are checked before the array exists. `array_slice` does the same for the floorplan of the array: two bits of four words with their taps, the column periphery at the row ends and the word-line drivers of the four words in two tiers above and below, wired as the array will be. The cells' VDD rails are the virtual supply VVDD, joined by Metal3 spines over the tap columns, and stop at the taps, so the periphery is on the true VDD. Its ports and probes (word lines and read bitlines) are labelled in its top cell. The second sizing under `tests/cases/sizing_second` (thin cell, narrow devices drawn as dogbones) is built into `build/second` and passes signoff's drc and lvs as the variant `-D sizing=second -D views=build/second`.
+`bitcell_tile` holds two rows by two columns of the bitcell in every mirror, with a tap column at each side. It is drawn by the array tiler and signed off in drc, lvs and pex like the other cells, so mirrored neighbours are checked before the array exists. `array_slice` does the same for the floorplan of the array: two bits of four words with their taps, the column periphery at the row ends and the word-line drivers of the four words in two tiers above and below, wired as the array will be. The cells' VDD rails are the virtual supply VVDD, joined by Metal3 spines over the tap columns, and stop at the taps, so the periphery is on the true VDD. Its ports and probes (word lines and read bitlines) are labelled in its top cell. `array_16x16` is the same floorplan at sixteen bits of sixteen words (`sizing/array_16x16.toml`), with the sleep header above the column periphery feeding the VVDD spine, the SAE chain (`sae_chain`, `stages` copies of `sae_delay` ahead of `sae_driver`) under it feeding SAE at the middle of the strips on Metal5, and `vref_cap`, the MOS capacitor that decouples VREF, beside the chain. SAE and VVDD are probes of the array, labelled in its top cell, and not inputs. The second sizing under `tests/cases/sizing_second` (thin cell, narrow devices drawn as dogbones) is built into `build/second` and passes signoff's drc and lvs as the variant `-D sizing=second -D views=build/second`.
 
 The LEF views are written from the drawn cells. That their pin boxes match the GDS labels is signoff's lef check (pins on their own nets, all metal covered), and the project has no check of its own for it.
 
@@ -82,9 +85,12 @@ From the sizing tool's run (`runs/size.txt`, on the schematic with extraction gu
 | sense_latch | 20.15 x 4.48 | 90.27 |
 | write_driver | 5.35 x 4.48 | 23.97 |
 | wordline_driver (2 tiers) | 3.06 x 4.29 | 13.13 |
-| sae_driver | 4.15 x 6.61 | 27.43 |
+| sae_driver | 4.26 x 6.61 | 28.16 |
 | sleep_header | 10.10 x 3.92 | 39.59 |
 | sae_delay | 3.12 x 2.005 | 6.26 |
 | array_slice | 34.02 x 26.12 | 888.6 |
+| sae_chain (2 stages) | 11.12 x 6.61 | 73.50 |
+| vref_cap | 10.03 x 3.84 | 38.52 |
+| array_16x16 | 52.885 x 88.84 | 4698.3 (18.35 a bit; cells and taps 7.53 a bit) |
 
-Every cell passes drc, lvs and pex, and every cell but the tile and the slice, which have no LEF, passes lef. On the extracted slice the SAE load of sixteen strips is 177.4 fF, into which `sae_driver` rises in 102.7 ps at tt_27, and the slice's transient took 0.51 s per ns on one core (`runs/records.toml` and `runs/slice_speed.txt`, at commit 6c1b5f0). The second sizing and the rows arrangement pass drc and lvs. What is not built or met yet stands on `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`. The layouts, the sizing tool and its run, the periphery at the bitcell's pitch, the slice and the offset study are described in the Sizing report, and the project's review table is the Design review, both under `doc/`.
+Every cell passes drc, lvs and pex, and every cell but the tile and the slice, which have no LEF, passes lef. On the extracted slice the SAE load of sixteen strips is 177.4 fF, into which `sae_driver` rises in 102.9 ps at tt_27, and the slice's transient took 0.51 s per ns on one core (`runs/records.toml` at commit eec9cc7 and `runs/slice_speed.txt` at 6c1b5f0). The second sizing and the rows arrangement pass drc and lvs. What is not built or met yet stands on `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`. The layouts, the sizing tool and its run, the periphery at the bitcell's pitch, the slice and the offset study are described in the Sizing report, and the project's review table is the Design review, both under `doc/`.
