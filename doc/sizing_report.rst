@@ -460,7 +460,7 @@ Every port of the plan's table is labelled in the top cell, and so are the probe
 
 The figures are those of ``signoff run signoff/pecan.toml`` on the array's branch at commit e3ff3ff, where the array passed drc, lvs (about 3,000 devices) and pex, and its LEF passed lef. The kit's figures are given for comparison only. At sixteen words the periphery, drivers and blocks take 59% of the block, against a 64x64 macro that spreads its periphery over sixteen times as many bits.
 
-The array trial (``benches/array_trial.sp``) writes word 0 with the odd bits high and reads it back, SAE coming from the array's own chain. ``signoff sim signoff/pecan.toml array_trial --corner tt_27`` on the array's branch at commit 9b78604 extracted the array and ran the deck for 2 min 20 s on one core, and ngspice settled with every inner node near 0 V, so all sixteen bits read 0. The deck that signoff wrote differs from the bench in two ``.param`` lines that it appends after the control section (``vdd`` again and a hundred spare parameters). Run again by ``pecan.spice.run`` on the same extracted netlist without those two lines, it read all sixteen bits right (``bit_errors = 0``), with SAE at 50% 1.018 ns after RE, RBL of a stored 0 at 0.158 V 0.8 ns after RE, and VVDD at 1.200 V. With the lines back and nothing else changed it failed again. This stands on ``signoff/pending`` as a ``tool:`` row, and the array's benches wait for it.
+The array trial (``benches/array_trial.sp``) writes word 0 with the odd bits high and reads it back, SAE coming from the array's own chain. ``signoff sim signoff/pecan.toml array_trial --corner tt_27`` on the array's branch at commit 9b78604 extracted the array and ran the deck for 2 min 20 s on one core, and ngspice settled with every inner node near 0 V, so all sixteen bits read 0. The deck that signoff wrote differs from the bench in two ``.param`` lines that it appends after the control section (``vdd`` again and a hundred spare parameters). Run again by ``pecan.spice.run`` on the same extracted netlist without those two lines, it read all sixteen bits right (``bit_errors = 0``), with SAE at 50% 1.018 ns after RE, RBL of a stored 0 at 0.158 V 0.8 ns after RE, and VVDD at 1.200 V. Without the line of spare parameters alone it read all sixteen bits right as well, and with that line back and nothing else changed it failed again. This stands on ``signoff/pending`` as a ``tool:`` row, and the array's benches wait for it.
 
 CI time
 -------
