@@ -514,8 +514,12 @@ The README's two commands were each run alone on a fresh clone with an empty HOM
      - 2026-12-25
      - 162 s, 560 tests and 14 expected failures (in the CI run)
      - 685 s, with the pitch-matched periphery, the slice and the offset bench's two held bits (spec 479 s)
+   * - 8c6dbc7
+     - 2026-12-25
+     - 372 s, 606 tests and 14 expected failures (in the CI run)
+     - 2,309 s, with array_16x16, its blocks and the fault rbl_open_lvs
 
-Each run made ``build/venv`` from ``requirements.txt`` and downloaded the pip packages, because an empty HOME has no pip cache. From the second row on, most of the added time is the offset bench in signoff (five corners of 40 samples, two searches a sample since d3fded3) and the ngspice tests of the offset and bitline benches. The last two rows were taken from the CI runs, not from ``make test`` run alone. The plan's CI limit is 60 minutes on 2 cores.
+Each run made ``build/venv`` from ``requirements.txt`` and downloaded the pip packages, because an empty HOME has no pip cache. From the second row on, most of the added time is the offset bench in signoff (five corners of 40 samples, two searches a sample since d3fded3) and the ngspice tests of the offset and bitline benches. The last two rows were taken from the CI runs, not from ``make test`` run alone. In the run at 8c6dbc7 signoff's lef check of ``array_16x16`` took 1,317 s on one core, the longest single item, and the spec check ended at 1,848 s. Extraction of the array is quick: drc, lvs and pex of every cell, the array's 3,000 devices included, took 12 s, 8 s and 8 s in ``signoff run signoff/pecan.toml --only drc,lvs,pex -j 4`` on the array's branch before e3ff3ff, and the second sizing's lvs of every cell took 17 s in the CI run. The CI run was 38.5 minutes against the plan's 60. The plan's CI limit is 60 minutes on 2 cores.
 
 Thin arrangement with shared edges
 ----------------------------------

@@ -93,4 +93,4 @@ From the sizing tool's run (`runs/size.txt`, on the schematic with extraction gu
 | vref_cap | 10.03 x 3.84 | 38.52 |
 | array_16x16 | 52.885 x 88.84 | 4698.3 (18.35 a bit; cells and taps 7.53 a bit) |
 
-Every cell passes drc, lvs and pex, and every cell but the tile and the slice, which have no LEF, passes lef. On the extracted slice the SAE load of sixteen strips is 177.4 fF, into which `sae_driver` rises in 102.9 ps at tt_27, and the slice's transient took 0.51 s per ns on one core (`runs/records.toml` at commit eec9cc7 and `runs/slice_speed.txt` at 6c1b5f0). The second sizing and the rows arrangement pass drc and lvs. What is not built or met yet stands on `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`. The layouts, the sizing tool and its run, the periphery at the bitcell's pitch, the slice and the offset study are described in the Sizing report, and the project's review table is the Design review, both under `doc/`.
+Every cell passes drc, lvs and pex, and every cell but the tile and the slice, which have no LEF, passes lef, in the CI run at commit 8c6dbc7, where `array_16x16` is 52.885 x 88.84 um and the fault rbl_open_lvs is caught by lvs. On the extracted slice the SAE load of sixteen strips is 177.4 fF, into which `sae_driver` rises in 102.9 ps at tt_27, and the slice's transient took 0.51 s per ns on one core (`runs/records.toml` at commit eec9cc7 and `runs/slice_speed.txt` at 6c1b5f0). The second sizing and the rows arrangement pass drc and lvs. What is not built or met yet stands on `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`. The layouts, the sizing tool and its run, the periphery at the bitcell's pitch, the slice and the offset study are described in the Sizing report, and the project's review table is the Design review, both under `doc/`.
