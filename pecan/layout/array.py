@@ -1,15 +1,11 @@
 from pecan import lef, rules
 from pecan.layout.drawing import LayoutError
-from pecan.layout.floorplan import HALF_WIRE, TRACK, VIA_REACH, Floorplan, _part, _widest
+from pecan.layout.floorplan import HALF_WIRE, Floorplan, _centre, _part, _widest
 
 ARRAY = "array_16x16"
 GAP = 1.0  # um between the array's own blocks and the slice's
 PAD = rules.VIA_W / 2 + rules.MN_ENDCAP  # wire end beyond a via centre
 LANDING = 0.40  # side of a square landing that holds a via on either face, with Mn.d's area
-
-
-def _centre(box):
-    return round((box[0] + box[2]) / 2, 4), round((box[1] + box[3]) / 2, 4)
 
 
 class ArrayFloorplan(Floorplan):
@@ -105,7 +101,6 @@ class ArrayFloorplan(Floorplan):
         d.rect(rules.METAL5, x - PAD, y - PAD, x + PAD, middle + HALF_WIRE)
         d.rect(rules.METAL5, min(x, self.sae_x) - PAD, middle - HALF_WIRE, max(x, self.sae_x) + PAD,
                middle + HALF_WIRE)
-        self.sae_feed = (self.sae_x, middle)
 
     # VREF CAPACITOR
     def _reference(self, d):

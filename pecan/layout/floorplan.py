@@ -12,8 +12,6 @@ SLICE_WORDS = 4
 HALF_WIRE = rules.MN_W / 2
 VIA_REACH = rules.VIA_W / 2 + rules.MN_ENDCAP  # wire end beyond a via centre, along the wire
 TRACK = rules.MN_W + rules.MN_SPACE
-# the bit cells' VDD rails are the virtual supply; every other VDD pin is the true one
-VIRTUAL = ("bitcell_8t", "bitcell_tap")
 
 
 def slice_ports(rows=SLICE_ROWS, words=SLICE_WORDS):
@@ -60,6 +58,10 @@ def _part(name, drawing, x, y, mirrored):
     return Part(name, drawing.cell, round(x, 4), round(y, 4), mirrored, size, pins)
 
 
+def _centre(box):
+    return round((box[0] + box[2]) / 2, 4), round((box[1] + box[3]) / 2, 4)
+
+
 def _widest(boxes):
     return max(boxes, key=lambda item: item[1][2] - item[1][0])[1]
 
@@ -90,7 +92,6 @@ class Floorplan:
         self.array_top = self.below + rows * self.height
         self.right_tap = round(tap_width + words * self.width, 4)
         self.periphery = round(self.right_tap + tap_width, 4)
-        self.parts = []
         self._place()
 
     # PLACEMENT
@@ -140,6 +141,7 @@ class Floorplan:
 
         self._bitlines(d)
         self._virtual_supply(d)
+        self.select_pins = {}
         for side in ("upper", "lower"):
             self._word_lines(d, side)
         self._enables(d)
@@ -182,18 +184,17 @@ class Floorplan:
         line, select = ("WWL", "RWL") if upper else ("RWL", "WWL")
         edge = self.total_height if upper else 0.0
         start = self.array_top if upper else self.below
-        self.select_pins = getattr(self, "select_pins", {})
         for word, part in drivers.items():
             x = self.column_x(word, line)
             bar = _widest(part.pin("WL", "Metal2"))
-            y = round((bar[1] + bar[3]) / 2, 4)
+            y = _centre(bar)[1]
             low, high = sorted((start, y + (VIA_REACH if upper else -VIA_REACH)))
             d.rect(rules.METAL3, x - HALF_WIRE, low, x + HALF_WIRE, high)
             d.via(rules.VIA2, x, y)
 
             x = self.column_x(word, select)
             bar = _widest(part.pin("SEL", "Metal2"))
-            y = round((bar[1] + bar[3]) / 2, 4)
+            y = _centre(bar)[1]
             low, high = sorted((edge, y - (VIA_REACH if upper else -VIA_REACH)))
             d.rect(rules.METAL3, x - HALF_WIRE, low, x + HALF_WIRE, high)
             d.via(rules.VIA2, x, y)
@@ -209,7 +210,7 @@ class Floorplan:
             ends = {}
             for part in drivers.values():
                 bar = _widest(part.pin("EN", "Metal2"))
-                key = round((bar[1] + bar[3]) / 2, 4)
+                key = _centre(bar)[1]
                 ends[key] = max(ends.get(key, bar[2]), bar[2])
             for y, right in ends.items():
                 d.rect(rules.METAL2, right - VIA_REACH, y - HALF_WIRE, x + VIA_REACH, y + HALF_WIRE)
@@ -218,7 +219,7 @@ class Floorplan:
             if side == "upper":
                 # the turn clears the periphery's other lines, which end at the array's top edge
                 we = _widest(self.writers[-1].pin("WE", "Metal3"))
-                x_we = round((we[0] + we[2]) / 2, 4)
+                x_we = _centre(we)[0]
                 y = max(levels[0], round(self.array_top + rules.MN_SPACE + HALF_WIRE, 4))
                 box = (x - HALF_WIRE, min(levels[0] - VIA_REACH, y - HALF_WIRE),
                        x + HALF_WIRE, max(levels[-1] + VIA_REACH, y + HALF_WIRE))
@@ -235,7 +236,7 @@ class Floorplan:
         self.data_pins = {}
         for row, writer in enumerate(self.writers):
             pad = _widest(writer.pin("DIN", "Metal3"))
-            x, y = round((pad[0] + pad[2]) / 2, 4), round((pad[1] + pad[3]) / 2, 4)
+            x, y = _centre(pad)
             d.via(rules.VIA3, x, y)
             box = (x - VIA_REACH, y - HALF_WIRE, self.total_width, y + HALF_WIRE)
             d.rect(rules.METAL4, *box)
