@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries every row of the plan's design review (R1 to R11) the three cases of the second review (C1 to C3), the three rows of the review of the thin-cell change (T1 to T3) and the five rows of the review of the array floorplan (A1 to A5), with the fix that we adopted and what covers it today. A row whose part is not built yet says so, and its cover stands on ``signoff/pending``.
+This table carries every row of the plan's design review (R1 to R11), the three cases of the second review (C1 to C3), the three rows of the review of the thin-cell change (T1 to T3), the five rows of the review of the array floorplan (A1 to A5) and one row on the array's conditions of use (U1), with the fix that we adopted and what covers it today. A row whose part is not built yet says so, and its cover stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ This table carries every row of the plan's design review (R1 to R11) the three c
      - Latch kickback on a floating RBL and a shared, undecoupled VREF are in neither the offset nor the swing.
      - medium to high
      - The offset bench presents RBL as a floating node of the 16-row bitline capacitance and VREF through one latch's share of the array's divider and decoupling capacitor. We changed the size of that capacitor from the plan's: in trial ngspice runs of 2026-12-25 at tt_27 (first latch sizing with NAND2 hold stage, sixteen extracted bitcells on RBL), a share of 250 fF (VREF moving by a few mV) left the kickback on RBL alone and put the flip level 85 mV above VREF, while a share equal to the bitline moved both inputs alike and gave 0.4 mV. The array's VREF capacitor is therefore sized to sixteen bitlines.
-     - The offset bench in signoff at five corners and 40 samples, and the bitline bench that gives c_rbl_ff. The array's capacitor is not built yet.
+     - The offset bench in signoff at five corners and 40 samples, and the bitline bench that gives c_rbl_ff. The array's capacitor ``vref_cap`` is built into ``array_16x16``, and no bench of the project measures VREF in the array yet.
    * - R5
      - With a diode clamp the shrunk-header fault cannot fail, and a header sized only for the active drop loses data at ff_125. The drop equation counted read current.
      - high
@@ -106,7 +106,7 @@ This table carries every row of the plan's design review (R1 to R11) the three c
      - SAE couples into VREF over 72 um of unshielded Metal3, about 45 mV at every sense.
      - high
      - VREF crosses the strips on Metal3 between two VSS shields, and the offset bench's VREF network carries the SAE to VREF coupling of one strip of the extracted slice beyond the latch's own.
-     - ``array_slice`` in signoff's drc, lvs and pex. The coupling is 0.15 fF inside each latch and adds 0.0006 fF a strip in the slice (``runs/records.toml``). The shields add 2.1 fF of wiring to VREF over RBL in the latch, which is taken off the bench's VREF decoupling share so that both inputs see the same capacitance. The array's VREF capacitor is not built (array:vref_network).
+     - ``array_slice`` in signoff's drc, lvs and pex. The coupling is 0.15 fF inside each latch and adds 0.0006 fF a strip in the slice (``runs/records.toml``). The shields add 2.1 fF of wiring to VREF over RBL in the latch, which is taken off the bench's VREF decoupling share so that both inputs see the same capacitance. The array's VREF capacitor ``vref_cap`` is built into ``array_16x16``.
    * - A3
      - The SAE chain's length chosen at ss_125 misses the smallest swing, which is at the skewed corners.
      - high
@@ -122,6 +122,11 @@ This table carries every row of the plan's design review (R1 to R11) the three c
      - high
      - The array benches are budgeted from the speed measured on the extracted slice, and each fault entry is counted at the cost of the row that it re-runs.
      - ``python -m pecan.records speed`` times the slice bench on the extracted slice on one core (0.51 s per ns, ``runs/slice_speed.txt``), and the Sizing report gives the budget from it. The array benches are not built.
+   * - U1
+     - With the supply 10% low, a read of 0 at ss, -40 C keeps the old DOUT without sign.
+     - high
+     - The README gives 1.2 V only, the DOUT load, and RE held until DOUT settles.
+     - Documents only.
 
 Checks that signoff makes
 -------------------------

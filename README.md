@@ -48,7 +48,11 @@ The project needs these tools on PATH, as the machine image provides them:
 
 The bitcell and its tap are row cells. The bitcell is drawn in one of two arrangements, chosen by the key `arrangement` of its sizing file. The committed sizing uses the thin cell (`thin`), whose five diffusion strips and n-well stripe run along the row, with the bitlines and rails on Metal2 along the row and the word lines on Metal3 across it. The first arrangement (`rows`, 2.55 x 3.045 um) is kept for comparison as a bitcell variant: its sizing in `tests/cases/sizing_rows` is built into `build/rows` (the bitcell, tap and tile only) and passes drc and lvs in CI under its own configuration `signoff/rows.toml`. The LEF site is the widest on the 5 nm grid that divides both the bitcell and the tap. The periphery cells are blocks with their own substrate and n-well ties. `write_driver` and `sense_latch` are the column periphery of one bit: each is a strip exactly as high as the bitcell, mirrored with its row, placed beyond the tap at the row's end in the order tap, write driver, sense latch. WBLB, WBL and RBL reach them on Metal2 at the row's heights, the signals shared by every bit (WE, PREB, SLEEP, SAE, and VREF between two VSS shields) cross the strips on Metal3, and devices too wide for the strip are folded into fingers whose count the sizing file gives. `wordline_driver` is a whole number of cell widths (`tiers`), so that drivers stacked in staggered tiers serve one word line per cell width, WWL above the array and RWL below; it carries SEL, EN and WL on Metal2 bars and leaves Metal3 to the word lines that pass over it. `sae_driver` is a two-inverter buffer sized for the SAE net of sixteen strips. `sense_latch` is a StrongARM latch whose outputs drive two inverters into a NOR2 hold stage, so DOUT holds the last decision until the next SAE. `sleep_header` is a PMOS switch of `hdr_fingers` fingers from VDD to VVDD with an optional diode clamp. `write_driver` pulls WBL or WBLB low while WE is high, and its write-bitline pull-ups and RBL precharge each have a SLEEP device in series, so they are off in sleep.
 
-`bitcell_tile` holds two rows by two columns of the bitcell in every mirror, with a tap column at each side. It is drawn by the array tiler and signed off in drc, lvs and pex like the other cells, so mirrored neighbours are checked before the array exists. `array_slice` does the same for the floorplan of the array: two bits of four words with their taps, the column periphery at the row ends and the word-line drivers of the four words in two tiers above and below, wired as the array will be. The cells' VDD rails are the virtual supply VVDD, joined by Metal3 spines over the tap columns, and stop at the taps, so the periphery is on the true VDD. Its ports and probes (word lines and read bitlines) are labelled in its top cell. `array_16x16` is the same floorplan at sixteen bits of sixteen words (`sizing/array_16x16.toml`), with the sleep header above the column periphery feeding the VVDD spine, the SAE chain (`sae_chain`, `stages` copies of `sae_delay` ahead of `sae_driver`) under it feeding SAE at the middle of the strips on Metal5, and `vref_cap`, the MOS capacitor that decouples VREF, beside the chain. SAE and VVDD are probes of the array, labelled in its top cell, and not inputs. The second sizing under `tests/cases/sizing_second` (thin cell, narrow devices drawn as dogbones) is built into `build/second` and passes signoff's drc and lvs as the variant `-D sizing=second -D views=build/second`.
+`bitcell_tile` holds two rows by two columns of the bitcell in every mirror, with a tap column at each side. It is drawn by the array tiler and signed off in drc, lvs and pex like the other cells, so mirrored neighbours are checked before the array exists. `array_slice` does the same for the floorplan of the array: two bits of four words with their taps, the column periphery at the row ends and the word-line drivers of the four words in two tiers above and below, wired as the array will be. The cells' VDD rails are the virtual supply VVDD, joined by Metal3 spines over the tap columns, and stop at the taps, so the periphery is on the true VDD. Its ports and probes (word lines and read bitlines) are labelled in its top cell. `array_16x16` is the same floorplan at sixteen bits of sixteen words (`sizing/array_16x16.toml`), with the sleep header above the column periphery feeding the VVDD spine, the SAE chain (`sae_chain`, `stages` copies of `sae_delay` ahead of `sae_driver`) under it feeding SAE at the middle of the strips on Metal5, and `vref_cap`, the MOS capacitor that decouples VREF, beside the chain. SAE and VVDD are probes of the array, labelled in its top cell, and not inputs.
+
+The read access row is for a load on each DOUT of one standard-cell input and 10 fF of wire. DOUT is driven by the latch's NOR2 hold stage, whose two PMOS in series make the access time grow quickly with a heavier load. RE must stay high until DOUT has settled at the read value, because SAE falls a chain delay after RE does, and a latch that has not decided by then leaves DOUT at the word read before, with no sign of the miss. The array is specified at 1.2 V only, the supply of every corner of the specification. With the supply 10% low a read of a 0 fails at the slow-cold corner (ss, -40 C). At sense enable the input gates of the sixteen latches pull the shared VREF down close to the threshold of the VREF-side input pair, which alone can discharge the latch while RBL is at 0 V, so the latch does not decide while SAE is high and DOUT keeps the word read before. This was seen on the extracted array in a run outside the project's benches, and no bench of the project reads at a supply below 1.2 V.
+
+The second sizing under `tests/cases/sizing_second` (thin cell, narrow devices drawn as dogbones) is built into `build/second` and passes signoff's drc and lvs as the variant `-D sizing=second -D views=build/second`.
 
 The LEF views are written from the drawn cells. That their pin boxes match the GDS labels is signoff's lef check (pins on their own nets, all metal covered), and the project has no check of its own for it.
 
@@ -93,4 +97,4 @@ From the sizing tool's run (`runs/size.txt`, on the schematic with extraction gu
 | vref_cap | 10.03 x 3.84 | 38.52 |
 | array_16x16 | 52.885 x 88.84 | 4698.3 (18.35 a bit; cells and taps 7.53 a bit) |
 
-Every cell passes drc, lvs and pex, and every cell but the tile and the slice, which have no LEF, passes lef, in the CI run at commit 8c6dbc7, where `array_16x16` is 52.885 x 88.84 um and the fault rbl_open_lvs is caught by lvs. On the extracted slice the SAE load of sixteen strips is 177.4 fF, into which `sae_driver` rises in 102.9 ps at tt_27, and the slice's transient took 0.51 s per ns on one core (`runs/records.toml` at commit eec9cc7 and `runs/slice_speed.txt` at 6c1b5f0). The second sizing and the rows arrangement pass drc and lvs. What is not built or met yet stands on `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`. The layouts, the sizing tool and its run, the periphery at the bitcell's pitch, the slice and the offset study are described in the Sizing report, and the project's review table is the Design review, both under `doc/`.
+Every cell passes drc, lvs and pex, and every cell but the tile and the slice, which have no LEF, passes lef, in the CI run at commit 8c6dbc7, where `array_16x16` is 52.885 x 88.84 um and the fault rbl_open_lvs is caught by lvs. On the extracted slice the SAE load of sixteen strips is 177.4 fF, into which `sae_driver` rises in 102.9 ps at tt_27, and the slice's transient took 0.51 s per ns on one core (`runs/records.toml` at commit eec9cc7 and `runs/slice_speed.txt` at 6c1b5f0). The second sizing and the rows arrangement pass drc and lvs. The array as built misses the sleep-leakage stretch row at the hot corners (ff_125 and fs_125), where its supply current in sleep, with the diode clamp holding VVDD, stays above the row's share of the awake standby current. That was seen in a run outside the project's benches. The project's leakage bench on `array_16x16` is not built, so no figure is given here. What is not built or met yet stands on `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`. The layouts, the sizing tool and its run, the periphery at the bitcell's pitch, the slice and the offset study are described in the Sizing report, and the project's review table is the Design review, both under `doc/`.
